@@ -1,0 +1,64 @@
+snaptherm conversion, whole sensor with the counter RTL
+
+* SUPPLIES
+Vavdd avdd 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 {dvdd}
+
+* SENSOR
+.include circuits/snaptherm.spice
+Xsensor avdd dvdd 0 force_pin test_force_pin osc snaptherm
+
+* FORCE PIN AND TEST INPUTS
+Vforce force_source 0 0
+Rforce force_source force_pin 1k
+Vtest_force test_force_source 0 0
+Rtest_force test_force_source test_force_pin 50
+Ctest_force test_force_pin 0 20f
+Vtest_clkout test_clkout_pin 0 0
+
+* REFERENCE CLOCK AND RESET
+Vclk clk_source 0 pulse(0 {dvdd} 0 1n 1n 24n 50n)
+Rclk clk_source clk_ref_pin 50
+Cclk clk_ref_pin 0 50f
+Vrst rst_source 0 pwl(0 0 0.3u 0 0.301u {dvdd})
+Rrst rst_source rst_n_pin 50
+Crst rst_n_pin 0 20f
+
+* COUNTER
+.include benches/cosim/counter.inc
+
+.save v(osc) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
++ v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
+
+* The first conversion after reset is discarded, so the count is read after the second.
+.tran 0.5n 12.3u
+.control
+run
+meas tran bit0 find v(count0) at=12.25u
+meas tran bit1 find v(count1) at=12.25u
+meas tran bit2 find v(count2) at=12.25u
+meas tran bit3 find v(count3) at=12.25u
+meas tran bit4 find v(count4) at=12.25u
+meas tran bit5 find v(count5) at=12.25u
+meas tran bit6 find v(count6) at=12.25u
+meas tran bit7 find v(count7) at=12.25u
+meas tran bit8 find v(count8) at=12.25u
+meas tran bit9 find v(count9) at=12.25u
+meas tran bit10 find v(count10) at=12.25u
+meas tran bit11 find v(count11) at=12.25u
+meas tran done_high max v(done) from=11.5u to=12.3u
+meas tran osc_period trig v(osc) val=0.6 rise=20 targ v(osc) val=0.6 rise=120
+
+* A d_cosim model that fails to load only warns, so no done pulse means no count.
+if done_high < 0.6
+  echo "conversion: done never pulsed, no count"
+  quit 1
+end
+
+let low_bits = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5
+let high_bits = 64*bit6 + 128*bit7 + 256*bit8 + 512*bit9 + 1024*bit10 + 2048*bit11
+let count = floor((low_bits + high_bits) / 1.2 + 0.5)
+let osc_mhz = 100 / osc_period / 1e6
+print count osc_mhz
+.endc
+.end

@@ -1,0 +1,26 @@
+snaptherm start-up from a 1 us supply ramp, analog chain
+
+* SUPPLIES
+Vavdd avdd 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 {dvdd}
+
+* SENSOR
+.include circuits/snaptherm.spice
+Xsensor avdd dvdd 0 force_pin test_force_pin osc snaptherm
+
+* FORCE PIN AND TEST INPUT
+Vforce force_source 0 0
+Rforce force_source force_pin 1k
+Vtest_force test_force_source 0 0
+Rtest_force test_force_source test_force_pin 50
+Ctest_force test_force_pin 0 20f
+
+.save v(osc)
+.tran 0.5n 12u
+.control
+run
+meas tran first_edge when v(osc)=0.6 rise=1
+wrdata osc_startup.txt v(osc)
+print first_edge
+.endc
+.end

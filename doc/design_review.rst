@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification, the locked limits and the plan. They worked concrete cases by
+hand and in Python, without simulation, and reported only faults they could
+show. A second reading of the plan and the specification added two cases (S1
+and S2). The table keeps each finding, its severity, the fix and the test or
+run that covers it. Where the covering part is not built yet, the part is named
+and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - A fixed comparator delay of 5.1 ns bends f(V) by 1.01 % of span at tt
+       and 1.07 % at ss over 0.7 to 1.4 V, against a 1 % limit.
+     - serious
+     - The comparators' first stages take their tail current from copies of
+       the V-to-I current (``icmp_h``, ``icmp_l``), so most of the delay
+       scales as R / V.
+     - ``force_lin`` at every corner; ``comparator`` (delay against ramp
+       slope); ``osc_core`` (linearity of the core alone)
+   * - DR2
+     - A fixed delay and a 2 % force-drift bow together give -15 C at -40 C
+       after the 30/110 C trim.
+     - serious
+     - Delay scaled as in DR1, force drift designed to 1 %, vl slope chosen
+       from the trimmed sensing error.
+     - ``force_drift`` (stretch row printed); trim rows of the model (not
+       built yet)
+   * - DR3
+     - A plain two-stage comparator needs about 2.5 ns, which puts ss at
+       14.6 MHz and resolution at 0.286 C per count.
+     - serious
+     - Low-swing preamplifier comparators biased as in DR1, C centred for
+       19 MHz from the comparator bench.
+     - ``comparator``; ``sense``; resolution row of the model (not built yet)
+   * - DR4
+     - An oscillator stopping 99 us into a window left a partial count
+       flagged valid; avdd arriving mid-window gave a torn count.
+     - serious
+     - ack must rise and fall within 12 clk_ref cycles of gate, the count is
+       copied when ack falls, an invalid conversion reads 0 and the first one
+       after reset is discarded (``rtl/snaptherm_counter.sv``).
+     - ``conversion`` and ``sweep`` (normal path); counter bench with the
+       stop, 3 MHz and late-supply cases (not built yet)
+   * - DR5
+     - Uncascoded PMOS mirrors move f by about 1.6 % from 3.0 to 3.6 V.
+     - serious
+     - Output cascodes on the charge source, the NMOS-mirror feed and the
+       bandgap outputs, mirror L of 1 um or more.
+     - ``force_drift`` at 3.0, 3.3 and 3.6 V; supply term of the model (not
+       built yet)
+   * - DR6
+     - Rail-to-rail sg13_hv gates see 3.6 V at ff_hot against a 3.3 V rating.
+     - serious
+     - Rated lengths (NMOS 0.6 um, PMOS 0.5 um) on every gate that sees avdd.
+       The 0.3 V excess at the top of the supply range stays and is stated.
+     - device listing in the datasheet (not built yet)
+   * - DR7
+     - Nothing exercised supply order; a cross-coupled shifter with both
+       inputs low can connect the force pin.
+     - serious
+     - The level-up shifter is sized so that force_hv defaults low.
+     - ``sequencing`` (either supply first, dvdd absent)
+   * - DR8
+     - vh at 1.20 V climbs 0.4 to 0.5 mV/K with the kit's npn.
+     - minor
+     - vh at its flat point, about 1.08 V, and vl about 0.58 V.
+     - ``bandgap_op`` (vh span over -40 to 125 C)
+   * - DR9
+     - delta-VBE is 109.5 mV with the card's n = 1.018, not 107.6 mV.
+     - minor
+     - R1 = 10.95 kOhm.
+     - ``bandgap_op`` (vptat)
+   * - DR10
+     - A cascode gate following a 2.1 V collector needs 3.4 V at ss, -40 C,
+       3.0 V.
+     - minor
+     - Collectors at or below 1.5 V, cascode gates on a fixed bias.
+     - ``bandgap_op`` (VCE and collector voltages at each corner)
+   * - DR11
+     - The supply table missed the 50 uA feed of the NMOS mirror.
+     - minor
+     - Table corrected.
+     - ``supply``
+   * - DR12
+     - done was defined two ways.
+     - minor
+     - done pulses at the end of every conversion.
+     - ``conversion`` (done must pulse); counter bench (not built yet)
+   * - DR13
+     - Quantisation was taken as 1/sqrt(12) count instead of up to 0.5 count
+       rms.
+     - minor
+     - The model uses 0.5 count.
+     - repeatability row of the model (not built yet)
+   * - DR14
+     - clk_test could stay high after test_clkout fell.
+     - minor
+     - The divider is held clear while the synchronised test_clkout is low.
+     - counter bench (not built yet)
+   * - DR15
+     - A conversion straddling a change of test_force mixed two frequencies.
+     - minor
+     - A change restarts the cycle and discards that conversion.
+     - counter bench (not built yet)
+   * - DR16
+     - A 1 mV reference-synchronous ground disturbance can pull the oscillator
+       over about 0.18 % near 20 MHz.
+     - minor
+     - Separate ground wiring inside the macro, joined at one point.
+     - make target sweeping force across 20 MHz with the reference running
+       (not built yet)
+   * - DR17
+     - The longest run is force_drift, 15 operating points.
+     - minor
+     - force_drift keeps five temperatures by three supplies.
+     - CI's measured time in the README
+   * - S1
+     - Trim and read at one supply per corner hides a supply shift after
+       trim; 1.5 % between 3.3 and 3.0 V is about 5 C at 350 K.
+     - serious
+     - The trim rows take the worst reading over 3.0, 3.3 and 3.6 V after a
+       trim at 3.3 V, at each process corner and mismatch sample.
+     - model (not built yet; the rule stands in its pending entry)
+   * - S2
+     - Delay that does not scale as R / V (later stages, latch, drivers)
+       leaves force linearity without margin.
+     - serious
+     - S2_FIX
+     - S2_COVER
