@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 RTL := rtl/snaptherm_counter.sv
 COSIM_SHELL := benches/cosim/snaptherm_counter_cosim.sv
 
-.PHONY: all rtl sim test pytest signoff pending clean
+.PHONY: all rtl benches sim test pytest signoff pending clean
 
 all: rtl
 
@@ -36,3 +36,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# GENERATED BENCH DECKS
+benches: benches/comparator.sp benches/osc_core.sp
+
+benches/comparator.sp: scripts/gen_comparator_bench.py
+	$(PYTHON) $< $@
+
+benches/osc_core.sp: scripts/gen_osc_core_bench.py
+	$(PYTHON) $< $@

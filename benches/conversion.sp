@@ -47,7 +47,7 @@ meas tran bit9 find v(count9) at=12.25u
 meas tran bit10 find v(count10) at=12.25u
 meas tran bit11 find v(count11) at=12.25u
 meas tran done_high max v(done) from=11.5u to=12.3u
-meas tran osc_period trig v(osc) val=0.6 rise=20 targ v(osc) val=0.6 rise=120
+meas tran osc_period trig v(osc) val=0.6 td=5u rise=1 targ v(osc) val=0.6 td=5u rise=101
 
 * A d_cosim model that fails to load only warns, so no done pulse means no count.
 if done_high < 0.6

@@ -1,8 +1,10 @@
-snaptherm force-mode drift over temperature and supply, analog chain
+snaptherm force-mode drift, analog chain at one temperature and three supplies
 
 * SUPPLIES
-* 3.3 V first, then 3.0 V and 3.6 V, each held long enough to time 12 periods.
-Vavdd avdd 0 pwl(0 0 1u 3.3 4u 3.3 4.1u 3.0 5.8u 3.0 5.9u 3.6)
+* The corner's own supply first, then the other two of 3.0, 3.3 and 3.6 V.
+.param supply_b = {vdd < 3.15 ? 3.3 : 3.0}
+.param supply_c = {vdd > 3.45 ? 3.3 : 3.6}
+Vavdd avdd 0 pwl(0 0 1u {vdd} 5u {vdd} 5.1u {supply_b} 6.8u {supply_b} 6.9u {supply_c})
 Vdvdd dvdd 0 {dvdd}
 
 * SENSOR
@@ -16,23 +18,21 @@ Vtest_force test_force_source 0 pwl(0 0 0.5u 0 0.501u {dvdd})
 Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
 
-.save v(osc)
+.save v(osc) v(avdd)
+.tran 0.5n 8.5u
 .control
-foreach temp_value -40 0 27 85 125
-  option temp=$temp_value
-  set temp_label = $temp_value
-  if $temp_value < 0
-    set temp_label = m40
-  end
-  tran 0.5n 7.4u
-  meas tran period_3v3 trig v(osc) val=0.6 td=3.0u rise=1 targ v(osc) val=0.6 td=3.0u rise=13
-  meas tran period_3v0 trig v(osc) val=0.6 td=4.8u rise=1 targ v(osc) val=0.6 td=4.8u rise=13
-  meas tran period_3v6 trig v(osc) val=0.6 td=6.6u rise=1 targ v(osc) val=0.6 td=6.6u rise=13
-  let freq_{$temp_label}c_3v0_mhz = 12 / period_3v0 / 1e6
-  let freq_{$temp_label}c_3v3_mhz = 12 / period_3v3 / 1e6
-  let freq_{$temp_label}c_3v6_mhz = 12 / period_3v6 / 1e6
-  print freq_{$temp_label}c_3v0_mhz freq_{$temp_label}c_3v3_mhz freq_{$temp_label}c_3v6_mhz
-  destroy all
-end
+run
+
+* Start-up takes up to 4 us, and each supply step is given 0.8 us to settle.
+meas tran period_a trig v(osc) val=0.6 td=4.2u rise=1 targ v(osc) val=0.6 td=4.2u rise=13
+meas tran period_b trig v(osc) val=0.6 td=5.9u rise=1 targ v(osc) val=0.6 td=5.9u rise=13
+meas tran period_c trig v(osc) val=0.6 td=7.6u rise=1 targ v(osc) val=0.6 td=7.6u rise=13
+meas tran supply_a_v find v(avdd) at=4.5u
+meas tran supply_b_v find v(avdd) at=6.2u
+meas tran supply_c_v find v(avdd) at=7.9u
+let freq_a_mhz = 12 / period_a / 1e6
+let freq_b_mhz = 12 / period_b / 1e6
+let freq_c_mhz = 12 / period_c / 1e6
+print freq_a_mhz freq_b_mhz freq_c_mhz
 .endc
 .end

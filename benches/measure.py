@@ -6,8 +6,6 @@ import numpy as np
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FORCE_STEPS_V = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
-DRIFT_TEMPS = ("m40", "0", "27", "85", "125")
-DRIFT_SUPPLIES = ("3v0", "3v3", "3v6")
 SETTLE_TOLERANCE = 0.02
 
 
@@ -101,13 +99,6 @@ def force_lin(run_dir):
     print(f"linearity_pct = {linearity_pct(FORCE_STEPS_V, freqs):.4f}")
 
 
-def force_drift(run_dir):
-    figures = read_figures(open(os.path.join(run_dir, "run.log")).read())
-    freqs = [pick(figures, f"freq_{t}c_{s}_mhz") for t in DRIFT_TEMPS for s in DRIFT_SUPPLIES]
-    reference = pick(figures, "freq_27c_3v3_mhz")
-    print(f"drift_pct = {drift_pct(freqs, reference):.4f}")
-
-
 def startup(run_dir):
     data = np.loadtxt(os.path.join(run_dir, "osc_startup.txt"), ndmin=2)
     if data.shape[1] < 2 or data.shape[0] < 100:
@@ -117,7 +108,7 @@ def startup(run_dir):
 
 
 if __name__ == "__main__":
-    benches = {"force_lin": force_lin, "force_drift": force_drift, "startup": startup}
+    benches = {"force_lin": force_lin, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: measure.py {'|'.join(benches)}")
     try:

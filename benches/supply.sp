@@ -16,12 +16,12 @@ Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
 
 .save v(osc) i(Vavdd)
-.tran 0.2n 5u
+.tran 0.2n 6u
 .control
 run
 * Average over exactly 20 whole periods so the switching charge is counted once per period.
-meas tran edge_first when v(osc)=0.6 rise=1 td=3.5u
-meas tran edge_last when v(osc)=0.6 rise=21 td=3.5u
+meas tran edge_first when v(osc)=0.6 rise=1 td=4.5u
+meas tran edge_last when v(osc)=0.6 rise=21 td=4.5u
 meas tran iavdd avg i(Vavdd) from=$&edge_first to=$&edge_last
 let iavdd_ma = -iavdd * 1e3
 print iavdd_ma

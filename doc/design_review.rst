@@ -135,5 +135,9 @@ and stands in ``signoff/pending``.
      - Delay that does not scale as R / V (later stages, latch, drivers)
        leaves force linearity without margin.
      - serious
-     - S2_FIX
-     - S2_COVER
+     - Held. The loop delay came out near 12 ns per period, with a fixed
+       part near 7 ns. An rppd resistor of about 940 Ohm in series with the
+       ramp capacitor shortens every period by 4 Rs C at any current. The
+       core alone went from 1.35 % to 0.11 % of span at tt.
+     - ``osc_core`` (project row ``osc_core_linearity``, with and without Rs
+       in the design notes); ``force_lin`` at every corner

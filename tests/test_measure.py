@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
-import sweep  # noqa: E402
+import temperature_runs as runs  # noqa: E402
 
 
 # LINEARITY
@@ -76,15 +76,36 @@ def test_rise_min_needs_two_temperatures():
 
 
 def test_temperature_labels():
-    assert [sweep.temp_label(t) for t in sweep.TEMPS_C] == ["m40", "27", "125"]
+    assert [runs.temp_label(t) for t in runs.BENCHES["sweep"][1]] == ["m40", "27", "125"]
 
 
 def test_sweep_deck_replaces_temperature_and_inlines_counter(tmp_path):
     header = ".lib x mos_tt\n.temp 27\n.param vdd=3.3\n"
     body = "Xsensor a b c snaptherm\n.include benches/cosim/counter.inc\n.end\n"
-    deck = sweep.build_deck(header, tmp_path / "cells.spice", body, -40)
+    deck = runs.build_deck(header, tmp_path / "cells.spice", body, -40)
     assert ".temp -40" in deck and ".temp 27" not in deck
     assert "d_cosim" in deck and "$ROOT" not in deck
+
+
+def test_supply_labels():
+    assert [runs.supply_label(v) for v in (3.0, 3.3, 3.6, 2.9999)] == ["3v0", "3v3", "3v6", "3v0"]
+
+
+def test_drift_reference_is_27c_at_3v3_in_any_order():
+    points = [(-40, 3.0, 18.62), (27, 3.3, 19.0), (27, 3.6, 19.1), (125, 3.6, 19.19)]
+    assert runs.drift_from_points(points) == pytest.approx(2.0)
+    assert runs.drift_from_points(points[::-1]) == pytest.approx(2.0)
+
+
+def test_drift_without_27c_3v3_point_fails():
+    with pytest.raises(measure.MeasureError):
+        runs.drift_from_points([(-40, 3.0, 18.62), (27, 3.0, 19.0)])
+
+
+def test_drift_figures_fail_on_missing_supply():
+    figures = {27: {"freq_a_mhz": 19.0, "supply_a_v": 3.3, "freq_b_mhz": 19.1}}
+    with pytest.raises(measure.MeasureError):
+        runs.drift_figures(figures)
 
 
 # OUTPUT PARSING

@@ -1,0 +1,109 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, drift_pct, pick, read_figures, rise_min  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+COUNTER_INCLUDE = ".include benches/cosim/counter.inc"
+SUPPLY_POINTS = ("a", "b", "c")
+REFERENCE_TEMP_C = 27
+REFERENCE_SUPPLY_V = 3.3
+
+
+def temp_label(temp):
+    return f"m{-temp}" if temp < 0 else str(temp)
+
+
+def find_spiceinit(run_dir):
+    for parent in [run_dir, *run_dir.parents]:
+        candidate = parent / "spice" / ".spiceinit"
+        if candidate.is_file():
+            return candidate
+    raise MeasureError("no .spiceinit from signoff above the run folder")
+
+
+def build_deck(header, netlist_path, body, temp):
+    header_lines = [line for line in header.splitlines() if not line.lower().startswith(".temp")]
+    counter = (ROOT / "benches/cosim/counter.inc").read_text().replace("$ROOT", str(ROOT))
+    body = body.replace(COUNTER_INCLUDE, counter)
+    return "\n".join([f"* run at {temp} C", *header_lines, f".temp {temp}",
+                      f".include {netlist_path}", body])
+
+
+def supply_label(volts):
+    decivolts = round(volts * 10)
+    return f"{decivolts // 10}v{decivolts % 10}"
+
+
+# FIGURES FROM THE RUNS
+def sweep_figures(figures_by_temp):
+    counts = {temp: pick(figures, "count") for temp, figures in figures_by_temp.items()}
+    for temp, count in counts.items():
+        print(f"count_{temp_label(temp)}c = {count:.0f}")
+    print(f"rise_min = {rise_min(counts):.0f}")
+
+
+def drift_figures(figures_by_temp):
+    points = []
+    for temp, figures in figures_by_temp.items():
+        for point in SUPPLY_POINTS:
+            supply = pick(figures, f"supply_{point}_v")
+            freq = pick(figures, f"freq_{point}_mhz")
+            points.append((temp, supply, freq))
+            print(f"freq_{temp_label(temp)}c_{supply_label(supply)}_mhz = {freq:.5f}")
+    print(f"drift_pct = {drift_from_points(points):.4f}")
+
+
+def drift_from_points(points):
+    """Drift of every (temp, supply, freq) point from the one at 27 C and 3.3 V."""
+    reference = [freq for temp, supply, freq in points
+                 if temp == REFERENCE_TEMP_C and abs(supply - REFERENCE_SUPPLY_V) < 0.05]
+    if len(reference) != 1:
+        raise MeasureError("need exactly one point at 27 C and 3.3 V")
+    return drift_pct([freq for _, _, freq in points], reference[0])
+
+
+BENCHES = {
+    "sweep": ("benches/conversion.sp", (-40, 27, 125), sweep_figures),
+    "force_drift": ("benches/force_drift.sp", (-40, 0, 27, 85, 125), drift_figures),
+}
+
+
+def main(bench):
+    deck, temps, report = BENCHES[bench]
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    body = (ROOT / deck).read_text().split("\n", 1)[1]
+    spiceinit = find_spiceinit(run_dir).read_text()
+
+    # d_cosim cannot restart Icarus within one ngspice session, and one
+    # temperature a process also runs them side by side.
+    jobs = {}
+    for temp in temps:
+        folder = run_dir / f"temp_{temp_label(temp)}"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit)
+        (folder / "run.sp").write_text(build_deck(header, netlist, body, temp))
+        log = open(folder / "run.log", "w")
+        jobs[temp] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), folder)
+
+    figures_by_temp = {}
+    for temp, (process, folder) in jobs.items():
+        if process.wait() != 0:
+            raise MeasureError(f"ngspice failed at {temp} C, see {folder / 'run.log'}")
+        figures_by_temp[temp] = read_figures((folder / "run.log").read_text())
+    report(figures_by_temp)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: temperature_runs.py {'|'.join(BENCHES)}")
+    try:
+        main(sys.argv[1])
+    except (MeasureError, OSError, KeyError) as error:
+        sys.exit(f"temperature_runs.py {sys.argv[1]}: {error}")

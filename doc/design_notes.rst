@@ -1,0 +1,124 @@
+Design notes
+============
+
+Failures met while building the first cut, with their cause and fix. Each
+names the run that showed it. All runs are schematic simulations.
+
+Bandgap
+-------
+
+- Q1 had 0.26 V of VCE at 125 C (temperature sweep of the block at tt). The
+  bottom cascodes (0.6/3 um on a 2.25 V bias) needed a large VGS that grew
+  with temperature. We made them 1/2 um, which keeps c1 between 0.79 and
+  1.00 V.
+- After the cascode bias was raised, the top collectors reached 1.57 V at
+  125 C, above the 1.5 V we allow. The top cascodes were too wide. At 2.5/1 um
+  the worst collector is 1.46 V (``bandgap_op`` at ff_hot).
+- The supply ramp stopped with "timestep too small" inside the npn13G2 that
+  forms vl. The self-heating node stalls at zero current, so every npn13G2
+  runs with ``selft=0``. Self-heating at about 7 uW is under 0.1 K.
+- A strong start-up injector (1/1 um) slammed the loop and drove Q1 hard at
+  -40 C on the fast ramp. It is now 0.5/12 um and injects a few uA.
+- On the 1 ms ramp the core crawled at nA level at ff_hot, -40 C, because the
+  start-up detector on the reference gate turned injection off as soon as the
+  injection itself lifted that gate. The detector is now a 1/20 copy of the
+  reference (0.5/5 um).
+- The start-up loop chattered with a 5 to 10 us period on slow ramps while the
+  supply was too low to hold the core, and the simulator failed at corners
+  that moved with every small change. A 0.34 pF cap_cmim from avdd to the
+  start-up node is now the loop's dominant pole. The core starts at about
+  2.0 V of supply at ss_cold, -40 C. ``bandgap_startup`` passes at every
+  corner and both temperatures with a 0.2 us step on the 1 ms ramp; a 2 us
+  step still fails at ss_cold, -40 C, so the bench keeps 0.2 us.
+- The start-up pull-up drew 92 nA after start at ff, -40 C. At 0.5/80 um it
+  draws 57 nA worst case.
+- vh moved 0.22 % from 3.0 to 3.6 V at ff, 125 C, because the cascode-bias
+  replica sat on vh's branch and its PMOS pair ran out of headroom at 3.0 V.
+  The replica now has a 5 uA branch of its own and vh moves 0.003 %.
+- ibias_op came out 3.6 % high with the sink drains at 1.2 V against a 0.82 V
+  reference. Low W/L output cascodes bring the sink drains near the reference
+  VGS. The error is now 2 %.
+- vh cannot sit at 1.08 V and stay flat with this kit. The flat point is
+  1.045 V (R_H = 31.7 kOhm at 10 uA); at 1.089 V vh rose 24 mV over the
+  temperature range. vh is kept at its flat point, which narrows the ramp
+  window to 0.464 V. The whole sensor still runs at 19.1 MHz at tt
+  (``sense``), because kickback and the comparator delay shift both
+  thresholds outward.
+- A ``meas`` result named ``vptat`` shadowed the node ``v(vptat)`` in later
+  runs of a loop, so some sweep points read as not started. Bench nodes now
+  carry other names.
+
+V-to-I converter and level shifters
+-----------------------------------
+
+- The mirror outputs gave 12.5 uA instead of 50 uA (operating point at tt).
+  The cascode-bias PMOS diode had its bulk on its own drain, which
+  forward-biased the n-well to avdd. The bulk is now on avdd and the output
+  mirrors keep 0.37 V (ss_cold) to 0.48 V (ff_hot) of VSD.
+- R measured 19.4 kOhm with l = 150 um. The rppd model adds 17.5 Ohm per head
+  and its sheet is 259 Ohm/sq, so l is 154.5 um for 20.0 kOhm.
+- ``vi_loop`` printed nothing on its first run. Vectors made by ``let`` live
+  in the current plot, which each new analysis replaces, so results now pass
+  between analyses in ``set`` variables.
+- With test_force tied to a slowly rising dvdd, force_hv flips at
+  dvdd = 0.58 V at ff_hot (0.71 V at tt, 0.80 V at ss_cold). A weaker dvdd
+  detector did not move the ff_hot point, because the input NMOS already
+  overpowers the weak pull-up there. This is still open. With test_force low,
+  force_hv stays below 20 mV in every supply order (``sequencing``).
+- The mirror ratio is 1 % low (49.5 uA for 50 uA at tt) because the follower
+  load diode sits at about 0.93 V of VSD and the outputs at about 0.4 V. It
+  is a gain error only and is left.
+
+Oscillator core
+---------------
+
+- The first comparator took 3.2 ns at 24 mV/ns with a first-stage gain of
+  about 2 (``comparator`` at tt). Its input pair had its body on avdd. The
+  pair now sits in its own well with its body on the tail, at 20/0.5 um, into
+  13.7 kOhm loads.
+- At ff_hot the delay at 12 mV/ns was 7.3 ns and off the a/slope + b line.
+  The second pair ran in triode, because with its body on its source the tail
+  sat only 0.13 V above the mirror load's gate. The second pair's body is now
+  on avdd with a 2/1 um mirror load and a 4/1 um common-source stage. The fit
+  residual is under 0.03 ns at tt and ff_hot.
+- The core alone had no DC solution in ``osc_core``, where ideal current
+  sources drive steering nodes with no DC path. That bench ramps every source
+  from zero over 20 ns and starts with ``uic``. The whole sensor starts from a
+  supply ramp and needs neither.
+- Without Rs the core's force linearity was 1.35 % of span at 16.4 MHz
+  (``osc_core`` at tt, Rs shorted). The loop delay is about 12 ns per period,
+  of which a fixed part near 7 ns does not scale with 1/I. An rppd resistor
+  of about 940 Ohm in series with the ramp capacitor shortens every period by
+  4 Rs C whatever the current and brings linearity to 0.11 % at tt.
+
+Whole sensor
+------------
+
+- Force-mode drift was 2.69 % at tt (``force_drift``), against the
+  specification's 2 %. The frequency fell 2.1 % from 27 to 125 C, because the
+  vl slope of +87 uV/K only tracked rppd's TC and left the rise of the loop
+  delay with temperature uncompensated. We raised the PTAT share of vl (XRS
+  from 139.3 to 156 um, with XRA and XRB restoring 0.581 V at 27 C), which
+  gives +162 uV/K and 1.27 % at tt, 1.01 % at ss_cold and 1.62 % at ff_hot.
+  What remains is mostly supply dependence of the core's fixed delays (up to
+  1.1 % from 3.0 to 3.6 V at ff_hot) and a bow of about 0.5 % at the ends of
+  the temperature range. The 1 % stretch row is still missed.
+- Force linearity read 1.01 % at ss_cold in the first full run. The bench
+  timed its first step while the chain was still starting (3.8 us at ss_cold)
+  and its 0.8 V window ran into the next step at 13 MHz. The steps now start
+  after 5.5 us and ten periods are timed in each, which gives 0.75 % at
+  ss_cold.
+
+Counter in the whole-sensor benches
+-----------------------------------
+
+- The count came out wrong at transient steps of 0.3 ns or more with an
+  adc_bridge band between in_low and in_high. Inside the band the bridge
+  gives X, and Icarus counts X to 1 as an edge. The bridges now use one
+  threshold (0.6 V).
+- A d_cosim model whose vvp file cannot be opened only warns about
+  mismatched port counts and the simulation goes on. The conversion bench
+  therefore gives no count unless done has pulsed.
+- d_cosim does not restart Icarus when a second transient runs in the same
+  ngspice session, so its outputs stay at zero. ``sweep`` runs each
+  temperature in an ngspice process of its own.
