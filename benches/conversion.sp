@@ -47,7 +47,7 @@ meas tran bit9 find v(count9) at=12.25u
 meas tran bit10 find v(count10) at=12.25u
 meas tran bit11 find v(count11) at=12.25u
 meas tran done_high max v(done) from=11.5u to=12.3u
-meas tran osc_period trig v(osc) val=0.6 td=5u rise=1 targ v(osc) val=0.6 td=5u rise=101
+meas tran osc_period trig v(osc) val=0.6 td=5u rise=1 targ v(osc) val=0.6 td=5u rise=51
 
 * A d_cosim model that fails to load only warns, so no done pulse means no count.
 if done_high < 0.6
@@ -58,7 +58,7 @@ end
 let low_bits = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5
 let high_bits = 64*bit6 + 128*bit7 + 256*bit8 + 512*bit9 + 1024*bit10 + 2048*bit11
 let count = floor((low_bits + high_bits) / 1.2 + 0.5)
-let osc_mhz = 100 / osc_period / 1e6
+let osc_mhz = 50 / osc_period / 1e6
 print count osc_mhz
 .endc
 .end

@@ -119,6 +119,10 @@ Counter in the whole-sensor benches
 - A d_cosim model whose vvp file cannot be opened only warns about
   mismatched port counts and the simulation goes on. The conversion bench
   therefore gives no count unless done has pulsed.
+- The first clean-clone CI run lost the count of ``sweep`` at ss_cold,
+  -40 C. A frequency measure over 100 periods from 5 us ran past the end of
+  the run at 12 MHz, and its failure stopped the deck before the count was
+  printed. It now times 50 periods.
 - d_cosim does not restart Icarus when a second transient runs in the same
   ngspice session, so its outputs stay at zero. ``sweep`` runs each
   temperature in an ngspice process of its own.
