@@ -26,11 +26,48 @@ own gain and drift.
 ## Results
 
 Every figure below comes from the schematic (transistors, kit models, estimated
-wire loads), from the sign-off run named in the last column. No block is drawn
-yet, so rows that the specification asks of the extracted core are held to the
-schematic for now and stay open.
+wire loads), from the sign-off run named under the tables. No block is drawn
+yet, so the rows that the specification asks of the extracted core are held to
+the schematic for now and the drawn core stays open in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Bench and figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| main_typical | conversion.count | 70 to 130 counts | 95 | | | met |
+| main_corners | sweep.rise_min | at least 1 count | 23 | 19 | 27 | met |
+| (counts at -40 / 27 / 125 C) | sweep | | 72 / 95 / 125 | 60 / 79 / 106 | 88 / 115 / 150 | |
+| sense_frequency | sense.freq_mhz, 27 C | 14 to 26 MHz | 19.12 | 16.01 | 23.06 | met on the schematic, open for the extracted core |
+| force_drift | force_drift.drift_pct | at most 2 % | 1.27 | 1.01 | 1.62 | met on the schematic, open for the extracted core |
+| force_drift_stretch | force_drift.drift_pct | at most 1 % | 1.27 | 1.01 | 1.62 | missed (stretch) |
+| force_linearity | force_lin.linearity_pct | at most 1 % of span | 0.25 | 0.77 | 0.41 | met |
+| startup | startup.startup_us | at most 20 us | 3.12 | 3.77 | 2.54 | met |
+| supply_current | supply.iavdd_ma, 27 C | at most 1.1 mA | 0.659 | | | met |
+| vi_phase_margin | vi_loop.phase_margin_deg, worst of -40, 27, 125 C | at least 55 deg | 78.7 | 80.5 | 76.7 | met |
+| bandgap_startup | bandgap_startup.started, -40 and 125 C | 1 | 1 | 1 | 1 | met |
+
+The project adds rows of its own on the blocks. All are met at every corner.
+
+| Row | Bench and figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| comparator_delay | comparator.delay_24_ns | at most 3.5 ns | 2.74 | 2.55 | 3.10 |
+| comparator_fixed_delay | comparator.delay_fixed_ns | at most 2.5 ns | 1.68 | 1.58 | 1.91 |
+| osc_core_frequency | osc_core.freq_mhz | 14 to 26 MHz | 18.96 | 17.91 | 19.89 |
+| osc_core_linearity | osc_core.lin_pct | at most 0.7 % of span | 0.11 | 0.20 | 0.49 |
+| force_hv_without_dvdd | sequencing.force_hv_max_dvdd_off | at most 0.3 V | 15 uV | 11 uV | 21 uV |
+| force_hv_dvdd_first | sequencing.force_hv_max_dvdd_first | at most 0.3 V | 13 mV | 16 mV | 9 mV |
+| level_down_duty | sequencing.down_duty_pct | 45 to 55 % | 51.1 | 51.4 | 51.0 |
+| vi_supply_rejection | vi_loop.ich_supply_ppm | within 1000 ppm | -163 | -181 | -160 |
+| bandgap_vptat | bandgap_op.vptat, 27 C | 0.95 to 1.05 V | 1.001 | 1.000 | 1.001 |
+| bandgap_vh_flat | bandgap_op.vh_span_mv | at most 5 mV | 1.6 | 3.1 | 2.1 |
+| bandgap_vce_min | bandgap_op.vce_min | at least 0.3 V | 0.57 | 0.45 | 0.59 |
+| bandgap_vce_max | bandgap_op.vce_max | at most 1.2 V | 0.96 | 1.00 | 0.85 |
+| bandgap_collector | bandgap_op.vc_max | at most 1.5 V | 1.35 | 1.29 | 1.46 |
+
+All figures are from one run of `.ci/run` (`make test`, which runs
+`signoff run signoff/snaptherm.toml`) on a clean clone of commit adeef98, and
+all come from the schematic. The corners are tt (3.3 V, 27 C), ss_cold
+(ss, 3.0 V, -40 C, resistors, capacitors and bipolars at wcs) and ff_hot
+(ff, 3.6 V, 125 C, bcs). The planted fault (`tests/faults/miller_cap_slip.patch`,
+a Miller capacitor drawn 2.6 um on a side) is caught by vi_phase_margin.
 
 The rows of the model, the counter bench and the counter flow have no figure
 yet; they stand in `signoff/pending` with the parts that will bring them.
@@ -85,7 +122,10 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI_TIME
+CI took 24 min 44 s on the 8-core machine, of which `make test` took 1482 s
+(the run named under the results). The longest benches are the whole-sensor
+conversion and force linearity at about 10 minutes each; force_drift and sweep
+run their temperatures as separate ngspice processes side by side.
 
 ## Documents
 
