@@ -80,17 +80,17 @@ def main(bench):
     body = (ROOT / deck).read_text().split("\n", 1)[1]
     spiceinit = find_spiceinit(run_dir).read_text()
 
-    # d_cosim cannot restart Icarus within one ngspice session, and one
-    # temperature a process also runs them side by side.
+    # d_cosim cannot restart Icarus within one ngspice session, so each
+    # temperature gets a process of its own, and they run side by side.
     jobs = {}
     for temp in temps:
         folder = run_dir / f"temp_{temp_label(temp)}"
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit)
         (folder / "run.sp").write_text(build_deck(header, netlist, body, temp))
-        log = open(folder / "run.log", "w")
-        jobs[temp] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), folder)
+        with open(folder / "run.log", "w") as log:
+            jobs[temp] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT), folder)
 
     figures_by_temp = {}
     for temp, (process, folder) in jobs.items():
