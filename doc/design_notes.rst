@@ -103,6 +103,10 @@ Whole sensor
   What remains is mostly supply dependence of the core's fixed delays (up to
   1.1 % from 3.0 to 3.6 V at ff_hot) and a bow of about 0.5 % at the ends of
   the temperature range. The 1 % stretch row is still missed.
+- ``force_drift`` first swept the supply through fixed levels and never
+  used the corner's own supply, so the sign-off runner refused it. It now
+  starts at the corner's supply and steps to the other two of 3.0, 3.3 and
+  3.6 V, with one ngspice process per temperature.
 - Force linearity read 1.01 % at ss_cold in the first full run. The bench
   timed its first step while the chain was still starting (3.8 us at ss_cold)
   and its 0.8 V window ran into the next step at 13 MHz. The steps now start
