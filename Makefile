@@ -1,12 +1,14 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/snaptherm.toml
+OSC_CONFIG := signoff/snaptherm_osc.toml
+EXPLORE := benches/explore/explore.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
 
 RTL := rtl/snaptherm_counter.sv
 COSIM_SHELL := benches/cosim/snaptherm_counter_cosim.sv
 
-.PHONY: all rtl benches sim test pytest signoff pending clean
+.PHONY: all rtl sim test pytest signoff pending clean
 
 all: rtl
 
@@ -22,26 +24,46 @@ sim: rtl
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt | tee build/conversion_tt.txt
 	@grep -q "count=" build/conversion_tt.txt
 
+# DRAWN OSCILLATOR CORE
+.PHONY: layout layout_png
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) layout/snaptherm_osc.py build/layout/snaptherm_osc.gds
+
+layout_png: layout
+	$(PYTHON_EXE) layout/plot_osc.py build/layout/snaptherm_osc.gds doc/layout_osc.png
+
 # TESTS AND WHOLE SIGN-OFF
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run even when the first one fails.
+signoff: rtl layout
+	status=0; \
+	$(SIGNOFF) run $(OSC_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending
 
+# DESIGN RUNS OUTSIDE CI
+.PHONY: supply_split crossings
+SPLIT_OUT := build/supply_split
+
+# Sensing at 125 C, tt, with one block group at a time dropped to 3.0 V.
+supply_split:
+	mkdir -p $(SPLIT_OUT)
+	$(SIGNOFF) sim $(EXPLORE) supply_split --corner tt --at temp=125 --out $(SPLIT_OUT)/nominal | tee $(SPLIT_OUT)/nominal.txt
+	$(SIGNOFF) sim $(EXPLORE) supply_split --corner tt --at temp=125 --at vbg=3.0 --out $(SPLIT_OUT)/bandgap | tee $(SPLIT_OUT)/bandgap.txt
+	$(SIGNOFF) sim $(EXPLORE) supply_split --corner tt --at temp=125 --at vvi=3.0 --out $(SPLIT_OUT)/vi | tee $(SPLIT_OUT)/vi.txt
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+crossings:
+	scripts/crossings $(EXPLORE) build/crossings
+
 clean:
 	rm -rf build
-
-# GENERATED BENCH DECKS
-benches: benches/comparator.sp benches/osc_core.sp
-
-benches/comparator.sp: scripts/gen_comparator_bench.py
-	$(PYTHON) $< $@
-
-benches/osc_core.sp: scripts/gen_osc_core_bench.py
-	$(PYTHON) $< $@

@@ -19,6 +19,15 @@ Lbreak opout fgate 1e6
 Cinject inject fgate 1
 Vinject inject 0 dc 0 ac 1
 
+* FOLLOWER REPLICA ON OPOUT
+* The inductor opens opout at AC, so a copy of the follower with its resistor
+* and drain diode loads it as in the closed loop. It runs from a supply of its
+* own to keep its current out of iavdd_ua.
+Vrep avdd_rep 0 {vdd-supply_drop}
+XMFR fdrain_rep opout vfb_rep 0 sg13_hv_nmos w=45u l=0.6u ng=4 as=13.5p ad=13.5p ps=92.4u pd=92.4u
+XR1R vfb_rep 0 0 rppd w=2u l=154.5u b=0
+XMDR fdrain_rep fdrain_rep avdd_rep avdd_rep sg13_hv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=82.4u pd=82.4u
+
 * LOADS
 * ramp switch, resistor sets the pin near 1 V
 Vich ich ich_m 0
@@ -75,7 +84,9 @@ reset
 op
 let i_out_ua = i(Vich)*1e6
 let iavdd_ua = -i(Vavdd)*1e6
+let ich_idis_ratio = i(Vich)/i(Vidis)
 set i_out_ua = $&i_out_ua
+set ich_idis_ratio = $&ich_idis_ratio
 set iavdd_ua = $&iavdd_ua
 set ich_full = $&i(Vich)
 alterparam supply_drop=0.3
@@ -90,6 +101,7 @@ let ugf_0v7 = $ugf_0v7
 let ugf_1v4 = $ugf_1v4
 let i_out_ua = $i_out_ua
 let iavdd_ua = $iavdd_ua
+let ich_idis_ratio = $ich_idis_ratio
 
 let phase_margin_deg = pm_0v7
 if pm_1v4 < pm_0v7
@@ -105,6 +117,7 @@ echo "pm_1v4 = $&pm_1v4"
 echo "ugf_mhz = $&ugf_mhz"
 echo "i_out_ua = $&i_out_ua"
 echo "iavdd_ua = $&iavdd_ua"
+echo "ich_idis_ratio = $&ich_idis_ratio"
 echo "ich_supply_ppm = $&ich_supply_ppm"
 .endc
 .end

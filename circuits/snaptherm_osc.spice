@@ -48,7 +48,6 @@ XBIAS avdd ibias_cmp snaptherm_osc_bias
 * The series resistor steps the ramp by 2 I Rs at each turn, taking 4 Rs C off the period and cancelling the fixed part of the loop delay.
 XRS ramp top vss rppd w=2u l=7u b=0 $ about 940 Ohm, cancels about 9 ns of loop delay
 XCR top vss cap_cmim w=40.1u l=40.1u $ 2.42 pF, centres 19 MHz at tt with the comparator delay
-CWRAMP ramp vss 50f $ wire load estimate
 
 * dummy node held near mid ramp
 XMDB nb2 ibias_cmp avdd avdd sg13_hv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ mirror, 10 uA into the bias stack
@@ -75,8 +74,6 @@ XCMPL vl ramp icmp_l ibias_cmp set avdd vss snaptherm_osc_comparator
 * The switches take inverted latch outputs, so both are briefly on at a transition and the sources never open.
 XNORQ reset qb q avdd vss snaptherm_osc_nor
 XNORQB set q qb avdd vss snaptherm_osc_nor
-CWQ q vss 20f $ wire load estimate
-CWQB qb vss 20f $ wire load estimate
 XDRVC qb chg avdd vss snaptherm_osc_inv
 XDRVD q dis avdd vss snaptherm_osc_inv
 XDRVO qb osc_hv avdd vss snaptherm_osc_inv

@@ -113,6 +113,61 @@ Whole sensor
   after 5.5 us and ten periods are timed in each, which gives 0.75 % at
   ss_cold.
 
+Block benches and mismatch
+--------------------------
+
+- The comparator decks first failed with "unknown subckt
+  snaptherm_osc_bias". The sign-off pulls in a cell's file only when the cell
+  itself is instantiated, so ``comparator`` and ``comparator_offset`` keep an
+  unpowered ``snaptherm_osc`` instance.
+- In the plain decks ``v(x$s.rh)`` read as ``v(x)``, because ngspice takes
+  ``$s.rh`` as one variable name. ``v(xs{$s}.rh)`` works.
+- The first offset-drift figure removed the trim line from the offsets
+  alone and missed the curvature that a linear drift gives in a frequency
+  proportional to T over the window. Each shift is now scaled by the absolute
+  temperature before the 30/110 C line is removed (worst 0.043 to 0.084 C).
+- ``--samples 8`` on ``bandgap_op`` ran only the nominal case until the rows
+  with ``samples`` existed, since only those rows are sampled.
+- Every device type draws mismatch in these runs (``mismatch_devices``,
+  eight samples): sg13_hv NMOS and PMOS pairs 9.1 and 8.5 mV sigma at 1/1 um,
+  rppd 0.98 % at 1/10 um, cap_cmim 0.19 % at 10/10 um, unit npn13G2 6.0 mV at
+  tt.
+- vptat spreads 6.8 % sigma with mismatch (``bandgap_op``, eight samples),
+  not the 4 % of a single delta-VBE pair, because the stacked core has two
+  pairs. Sample 2 is 13.7 % high, which puts vptat near 1.51 V at 125 C,
+  above the 1.4 V top of the force range. The V-to-I converter's headroom at
+  that input and the model's trim rows must cover it.
+- With mismatch the span of vh over temperature reaches 21 to 25 mV against
+  1.6 mV nominal. The tilt is mostly linear, and the two-point trim removes
+  it.
+
+Core supply
+-----------
+
+- The sensing frequency fell 0.84 % from 3.3 to 3.0 V at 125 C, tt
+  (``sense``). A run with each block on its own supply
+  (``benches/explore/supply_split.sp``, ``make supply_split``) put all of it
+  in the oscillator core. In the core alone the turnaround of the ramp came
+  64 to 69 ps later per end at 3.0 V. Moving only the latch and drivers to a
+  fixed supply left -0.57 %, and upsizing them fourfold left -0.47 %,
+  because the comparators' gain stages and output inverters sit on the same
+  supply and their edges set the latch's timing. We now run the whole core
+  from vreg, 2.72 V from a low-dropout regulator (``snaptherm_reg``) that
+  takes vh as its reference. The shift is 0.03 to 0.04 % at tt, ss and ff,
+  -40 and 125 C (``supply_sense``).
+- The first regulator mirrored the pass current from a diode fed by a
+  low-gain amplifier. It moved vreg 19 mV per 0.3 V of supply, because the
+  pass device's output conductance was left to a loop gain of about 50. The
+  NMOS-input amplifier with a PMOS load on avdd (finding VR1 of the design
+  review) holds it within 0.5 mV.
+- With a 1.5 pF Miller capacitor the regulator had 53 deg of phase margin at
+  100 uA and -40 C at ff (``reg_loop``). 2.5 pF gives at least 64 deg.
+- The dummy-node follower sinks and sources the steered current in turn, so
+  vreg carries a 45 mV triangle at the oscillator frequency. With that
+  follower on avdd the ripple was 24 mV, but the core would need a second
+  supply pin. The frequency moved the same 0.02 to 0.03 % for a 0.3 V supply
+  step either way, so the core keeps one supply pin.
+
 Counter in the whole-sensor benches
 -----------------------------------
 

@@ -141,3 +141,111 @@ and stands in ``signoff/pending``.
        core alone went from 1.35 % to 0.11 % of span at tt.
      - ``osc_core`` (project row ``osc_core_linearity``, with and without Rs
        in the design notes); ``force_lin`` at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads it and run outside CI on the
+project's own decks, with probes added where a node was needed. RC1 to RC5
+are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RC1
+     - Sensing at 125 C, tt: 25.107 MHz at 3.0 V against 25.320 MHz at
+       3.3 V (-0.84 %). A part trimmed at 3.3 V and read at 3.0 V errs by
+       about 3.5 C.
+     - serious
+     - A run with each block on its own supply put all of it in the
+       oscillator core (bandgap -0.004 %, V-to-I -0.02 %, core -0.82 %).
+       The core's turnaround came 64 to 69 ps later per end at 3.0 V, spread
+       over the comparator outputs, the latch and the drivers. The core now
+       runs from vreg, 2.72 V from a new regulator (``snaptherm_reg``).
+       The shift is now 0.03 to 0.04 % at tt, ss and ff.
+     - project row ``sense_supply_shift`` (at most 0.25 %, every corner,
+       -40 and 125 C); ``force_drift``
+   * - RC2
+     - vh and vl ripple 6.7 and 3.8 mV peak to peak with the ramp, so the
+       window at the crossings differs from the DC one by an amount that
+       can move with frequency.
+     - minor
+     - Measured at the crossings over the force range (see the figure
+       ``force_lin.window_change_pct``); fix only if its change exceeds
+       0.1 % of the window.
+     - ``force_lin``
+   * - RC3
+     - vi_loop left the op-amp output unloaded at the loop break, so the
+       phase margin read 0.8 to 0.9 deg high.
+     - minor
+     - A replica follower and resistor now load the op-amp side of the
+       break.
+     - ``vi_loop`` (row ``vi_phase_margin``)
+   * - RC4
+     - A whole-sensor microsecond costs about 18 CPU-seconds, and a third
+       to a half of each run was simulated start-up; CI took 165
+       CPU-minutes, over 80 minutes on two cores.
+     - serious
+     - Benches that do not judge start-up begin settled, and .ci/run prints
+       its CPU time.
+     - CI's CPU time in the README
+   * - RC5
+     - Two benches were written by Python generators.
+     - minor
+     - Plain decks with a parameterised test subcircuit.
+     - ``comparator``, ``osc_core``
+
+Review of the core supply regulator
+-----------------------------------
+
+The regulator of RC1 adds a block, a rail and a loop, so its plan was
+reviewed before it was built by a reviewer who saw only the specification
+and the plan. The reviewer worked the cases by hand and in small ngspice
+decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - VR1
+     - The planned PMOS-input amplifier cannot lift the pass gate above its
+       own tail node (about 2.3 V), so vreg followed avdd: 2.709, 2.831 and
+       3.329 V at 3.0, 3.3 and 3.6 V (tt, 27 C, 250 uA).
+     - serious
+     - NMOS input pair with a PMOS mirror load on avdd, feedback on the
+       diode side. vreg now moves under 0.5 mV over the supply range.
+     - ``reg_loop`` (rows ``reg_line``, ``reg_level``)
+   * - VR2
+     - A loop broken at the pass gate, across the Miller capacitor, reports
+       -57 to -64 deg for a loop that has 61 to 72 deg.
+     - serious
+     - The loop is broken at the divider's input, which the regulator
+       brings out as its own sense pin, wired to vreg at the core.
+     - ``reg_loop`` (row ``reg_phase_margin``)
+   * - VR3
+     - The pass device's gm is 0.6 to 1.3 mS, so the output pole sits at
+       4.6 to 10 MHz, two to three times lower than planned, and the margin
+       at light load falls near 45 deg with a faster amplifier.
+     - minor
+     - Miller capacitor of 2.5 pF. Worst margin 64 deg at 100 uA over the
+       corners and -40 to 125 C.
+     - ``reg_loop`` at every corner, 100 and 400 uA
+   * - VR4
+     - Before the bias runs vreg sat at 1.8 to 3.0 V, so the start-up row
+       passes even if the regulator never settles, and nothing limited its
+       level or line regulation.
+     - minor
+     - Rows on the level, the line regulation and vreg after start-up.
+     - ``reg_level``, ``reg_line``, ``reg_startup_low``,
+       ``reg_startup_high``
