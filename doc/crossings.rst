@@ -1,0 +1,155 @@
+Crossings
+=========
+
+Each block's shortest bench was run once, outside CI, at the crossings of the
+specification's ranges, with ``make crossings`` on commit 30e3894 (schematic
+of every block, the oscillator core with its wire-load estimates removed).
+The corners are defined in ``benches/explore/explore.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Passives
+     - Supply
+     - Temperature
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - -40 C
+   * - ss_hot_low
+     - ss
+     - wcs
+     - 3.0 V
+     - 125 C
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 3.0 V
+     - 125 C
+   * - ff_cold_high
+     - ff
+     - bcs
+     - 3.6 V
+     - -40 C
+   * - ss_fast_passives
+     - ss
+     - bcs
+     - 3.0 V
+     - -40 C
+   * - ff_slow_passives
+     - ff
+     - wcs
+     - 3.6 V
+     - 125 C
+
+The benches were bandgap_op, vi_loop, reg_loop, comparator, osc_core and
+sequencing. No run failed and every row that they print was met at every
+crossing, so no case was added as a row. The rows as printed:
+
+.. code-block:: text
+
+   row bandgap_collector, met on the schematic: 1.29399 V (at most 1.5) at ss_cold
+   row bandgap_collector, met on the schematic: 1.30246 V (at most 1.5) at ff_cold_high
+   row bandgap_collector, met on the schematic: 1.30975 V (at most 1.5) at ss_fast_passives
+   row bandgap_collector, met on the schematic: 1.42871 V (at most 1.5) at ff_slow_passives
+   row bandgap_collector, met on the schematic: 1.43679 V (at most 1.5) at ss_hot_low
+   row bandgap_collector, met on the schematic: 1.44856 V (at most 1.5) at ff_hot_low
+   row bandgap_vce_max, met on the schematic: 0.815518 V (at most 1.2) at ss_hot_low
+   row bandgap_vce_max, met on the schematic: 0.836228 V (at most 1.2) at ff_slow_passives
+   row bandgap_vce_max, met on the schematic: 0.837912 V (at most 1.2) at ff_hot_low
+   row bandgap_vce_max, met on the schematic: 0.991368 V (at most 1.2) at ss_fast_passives
+   row bandgap_vce_max, met on the schematic: 0.993607 V (at most 1.2) at ff_cold_high
+   row bandgap_vce_max, met on the schematic: 1.00252 V (at most 1.2) at ss_cold
+   row bandgap_vce_min, met on the schematic: 0.448126 V (at least 0.3) at ss_cold
+   row bandgap_vce_min, met on the schematic: 0.463446 V (at least 0.3) at ff_cold_high
+   row bandgap_vce_min, met on the schematic: 0.470742 V (at least 0.3) at ss_fast_passives
+   row bandgap_vce_min, met on the schematic: 0.585507 V (at least 0.3) at ff_hot_low
+   row bandgap_vce_min, met on the schematic: 0.597028 V (at least 0.3) at ss_hot_low
+   row bandgap_vce_min, met on the schematic: 0.597413 V (at least 0.3) at ff_slow_passives
+   row bandgap_vh_flat, met on the schematic: 2.09 mV (at most 5) at ff_cold_high
+   row bandgap_vh_flat, met on the schematic: 2.1 mV (at most 5) at ff_hot_low
+   row bandgap_vh_flat, met on the schematic: 2.12 mV (at most 5) at ss_fast_passives
+   row bandgap_vh_flat, met on the schematic: 3.1 mV (at most 5) at ff_slow_passives
+   row bandgap_vh_flat, met on the schematic: 3.1 mV (at most 5) at ss_cold
+   row bandgap_vh_flat, met on the schematic: 3.1 mV (at most 5) at ss_hot_low
+   row bandgap_vh_spread, met on the schematic: 1.08352 V (at least 0.98, at most 1.12) at ss_fast_passives temp=27 sample 2; 8 values from 1.0205 to 1.0835
+   row bandgap_vh_spread, met on the schematic: 1.0837 V (at least 0.98, at most 1.12) at ff_hot_low temp=27 sample 2; 8 values from 1.0203 to 1.0837
+   row bandgap_vh_spread, met on the schematic: 1.08371 V (at least 0.98, at most 1.12) at ff_cold_high temp=27 sample 2; 8 values from 1.0203 to 1.0837
+   row bandgap_vh_spread, met on the schematic: 1.09258 V (at least 0.98, at most 1.12) at ss_cold temp=27 sample 2; 8 values from 1.0288 to 1.0926
+   row bandgap_vh_spread, met on the schematic: 1.09258 V (at least 0.98, at most 1.12) at ss_hot_low temp=27 sample 2; 8 values from 1.0288 to 1.0926
+   row bandgap_vh_spread, met on the schematic: 1.09279 V (at least 0.98, at most 1.12) at ff_slow_passives temp=27 sample 2; 8 values from 1.0286 to 1.0928
+   row bandgap_vptat, met on the schematic: 1.00046 V (at least 0.95, at most 1.05) at ss_cold temp=27
+   row bandgap_vptat, met on the schematic: 1.00046 V (at least 0.95, at most 1.05) at ss_hot_low temp=27
+   row bandgap_vptat, met on the schematic: 1.00047 V (at least 0.95, at most 1.05) at ff_slow_passives temp=27
+   row bandgap_vptat, met on the schematic: 1.0006 V (at least 0.95, at most 1.05) at ff_hot_low temp=27
+   row bandgap_vptat, met on the schematic: 1.00061 V (at least 0.95, at most 1.05) at ss_fast_passives temp=27
+   row bandgap_vptat, met on the schematic: 1.00064 V (at least 0.95, at most 1.05) at ff_cold_high temp=27
+   row bandgap_vptat_spread, met on the schematic: 1.13522 V (at least 0.8, at most 1.2) at ss_fast_passives temp=27 sample 2; 8 values from 0.93644 to 1.1352
+   row bandgap_vptat_spread, met on the schematic: 1.13637 V (at least 0.8, at most 1.2) at ff_hot_low temp=27 sample 2; 8 values from 0.93632 to 1.1364
+   row bandgap_vptat_spread, met on the schematic: 1.1364 V (at least 0.8, at most 1.2) at ff_cold_high temp=27 sample 2; 8 values from 0.93636 to 1.1364
+   row bandgap_vptat_spread, met on the schematic: 1.13734 V (at least 0.8, at most 1.2) at ss_cold temp=27 sample 2; 8 values from 0.93601 to 1.1373
+   row bandgap_vptat_spread, met on the schematic: 1.13734 V (at least 0.8, at most 1.2) at ss_hot_low temp=27 sample 2; 8 values from 0.93601 to 1.1373
+   row bandgap_vptat_spread, met on the schematic: 1.13858 V (at least 0.8, at most 1.2) at ff_slow_passives temp=27 sample 2; 8 values from 0.93592 to 1.1386
+   row comparator_delay, met on the schematic: 2.49938 ns (at most 3.5) at ff_cold_high
+   row comparator_delay, met on the schematic: 2.54847 ns (at most 3.5) at ss_cold
+   row comparator_delay, met on the schematic: 2.6267 ns (at most 3.5) at ss_fast_passives
+   row comparator_delay, met on the schematic: 3.002 ns (at most 3.5) at ff_slow_passives
+   row comparator_delay, met on the schematic: 3.08624 ns (at most 3.5) at ff_hot_low
+   row comparator_delay, met on the schematic: 3.14951 ns (at most 3.5) at ss_hot_low
+   row comparator_fixed_delay, met on the schematic: 1.51019 ns (at most 2.5) at ff_cold_high
+   row comparator_fixed_delay, met on the schematic: 1.55061 ns (at most 2.5) at ss_fast_passives
+   row comparator_fixed_delay, met on the schematic: 1.58598 ns (at most 2.5) at ss_cold
+   row comparator_fixed_delay, met on the schematic: 1.90815 ns (at most 2.5) at ff_hot_low
+   row comparator_fixed_delay, met on the schematic: 2.07196 ns (at most 2.5) at ss_hot_low
+   row comparator_fixed_delay, met on the schematic: 2.22222 ns (at most 2.5) at ff_slow_passives
+   row force_hv_dvdd_first, met on the schematic: 0.00888085 V (at most 0.3) at ff_hot_low
+   row force_hv_dvdd_first, met on the schematic: 0.008972964 V (at most 0.3) at ff_slow_passives; 2 values from 0.008973 to 0.008973
+   row force_hv_dvdd_first, met on the schematic: 0.0116122 V (at most 0.3) at ss_hot_low; 2 values from 0.011612 to 0.011612
+   row force_hv_dvdd_first, met on the schematic: 0.012861 V (at most 0.3) at ff_cold_high; 2 values from 0.012861 to 0.012861
+   row force_hv_dvdd_first, met on the schematic: 0.01590072 V (at most 0.3) at ss_cold; 2 values from 0.015901 to 0.015901
+   row force_hv_dvdd_first, met on the schematic: 0.0160048 V (at most 0.3) at ss_fast_passives; 2 values from 0.016005 to 0.016005
+   row force_hv_without_dvdd, met on the schematic: 1.11706e-05 V (at most 0.3) at ff_cold_high; 2 values from 1.1171e-05 to 1.1171e-05
+   row force_hv_without_dvdd, met on the schematic: 1.118284e-05 V (at most 0.3) at ss_fast_passives; 2 values from 1.1183e-05 to 1.1183e-05
+   row force_hv_without_dvdd, met on the schematic: 1.11829e-05 V (at most 0.3) at ss_cold; 2 values from 1.1183e-05 to 1.1183e-05
+   row force_hv_without_dvdd, met on the schematic: 1.93886e-05 V (at most 0.3) at ff_hot_low; 2 values from 1.9389e-05 to 1.9389e-05
+   row force_hv_without_dvdd, met on the schematic: 2.05995e-05 V (at most 0.3) at ff_slow_passives; 2 values from 2.0599e-05 to 2.06e-05
+   row force_hv_without_dvdd, met on the schematic: 2.12573e-05 V (at most 0.3) at ss_hot_low; 2 values from 2.1257e-05 to 2.1257e-05
+   row level_down_duty, met on the schematic: 51.0489 % (at least 45, at most 55) at ff_slow_passives
+   row level_down_duty, met on the schematic: 51.0505 % (at least 45, at most 55) at ff_hot_low
+   row level_down_duty, met on the schematic: 51.0981 % (at least 45, at most 55) at ss_hot_low
+   row level_down_duty, met on the schematic: 51.174 % (at least 45, at most 55) at ff_cold_high
+   row level_down_duty, met on the schematic: 51.4013 % (at least 45, at most 55) at ss_fast_passives
+   row level_down_duty, met on the schematic: 51.405 % (at least 45, at most 55) at ss_cold
+   row osc_core_frequency, met on the schematic: 17.3083 MHz (at least 14, at most 26) at ss_hot_low
+   row osc_core_frequency, met on the schematic: 17.9642 MHz (at least 14, at most 26) at ff_slow_passives
+   row osc_core_frequency, met on the schematic: 18.3188 MHz (at least 14, at most 26) at ss_cold
+   row osc_core_frequency, met on the schematic: 19.9697 MHz (at least 14, at most 26) at ff_hot_low
+   row osc_core_frequency, met on the schematic: 20.7087 MHz (at least 14, at most 26) at ss_fast_passives
+   row osc_core_frequency, met on the schematic: 21.471 MHz (at least 14, at most 26) at ff_cold_high
+   row osc_core_linearity, met on the schematic: 0.126446 % of span (at most 0.7) at ss_hot_low
+   row osc_core_linearity, met on the schematic: 0.14104 % of span (at most 0.7) at ff_slow_passives
+   row osc_core_linearity, met on the schematic: 0.169108 % of span (at most 0.7) at ss_fast_passives
+   row osc_core_linearity, met on the schematic: 0.217089 % of span (at most 0.7) at ff_cold_high
+   row osc_core_linearity, met on the schematic: 0.305413 % of span (at most 0.7) at ss_cold
+   row osc_core_linearity, met on the schematic: 0.484711 % of span (at most 0.7) at ff_hot_low
+   row vi_mirror_ratio, met on the schematic: 1.00678 (at least 0.95, at most 1.05) at ss_hot_low sample 8; 8 values from 0.99518 to 1.0068
+   row vi_mirror_ratio, met on the schematic: 1.00685 (at least 0.95, at most 1.05) at ff_hot_low sample 8; 8 values from 0.99539 to 1.0069
+   row vi_mirror_ratio, met on the schematic: 1.00699 (at least 0.95, at most 1.05) at ss_fast_passives sample 8; 8 values from 0.99372 to 1.007
+   row vi_mirror_ratio, met on the schematic: 1.00706 (at least 0.95, at most 1.05) at ff_slow_passives sample 8; 8 values from 0.99497 to 1.0071
+   row vi_mirror_ratio, met on the schematic: 1.00728 (at least 0.95, at most 1.05) at ss_cold sample 8; 8 values from 0.99295 to 1.0073
+   row vi_mirror_ratio, met on the schematic: 1.00737 (at least 0.95, at most 1.05) at ff_cold_high sample 8; 8 values from 0.99343 to 1.0074
+   row vi_phase_margin, met on the schematic: 74.7928 deg (at least 55) at ss_fast_passives temp=125; 3 values from 74.793 to 79.357
+   row vi_phase_margin, met on the schematic: 75.5165 deg (at least 55) at ff_hot_low temp=125; 3 values from 75.516 to 80.379
+   row vi_phase_margin, met on the schematic: 75.6491 deg (at least 55) at ff_cold_high temp=125; 3 values from 75.649 to 80.548
+   row vi_phase_margin, met on the schematic: 79.6713 deg (at least 55) at ss_cold temp=125; 3 values from 79.671 to 85.727
+   row vi_phase_margin, met on the schematic: 79.6713 deg (at least 55) at ss_hot_low temp=125; 3 values from 79.671 to 85.727
+   row vi_phase_margin, met on the schematic: 80.7606 deg (at least 55) at ff_slow_passives temp=125; 3 values from 80.761 to 87.248
+   row vi_supply_rejection, met on the schematic: -120.235 ppm (at least -1000, at most 1000) at ff_slow_passives
+   row vi_supply_rejection, met on the schematic: -128.314 ppm (at least -1000, at most 1000) at ss_hot_low
+   row vi_supply_rejection, met on the schematic: -180.613 ppm (at least -1000, at most 1000) at ss_cold
+   row vi_supply_rejection, met on the schematic: -185.775 ppm (at least -1000, at most 1000) at ff_hot_low
+   row vi_supply_rejection, met on the schematic: -228.835 ppm (at least -1000, at most 1000) at ff_cold_high
+   row vi_supply_rejection, met on the schematic: -277.887 ppm (at least -1000, at most 1000) at ss_fast_passives
