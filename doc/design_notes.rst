@@ -168,6 +168,27 @@ Core supply
   supply pin. The frequency moved the same 0.02 to 0.03 % for a 0.3 V supply
   step either way, so the core keeps one supply pin.
 
+Drawn oscillator core
+---------------------
+
+The core is 5983 um2 with 190 fF of extracted wiring. The ramp carries 20 fF
+against the 50 fF estimate. osc_core gives 19.33, 18.34 and 20.19 MHz on the
+extracted netlist at tt, ss_cold and ff_hot, against 19.32, 18.32 and 20.18 MHz
+on the schematic (``signoff run signoff/snaptherm_osc.toml``).
+
+- A one-cut via stack from Metal1 to Metal3 leaves 0.058 um2 of Metal2,
+  under the 0.144 um2 minimum (M2.d). Every stack now gets a 0.3 by 0.5 um
+  patch on each middle layer.
+- Four ptap1 strips left a 0.04 um Metal1 notch at the ring corners (M1.b).
+  A continuous Metal1 ring is drawn over the tap metal.
+- The first LVS found three extra nets. The qb track spanned only the drivers,
+  and the nb2 wire stopped beside the follower's gate via. Both were extended.
+- Thick-oxide boxes came within 0.27 um of the side substrate taps (TGO.b),
+  a side tap strip ran into a comparator ring's tap (Cnt.b), and two via
+  patches came too close to neighbouring wires (M3.b, M2.b). The taps were
+  moved to the block edges, the strip ends 1.5 um short of the ring, and the
+  patches and one track were moved.
+
 Counter in the whole-sensor benches
 -----------------------------------
 

@@ -94,11 +94,22 @@ yet; they stand in `signoff/pending` with the parts that will bring them.
 |---|---|---|
 | snaptherm_bandgap | circuits/snaptherm_bandgap.spice | stacked-VBE core, start-up, vptat, vh, vl, bias sinks |
 | snaptherm_vi | circuits/snaptherm_vi.spice | force select, Miller op-amp, follower, 20 kOhm rppd, cascoded mirrors |
-| snaptherm_osc | circuits/snaptherm_osc.spice | steering switches, ramp capacitor with Rs, two comparators, SR latch |
+| snaptherm_reg | circuits/snaptherm_reg.spice | low-dropout regulator, vreg = 2.72 V from vh, supply of the oscillator core |
+| snaptherm_osc | circuits/snaptherm_osc.spice | steering switches, ramp capacitor with Rs, two comparators, SR latch, runs from vreg |
 | snaptherm_level_up | circuits/snaptherm_level_up.spice | test_force to force_hv, held low while dvdd is absent |
 | snaptherm_level_down | circuits/snaptherm_level_down.spice | osc_hv to osc at 1.2 V |
 | snaptherm | circuits/snaptherm.spice | top level of the analog blocks, with wire load estimates |
 | snaptherm_counter | rtl/snaptherm_counter.sv | conversion counter, synchronisers, validity check, divide by four |
+
+The oscillator core is drawn by `layout/snaptherm_osc.py`, a KLayout script
+that places the kit's PCells by hand (common-centroid input pairs with
+dummies, interdigitated loads and mirrors, guard rings, the comparators placed
+symmetrically about the ramp node). `make layout` writes
+`build/layout/snaptherm_osc.gds`, and `signoff/snaptherm_osc.toml` signs it off
+on its own: DRC, LVS and the osc_core bench on the extracted netlist. The
+picture `doc/layout_osc.png` is made by `make layout_png`.
+
+![Drawn oscillator core](doc/layout_osc.png)
 
 The whole-sensor benches run the counter RTL inside ngspice through d_cosim
 and Icarus (`benches/cosim/`), with WINDOW = 100 for 5 us conversions.
@@ -107,14 +118,18 @@ and Icarus (`benches/cosim/`), with WINDOW = 100 for 5 us conversions.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which
 is a required tool of this project), ngspice 45 with the IHP SG13G2 PDK under
-`$PDK_ROOT`, Icarus Verilog, GNU make and Python 3 with numpy and pytest.
+`$PDK_ROOT`, Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE`), GNU make and time,
+and Python 3 with numpy and pytest.
 `.ci/run` installs the Debian packages and runs the same commands on a fresh
 machine.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the counter for d_cosim and runs the typical conversion; prints its count |
-| `make test` | runs the Python tests and the whole sign-off, `signoff run signoff/snaptherm.toml` |
+| `make layout` | draws the oscillator core into build/layout/snaptherm_osc.gds |
+| `make test` | draws the core, runs the Python tests and both sign-off configurations, `signoff/snaptherm_osc.toml` and `signoff/snaptherm.toml` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make supply_split` | sensing at 125 C with one block group at a time on 3.0 V, outside CI |
 | `make pending` | prints the open items |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
@@ -131,5 +146,6 @@ run their temperatures as separate ngspice processes side by side.
 
 - `doc/design_review.rst` holds the review of the plan and the test that
   covers each finding.
+- `doc/crossings.rst` records the crossing runs.
 - `doc/design_notes.rst` keeps the design failures met while building, with
   their cause and fix.
