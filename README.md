@@ -25,52 +25,73 @@ own gain and drift.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, kit models, estimated
-wire loads), from the sign-off run named under the tables. No block is drawn
-yet, so the rows that the specification asks of the extracted core are held to
-the schematic for now and the drawn core stays open in `signoff/pending`.
+The table below is the one that `signoff run signoff/snaptherm.toml` wrote
+(`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
+commit 888930f. Every figure in it comes from the schematic: transistors, kit
+models and estimated wire loads between blocks. The oscillator core is drawn
+and signed off on its own (`signoff/snaptherm_osc.toml`, same run: zero DRC
+errors, LVS match, osc_core on the extracted netlist at 19.33, 18.34 and
+20.19 MHz at tt, ss_cold and ff_hot), but the whole-sensor benches still
+simulate its schematic, so sense_frequency and force_drift are not yet judged
+on the extracted core. That stands in `signoff/pending`, with every other open
+item.
 
-| Row | Bench and figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| main_typical | conversion.count | 70 to 130 counts | 95 | | | met |
-| main_corners | sweep.rise_min | at least 1 count | 23 | 19 | 27 | met |
-| (counts at -40 / 27 / 125 C) | sweep | | 72 / 95 / 125 | 60 / 79 / 106 | 88 / 115 / 150 | |
-| sense_frequency | sense.freq_mhz, 27 C | 14 to 26 MHz | 19.12 | 16.01 | 23.06 | met on the schematic, open for the extracted core |
-| force_drift | force_drift.drift_pct | at most 2 % | 1.27 | 1.01 | 1.62 | met on the schematic, open for the extracted core |
-| force_drift_stretch | force_drift.drift_pct | at most 1 % | 1.27 | 1.01 | 1.62 | missed (stretch) |
-| force_linearity | force_lin.linearity_pct | at most 1 % of span | 0.25 | 0.77 | 0.41 | met |
-| startup | startup.startup_us | at most 20 us | 3.12 | 3.77 | 2.54 | met |
-| supply_current | supply.iavdd_ma, 27 C | at most 1.1 mA | 0.659 | | | met |
-| vi_phase_margin | vi_loop.phase_margin_deg, worst of -40, 27, 125 C | at least 55 deg | 78.7 | 80.5 | 76.7 | met |
-| bandgap_startup | bandgap_startup.started, -40 and 125 C | 1 | 1 | 1 | 1 | met |
+The core runs from its own regulated supply (vreg, 2.72 V), which took the
+sensing frequency's supply shift from -0.84 % to 0.03 % (row
+sense_supply_shift). Mismatch rows run eight fixed-seed samples at each
+corner. The planted faults are caught: a Miller capacitor drawn 2.6 um on a
+side (`tests/faults/miller_cap_slip.patch`) by vi_phase_margin, and a missing
+via in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 
-The project adds rows of its own on the blocks. All are met at every corner.
-
-| Row | Bench and figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| comparator_delay | comparator.delay_24_ns | at most 3.5 ns | 2.74 | 2.55 | 3.10 |
-| comparator_fixed_delay | comparator.delay_fixed_ns | at most 2.5 ns | 1.68 | 1.58 | 1.91 |
-| osc_core_frequency | osc_core.freq_mhz | 14 to 26 MHz | 18.96 | 17.91 | 19.89 |
-| osc_core_linearity | osc_core.lin_pct | at most 0.7 % of span | 0.11 | 0.20 | 0.49 |
-| force_hv_without_dvdd | sequencing.force_hv_max_dvdd_off | at most 0.3 V | 15 uV | 11 uV | 21 uV |
-| force_hv_dvdd_first | sequencing.force_hv_max_dvdd_first | at most 0.3 V | 13 mV | 16 mV | 9 mV |
-| level_down_duty | sequencing.down_duty_pct | 45 to 55 % | 51.1 | 51.4 | 51.0 |
-| vi_supply_rejection | vi_loop.ich_supply_ppm | within 1000 ppm | -163 | -181 | -160 |
-| bandgap_vptat | bandgap_op.vptat, 27 C | 0.95 to 1.05 V | 1.001 | 1.000 | 1.001 |
-| bandgap_vh_flat | bandgap_op.vh_span_mv | at most 5 mV | 1.6 | 3.1 | 2.1 |
-| bandgap_vce_min | bandgap_op.vce_min | at least 0.3 V | 0.57 | 0.45 | 0.59 |
-| bandgap_vce_max | bandgap_op.vce_max | at most 1.2 V | 0.96 | 1.00 | 0.85 |
-| bandgap_collector | bandgap_op.vc_max | at most 1.5 V | 1.35 | 1.29 | 1.46 |
-
-All figures are from one run of `.ci/run` (`make test`, which runs
-`signoff run signoff/snaptherm.toml`) on a clean clone of commit adeef98, and
-all come from the schematic. The corners are tt (3.3 V, 27 C), ss_cold
-(ss, 3.0 V, -40 C, resistors, capacitors and bipolars at wcs) and ff_hot
-(ff, 3.6 V, 125 C, bcs). The planted fault (`tests/faults/miller_cap_slip.patch`,
-a Miller capacitor drawn 2.6 um on a side) is caught by vi_phase_margin.
-
-The rows of the model, the counter bench and the counter flow have no figure
-yet; they stand in `signoff/pending` with the parts that will bring them.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 97 | counts | tt temp=27 | 97 | 97 | met on the schematic |
+| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 19 | counts | ss_cold | 19 | 28 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.374 | MHz | ss_cold temp=27 | 16.374 | 23.504 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 1.1809 | % | ff_hot | 0.8132 | 1.1809 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 1.1809 | % | ff_hot | 0.8132 | 1.1809 | missed on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.6839 | % of span | ss_cold | 0.2152 | 0.6839 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.7807 | us | ss_cold | 2.5016 | 3.7807 | met on the schematic |
+| analog supply current, running, at 27 C | at most 1.1 | 0.68154 | mA | tt temp=27 | 0.68154 | 0.68154 | met on the schematic |
+| V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 75.649 | deg | ff_hot temp=125 | 75.649 | 85.727 | met on the schematic |
+| bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met on the schematic |
+| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 |  | counts |  |  |  | not measured |
+| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 |  | C |  |  |  | not measured |
+| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 |  | C |  |  |  | not measured |
+| error before trim, reported, with mismatch | no limit |  | C |  |  |  | not measured (stretch) |
+| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 |  | C/count |  |  |  | not measured |
+| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 |  | C |  |  |  | not measured (stretch) |
+| self-checking counter bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs that stay unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
+| part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
+| oscillator core alone at 50 uA, nominal thresholds | at least 14, at most 26 | 18.319 | MHz | ss_cold | 18.319 | 20.181 | met on the schematic |
+| oscillator core alone, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.48582 | % of span | ff_hot | 0.074153 | 0.48582 | met on the schematic |
+| force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0599e-05 | V | ff_hot | 1.1183e-05 | 2.0599e-05 | met on the schematic |
+| force_hv with dvdd up first and test_force low | at most 0.3 | 0.015901 | V | ss_cold | 0.0090428 | 0.015901 | met on the schematic |
+| duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.405 | % | ss_cold | 51.049 | 51.405 | met on the schematic |
+| change of the charge current for a 0.3 V drop of avdd | at least -1000, at most 1000 | -180.61 | ppm | ss_cold | -180.61 | -160.3 | met on the schematic |
+| PTAT output at 27 C | at least 0.95, at most 1.05 | 1.0009 | V | tt temp=27 | 1.0005 | 1.0009 | met on the schematic |
+| span of vh over -40 to 125 C | at most 5 | 3.1 | mV | ss_cold | 1.6 | 3.1 | met on the schematic |
+| least VCE of any core npn13G2 | at least 0.3 | 0.44813 | V | ss_cold | 0.44813 | 0.58569 | met on the schematic |
+| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0025 | V | ss_cold | 0.84739 | 1.0025 | met on the schematic |
+| highest collector of the core | at most 1.5 | 1.458 | V | ff_hot | 1.294 | 1.458 | met on the schematic |
+| VGS difference of two 1/1 um sg13_hv_nmos at 10 uA, about 9 mV sigma with the kit's mismatch | at least 2 | 9.0663 | mV | tt, sigma of 8 samples | 9.0663 | 9.0663 | met |
+| VSG difference of two 1/1 um sg13_hv_pmos at 10 uA, about 8.5 mV sigma with the kit's mismatch | at least 1.5 | 8.4923 | mV | tt, sigma of 8 samples | 8.4923 | 8.4923 | met |
+| ratio of two 1/10 um rppd in a divider, about 1 % sigma with the kit's mismatch | at least 0.2 | 0.97755 | % | tt, sigma of 8 samples | 0.97755 | 0.97755 | met |
+| charge ratio of two 10/10 um cap_cmim, about 0.2 % sigma with the kit's mismatch | at least 0.03 | 0.19373 | % | tt, sigma of 8 samples | 0.19373 | 0.19373 | met |
+| VBE difference of two unit npn13G2 at 10 uA, 4.6 to 8 mV sigma from -40 to 125 C with the kit's mismatch | at least 1 | 5.967 | mV | tt, sigma of 8 samples | 5.967 | 5.967 | met |
+| upper comparator's input offset: a static offset moves the 464 mV window by at most 3 %, a gain error that the trim takes out; about 4 mV sigma, so a pair or load of the wrong size fails | at least -15, at most 15 | 5.9249 | mV | tt sample 7 | -5.9247 | 5.9249 | met on the schematic |
+| lower comparator's input offset, held as the upper one | at least -15, at most 15 | 6.4756 | mV | tt sample 8 | -6.2771 | 6.4756 | met on the schematic |
+| temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.074361 | C | tt sample 1 | 0.010518 | 0.074361 | met on the schematic |
+| PTAT output at 27 C: its spread (about 7 % sigma from two delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 1.1374 | V | tt temp=27 sample 2 | 0.93654 | 1.1374 | met on the schematic |
+| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0873 | V | tt temp=27 sample 2 | 1.0236 | 1.0873 | met on the schematic |
+| charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 1.0071 |  | tt sample 8 | 0.99418 | 1.0071 | met on the schematic |
+| lowest vreg from 10 to 12 us after the 1 us supply ramp, ripple included | at least 2.6 | 2.6857 | V | ff_hot | 2.6857 | 2.7062 | met on the schematic |
+| highest vreg from 10 to 12 us after the 1 us supply ramp, ripple included | at most 2.85 | 2.7476 | V | ss_cold | 2.7327 | 2.7476 | met on the schematic |
 
 ## Ports
 
@@ -137,10 +158,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 24 min 44 s on the 8-core machine, of which `make test` took 1482 s
-(the run named under the results). The longest benches are the whole-sensor
-conversion and force linearity at about 10 minutes each; force_drift and sweep
-run their temperatures as separate ngspice processes side by side.
+CI took 34 min 3 s of `make test` on the 8-core machine and 195.8
+CPU-minutes (user and system time of every process that make waited for), in
+the `.ci/run` named under the results. That is over the 150 CPU-minutes that a
+2-core machine allows within CI's 120 minutes; the whole-sensor benches still
+simulate their supply ramp and start-up, and starting them settled is listed
+in `signoff/pending`.
 
 ## Documents
 
