@@ -176,10 +176,10 @@ are its findings.
        window at the crossings differs from the DC one by an amount that
        can move with frequency.
      - minor
-     - Measured at the crossings over the force range (see the figure
-       ``force_lin.window_change_pct``); fix only if its change exceeds
-       0.1 % of the window.
-     - ``force_lin``
+     - Not built yet. The thresholds are to be measured at the crossing
+       instants over the force range, and the coupling or source impedance
+       cut only if the window changes by more than 0.1 %.
+     - none yet (``crossing_window`` in ``signoff/pending``)
    * - RC3
      - vi_loop left the op-amp output unloaded at the loop break, so the
        phase margin read 0.8 to 0.9 deg high.
@@ -192,9 +192,11 @@ are its findings.
        to a half of each run was simulated start-up; CI took 165
        CPU-minutes, over 80 minutes on two cores.
      - serious
-     - Benches that do not judge start-up begin settled, and .ci/run prints
-       its CPU time.
-     - CI's CPU time in the README
+     - .ci/run prints its CPU time. Starting the benches that do not judge
+       start-up from a settled state is not built yet, and CI still takes
+       195.8 CPU-minutes.
+     - CI's CPU time in the README (``settled_start`` in
+       ``signoff/pending``)
    * - RC5
      - Two benches were written by Python generators.
      - minor
