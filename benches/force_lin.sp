@@ -17,7 +17,7 @@ Vtest_force test_force_source 0 pwl(0 0 0.5u 0 0.501u {dvdd})
 Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
 
-.save v(osc)
+.save v(osc) v(xsensor.xosc.ramp) v(xsensor.vh) v(xsensor.vl)
 .tran 0.5n 16u
 .control
 run
@@ -43,5 +43,8 @@ let freq_1v30_mhz = 10 / period_1v30 / 1e6
 let freq_1v40_mhz = 10 / period_1v40 / 1e6
 print freq_0v70_mhz freq_0v80_mhz freq_0v90_mhz freq_1v00_mhz
 print freq_1v10_mhz freq_1v20_mhz freq_1v30_mhz freq_1v40_mhz
+
+* thresholds at the ramp's crossings, read by measure.py
+wrdata force_lin_window.txt v(xsensor.xosc.ramp) v(xsensor.vh) v(xsensor.vl)
 .endc
 .end

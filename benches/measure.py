@@ -7,6 +7,9 @@ import numpy as np
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FORCE_STEPS_V = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
 SETTLE_TOLERANCE = 0.02
+WINDOW_START_S = 4.5e-6
+STEP_S = 1.5e-6
+MEASURE_S = 1.0e-6
 
 
 class MeasureError(RuntimeError):
@@ -93,10 +96,44 @@ def step_name(volts):
     return f"{centivolts // 100}v{centivolts % 100:02d}"
 
 
+def crossing_levels(times, ramp, level, direction):
+    """Threshold at the instants the ramp crosses it, upward (+1) or downward (-1)."""
+    times, ramp, level = (np.asarray(a, dtype=float) for a in (times, ramp, level))
+    gap = direction * (ramp - level)
+    index = np.nonzero((gap[:-1] < 0) & (gap[1:] >= 0))[0]
+    fraction = -gap[index] / (gap[index + 1] - gap[index])
+    return level[index] + fraction * (level[index + 1] - level[index])
+
+
+def window_change_pct(windows):
+    """Spread of the crossing window over the force steps, in % of its mean."""
+    windows = np.asarray(windows, dtype=float)
+    if windows.size < 2 or np.any(windows <= 0):
+        raise MeasureError("need two or more positive windows")
+    return 100 * (windows.max() - windows.min()) / windows.mean()
+
+
 def force_lin(run_dir):
     figures = read_figures(open(os.path.join(run_dir, "run.log")).read())
     freqs = [pick(figures, f"freq_{step_name(volts)}_mhz") for volts in FORCE_STEPS_V]
     print(f"linearity_pct = {linearity_pct(FORCE_STEPS_V, freqs):.4f}")
+
+    # thresholds where the ramp meets them, over each step's measuring window
+    data = np.loadtxt(os.path.join(run_dir, "force_lin_window.txt"), ndmin=2)
+    if data.shape[1] < 6 or data.shape[0] < 1000:
+        raise MeasureError("force_lin_window.txt holds no waveform")
+    times, ramp, upper, lower = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    windows = []
+    for step, volts in enumerate(FORCE_STEPS_V):
+        start = WINDOW_START_S + step * STEP_S
+        inside = (times >= start) & (times < start + MEASURE_S)
+        upper_at = crossing_levels(times[inside], ramp[inside], upper[inside], +1)
+        lower_at = crossing_levels(times[inside], ramp[inside], lower[inside], -1)
+        if upper_at.size < 5 or lower_at.size < 5:
+            raise MeasureError(f"too few crossings at {volts} V")
+        windows.append(upper_at.mean() - lower_at.mean())
+        print(f"window_{step_name(volts)}_mv = {1e3 * windows[-1]:.3f}")
+    print(f"window_change_pct = {window_change_pct(windows):.4f}")
 
 
 def startup(run_dir):

@@ -42,7 +42,7 @@ XP14 supply vhs vls out14 osc_point volt=1.4
 .save v(xp10.avdd) i(v.xp10.vdd)
 .save v(out07) v(out08) v(out09) v(out10) v(out11) v(out12) v(out13) v(out14)
 * The core has no DC solution while a steering path is open, so it starts from zero with ramped sources.
-.tran 20p 620n uic
+.tran 50p 620n uic
 
 .control
 run

@@ -1,8 +1,12 @@
 snaptherm sensing frequency, analog chain in normal mode
 
 * SUPPLIES
-Vavdd avdd 0 pwl(0 0 1u {vdd})
+* The run starts from the settled operating point; the startup bench holds
+* this start against a supply ramp.
+.param supply={vdd} start_force=0 start_vin=0.84
+Vavdd avdd 0 {supply}
 Vdvdd dvdd 0 {dvdd}
+.include benches/settled_start.inc
 
 * SENSOR
 .include circuits/snaptherm.spice
@@ -10,21 +14,26 @@ Xsensor avdd dvdd 0 force_pin test_force_pin osc snaptherm
 
 * FORCE PIN AND TEST INPUT
 * The force pin must stay disconnected in normal mode, so it is driven to both ends.
-Vforce force_source 0 pwl(0 0 6u 0 6.01u 1.4)
+.param force_level=0
+Vforce force_source 0 {force_level}
 Rforce force_source force_pin 1k
 Vtest_force test_force_source 0 0
 Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
 
 .save v(osc)
-.tran 0.5n 8u
 .control
-run
-meas tran period_low trig v(osc) val=0.6 td=5u rise=1 targ v(osc) val=0.6 td=5u rise=11
-meas tran period_high trig v(osc) val=0.6 td=7u rise=1 targ v(osc) val=0.6 td=7u rise=11
-let freq_mhz = 10 / period_low / 1e6
+* ten periods after 0.3 us, force pin low then high
+tran 0.5n 1.1u
+meas tran period_low trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
+set period_low = "$&period_low"
+alterparam force_level=1.4
+reset
+tran 0.5n 1.1u
+meas tran period_high trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
+let freq_mhz = 10 / $period_low / 1e6
 let freq_force_high_mhz = 10 / period_high / 1e6
-let force_pull_pct = 100 * abs(period_low / period_high - 1)
+let force_pull_pct = 100 * abs($period_low / period_high - 1)
 print freq_mhz freq_force_high_mhz force_pull_pct
 .endc
 .end

@@ -1,8 +1,11 @@
 snaptherm analog supply current, running
 
 * SUPPLIES
-Vavdd avdd 0 pwl(0 0 1u {vdd})
+* The run starts from the settled operating point.
+.param supply={vdd} start_force=0 start_vin=0.84
+Vavdd avdd 0 {supply}
 Vdvdd dvdd 0 {dvdd}
+.include benches/settled_start.inc
 
 * SENSOR
 .include circuits/snaptherm.spice
@@ -16,12 +19,12 @@ Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
 
 .save v(osc) i(Vavdd)
-.tran 0.2n 6u
+.tran 0.2n 1.5u
 .control
 run
 * Average over exactly 20 whole periods so the switching charge is counted once per period.
-meas tran edge_first when v(osc)=0.6 rise=1 td=4.5u
-meas tran edge_last when v(osc)=0.6 rise=21 td=4.5u
+meas tran edge_first when v(osc)=0.6 rise=1 td=0.3u
+meas tran edge_last when v(osc)=0.6 rise=21 td=0.3u
 meas tran iavdd avg i(Vavdd) from=$&edge_first to=$&edge_last
 let iavdd_ma = -iavdd * 1e3
 print iavdd_ma

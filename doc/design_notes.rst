@@ -189,6 +189,82 @@ on the schematic (``signoff run signoff/snaptherm_osc.toml``).
   moved to the block edges, the strip ends 1.5 um short of the ring, and the
   patches and one track were moved.
 
+Settled start of the whole-sensor benches
+-----------------------------------------
+
+``sense``, ``supply_sense``, ``force_drift`` and ``supply`` start from the
+settled operating point: the supplies stand at their value from the start,
+the latch is held charging and the ramp at 0.8 V by ``.ic``, and each supply
+point gets an operating point of its own. ``conversion`` and ``sweep`` keep
+the supply ramp, because the counter discards the first conversion after
+reset and 12 us are simulated either way. ``force_lin`` keeps it to record
+its crossings in one run, and ``startup`` judges the ramp itself.
+
+- The operating point did not converge at 0 C and below on tt, or at 27 C
+  and below on ss, and the benches fell back on ngspice's transient
+  operating point, which took 160 to 200 CPU-seconds, ignored the ``.ic``
+  or ended in NaN. The bandgap alone converged with a guess on its core
+  nodes, but with the other blocks present every stepping method folded
+  back on it. A split of the sensor into blocks with ideal stand-ins found
+  no single block at fault. ``benches/settled_start.inc`` now gives every
+  node a starting guess near -20 C, interpolated from solved operating
+  points at tt, -40 and 27 C, with supply-following nodes as offsets from
+  the supply and the V-to-I nodes moved to force mode by a parameter. The
+  operating point then takes 150 to 1400 iterations and under 3 CPU-seconds
+  at tt, ss and ff from -40 to 125 C, 3.0 to 3.6 V, in both modes, except
+  ss at -40 C: at 3.3 V in force mode and at 3.3 and 3.6 V in normal mode
+  it still falls back, at about 210 CPU-seconds a point, in one
+  ``force_drift`` and one ``supply_sense`` run. The fallback reaches the
+  same operating point with the oscillator already running, so only the
+  time is lost.
+- From the held start the period settles with a time constant of about
+  0.25 us, from 150 ppm high: the ripple on vh and vl builds up through
+  their filters. Eight periods from 0.3 us read 40 to 80 ppm high, the same
+  at every supply point, against periods that scatter by 1 to 13 ppm over
+  six-period averages.
+- Settled against ramped, at tt (``signoff sim ... --corner tt``):
+  ``sense`` 19.50846 against 19.50904 MHz (-0.003 %), ``supply`` 0.681540
+  against 0.681541 mA, ``force_drift`` at 27 C 19.49000 against 19.49227 MHz
+  at 3.3 V (-0.012 %) and at 125 C 19.33675 against 19.33754 MHz
+  (-0.004 %). At ss_cold and ff_hot ``sense`` reads 16.3728 and 23.503 MHz
+  against 16.3739 and 23.504 MHz. ``force_drift`` gives 0.80, 1.00 and
+  1.17 % at tt, ss_cold and ff_hot against 0.81, 1.00 and 1.18 % ramped.
+- The ss, -40 C point at 3.6 V in force mode reads 0.38 % below the one at
+  3.3 V in both the ramped and the settled run, so it is not a settling
+  artefact; its cause is not found yet.
+
+``osc_core`` runs eight cores for 620 ns. Its maximum step went from 20 to
+50 ps; on the schematic the frequency moved from 18.3188 to 18.3200 MHz at
+ss_cold and the linearity from 0.4858 to 0.4854 % at ff_hot
+(``signoff sim signoff/snaptherm.toml osc_core``).
+
+Crossing window
+---------------
+
+``force_lin`` records the ramp and both thresholds, and ``measure.py``
+takes vh at the ramp's up-crossings and vl at its down-crossings over each
+step. At tt on the schematic the window at the crossings is 468.7 mV at
+0.7 V force and 469.9 mV at 1.4 V, against a DC window of 464.5 mV, so it
+grows by 0.24 % of the window over the force range (row
+``crossing_window``, at most 0.1 %). vh at its crossings moves by 0.23 mV
+only; vl moves by 1.0 mV, and its ripple grows from 2.9 to 6.8 mV peak to
+peak with frequency, because the ramp overshoots vl by the comparator delay
+times the slope and the lower comparator's input pair kicks vl by more each
+turn.
+
+- A 6 pF vl capacitor in place of 2 pF cut the ripple to 1.3 to 2.5 mV and
+  the change to 0.10 % over 0.8 to 1.4 V, but vl's time constant grew to
+  0.66 us and vl was still 1.1 mV off at the first step, 4.5 us after the
+  ramp (0.35 % over all steps).
+- A four times lower divider impedance at 2 pF (eight PMOS units, Rs, Ra
+  and Rb four times as wide, four npn units) left the ripple nearly as it
+  was (2.5 to 6.0 mV) and gave 0.23 %, because at 14 to 27 MHz the 2 pF
+  already holds vl against the kick. It also moved vl by 1.9 mV and its
+  slope by 6.5 uV/K.
+- Both together keep vl's time constant and cut the ripple, but need vl's
+  slope re-centred; that is the next attempt. The design is back at 2 pF and
+  the row stands in ``signoff/pending``.
+
 Counter in the whole-sensor benches
 -----------------------------------
 

@@ -176,10 +176,13 @@ are its findings.
        window at the crossings differs from the DC one by an amount that
        can move with frequency.
      - minor
-     - Not built yet. The thresholds are to be measured at the crossing
-       instants over the force range, and the coupling or source impedance
-       cut only if the window changes by more than 0.1 %.
-     - none yet (``crossing_window`` in ``signoff/pending``)
+     - ``force_lin`` now measures vh at the ramp's up-crossings and vl at
+       its down-crossings. At tt the window grows by 0.24 % over 0.7 to
+       1.4 V, nearly all of it from vl. Two attempts (a larger vl capacitor,
+       a lower vl impedance) did not meet 0.1 % without slowing vl; see the
+       design notes.
+     - project row ``crossing_window`` (at most 0.1 %), unmet and listed in
+       ``signoff/pending``
    * - RC3
      - vi_loop left the op-amp output unloaded at the loop break, so the
        phase margin read 0.8 to 0.9 deg high.
@@ -192,11 +195,14 @@ are its findings.
        to a half of each run was simulated start-up; CI took 165
        CPU-minutes, over 80 minutes on two cores.
      - serious
-     - .ci/run prints its CPU time. Starting the benches that do not judge
-       start-up from a settled state is not built yet, and CI still takes
-       195.8 CPU-minutes.
-     - CI's CPU time in the README (``settled_start`` in
-       ``signoff/pending``)
+     - .ci/run prints its CPU time. ``sense``, ``supply_sense``,
+       ``force_drift`` and ``supply`` start from the settled operating point
+       with a starting guess for every node (``benches/settled_start.inc``),
+       checked against the ramped runs within 0.01 %. The counter benches,
+       ``force_lin`` and ``startup`` keep the ramp. CI's CPU time is in the
+       README.
+     - CI's CPU time in the README; ``settled_start`` in ``signoff/pending``
+       while it is over 150 CPU-minutes
    * - RC5
      - Two benches were written by Python generators.
      - minor

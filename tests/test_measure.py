@@ -162,3 +162,29 @@ def test_settle_time_still_moving_fails():
     edges = np.concatenate([[0.0], np.cumsum(periods)])
     with pytest.raises(measure.MeasureError):
         measure.settle_time(edges)
+
+
+# THRESHOLDS AT THE CROSSINGS
+def test_crossing_levels_of_a_triangle_on_a_flat_threshold():
+    times = np.linspace(0, 4, 4001)
+    ramp = np.abs((times % 2) - 1)
+    level = np.full_like(times, 0.25)
+    assert measure.crossing_levels(times, ramp, level, +1) == pytest.approx([0.25, 0.25])
+    assert measure.crossing_levels(times, ramp, level, -1) == pytest.approx([0.25, 0.25])
+
+
+def test_crossing_levels_follow_a_moving_threshold():
+    # the ramp rises as t and meets 0.5 + 0.1 t at t = 5/9, where the threshold is 5/9
+    times = np.linspace(0, 1, 1001)
+    level = 0.5 + 0.1 * times
+    assert measure.crossing_levels(times, times, level, +1) == pytest.approx([5 / 9], rel=1e-6)
+    assert measure.crossing_levels(times, times, level, -1).size == 0
+
+
+def test_window_change_known_answer():
+    assert measure.window_change_pct([0.464, 0.465, 0.466]) == pytest.approx(100 * 0.002 / 0.465)
+
+
+def test_window_change_needs_two_windows():
+    with pytest.raises(measure.MeasureError):
+        measure.window_change_pct([0.464])
