@@ -198,7 +198,7 @@ are its findings.
      - .ci/run prints its CPU time. ``sense``, ``supply_sense``,
        ``force_drift`` and ``supply`` start from the settled operating point
        with a starting guess for every node (``benches/settled_start.inc``),
-       checked against the ramped runs within 0.01 %. The counter benches,
+       checked against the ramped runs within 0.02 %. The counter benches,
        ``force_lin`` and ``startup`` keep the ramp. CI's CPU time is in the
        README.
      - CI's CPU time in the README; ``settled_start`` in ``signoff/pending``

@@ -27,29 +27,34 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit 888930f. Every figure in it comes from the schematic: transistors, kit
+commit 35880df. Every figure in it comes from the schematic: transistors, kit
 models and estimated wire loads between blocks. The oscillator core is drawn
 and signed off on its own (`signoff/snaptherm_osc.toml`, same run: zero DRC
-errors, LVS match, osc_core on the extracted netlist at 19.33, 18.34 and
-20.19 MHz at tt, ss_cold and ff_hot), but the whole-sensor benches still
-simulate its schematic, so sense_frequency and force_drift are not yet judged
-on the extracted core. That stands in `signoff/pending`, with every other open
-item.
+errors, LVS match, osc_core on the extracted netlist), but the whole-sensor
+benches still simulate its schematic, so sense_frequency and force_drift are
+not yet judged on the extracted core. That stands in `signoff/pending`, with
+every other open item.
 
 The core runs from its own regulated supply (vreg, 2.72 V), which took the
 sensing frequency's supply shift from -0.84 % to 0.03 % (row
-sense_supply_shift). Mismatch rows run eight fixed-seed samples at each
-corner. The planted faults are caught: a Miller capacitor drawn 2.6 um on a
-side (`tests/faults/miller_cap_slip.patch`) by vi_phase_margin, and a missing
-via in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
+sense_supply_shift). The sensing benches (sense, supply_sense, force_drift,
+supply) start from the settled operating point, with a starting guess for
+every node in `benches/settled_start.inc`; the counter benches, force_lin and
+startup simulate the supply ramp. Mismatch rows run eight fixed-seed samples
+at each corner. The window that the comparators see at the ramp's crossings
+grows by 0.24 to 0.26 % over the force range against the project's 0.1 %
+(row crossing_window), and is listed as unmet. The planted faults are caught:
+a Miller capacitor drawn 2.6 um on a side (`tests/faults/miller_cap_slip.patch`)
+by vi_phase_margin, and a missing via in the drawn latch
+(`tests/faults/latch_via_missing.patch`) by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 97 | counts | tt temp=27 | 97 | 97 | met on the schematic |
 | whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 19 | counts | ss_cold | 19 | 28 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.374 | MHz | ss_cold temp=27 | 16.374 | 23.504 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 1.1809 | % | ff_hot | 0.8132 | 1.1809 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 1.1809 | % | ff_hot | 0.8132 | 1.1809 | missed on the schematic (stretch) |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.373 | MHz | ss_cold temp=27 | 16.373 | 23.503 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 1.1666 | % | ff_hot | 0.799 | 1.1666 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 1.1666 | % | ff_hot | 0.799 | 1.1666 | missed on the schematic (stretch) |
 | force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.6839 | % of span | ss_cold | 0.2152 | 0.6839 | met on the schematic |
 | oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.7807 | us | ss_cold | 2.5016 | 3.7807 | met on the schematic |
 | analog supply current, running, at 27 C | at most 1.1 | 0.68154 | mA | tt temp=27 | 0.68154 | 0.68154 | met on the schematic |
@@ -68,8 +73,8 @@ via in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 | routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
-| oscillator core alone at 50 uA, nominal thresholds | at least 14, at most 26 | 18.319 | MHz | ss_cold | 18.319 | 20.181 | met on the schematic |
-| oscillator core alone, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.48582 | % of span | ff_hot | 0.074153 | 0.48582 | met on the schematic |
+| oscillator core alone at 50 uA, nominal thresholds | at least 14, at most 26 | 18.32 | MHz | ss_cold | 18.32 | 20.181 | met on the schematic |
+| oscillator core alone, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.48545 | % of span | ff_hot | 0.070862 | 0.48545 | met on the schematic |
 | force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0599e-05 | V | ff_hot | 1.1183e-05 | 2.0599e-05 | met on the schematic |
 | force_hv with dvdd up first and test_force low | at most 0.3 | 0.015901 | V | ss_cold | 0.0090428 | 0.015901 | met on the schematic |
 | duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.405 | % | ss_cold | 51.049 | 51.405 | met on the schematic |
@@ -79,6 +84,11 @@ via in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 | least VCE of any core npn13G2 | at least 0.3 | 0.44813 | V | ss_cold | 0.44813 | 0.58569 | met on the schematic |
 | largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0025 | V | ss_cold | 0.84739 | 1.0025 | met on the schematic |
 | highest collector of the core | at most 1.5 | 1.458 | V | ff_hot | 1.294 | 1.458 | met on the schematic |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.033276 | % | ss_cold temp=-40 | 0.02422 | 0.033276 | met on the schematic |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.2602 | % | ff_hot | 0.2426 | 0.2602 | missed on the schematic |
+| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 64.274 | deg | ff_hot temp=-40 | 64.274 | 69.671 | met on the schematic |
+| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.40736 | mV | ff_hot | 0.19456 | 0.40736 | met on the schematic |
+| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.7178 | V | ss_cold | 2.7178 | 2.7187 | met on the schematic |
 | VGS difference of two 1/1 um sg13_hv_nmos at 10 uA, about 9 mV sigma with the kit's mismatch | at least 2 | 9.0663 | mV | tt, sigma of 8 samples | 9.0663 | 9.0663 | met |
 | VSG difference of two 1/1 um sg13_hv_pmos at 10 uA, about 8.5 mV sigma with the kit's mismatch | at least 1.5 | 8.4923 | mV | tt, sigma of 8 samples | 8.4923 | 8.4923 | met |
 | ratio of two 1/10 um rppd in a divider, about 1 % sigma with the kit's mismatch | at least 0.2 | 0.97755 | % | tt, sigma of 8 samples | 0.97755 | 0.97755 | met |
@@ -158,12 +168,14 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 34 min 3 s of `make test` on the 8-core machine and 195.8
+CI took 31 min 20 s of `make test` on the 8-core machine and 185.3
 CPU-minutes (user and system time of every process that make waited for), in
 the `.ci/run` named under the results. That is over the 150 CPU-minutes that a
-2-core machine allows within CI's 120 minutes; the whole-sensor benches still
-simulate their supply ramp and start-up, and starting them settled is listed
-in `signoff/pending`.
+2-core machine allows within CI's 120 minutes. The settled start took the
+sensing benches from about 8 to about 3 simulated microseconds a run, but the
+conversions, force_lin, startup and the extracted core's osc_core still
+simulate 12 to 16 us or eight cores at once, so the item stays in
+`signoff/pending`.
 
 ## Documents
 
