@@ -21,30 +21,20 @@ Ctest_force test_force_pin 0 20f
 .save v(osc)
 .control
 * eight periods after 0.3 us at each supply
-alterparam supply=3.0
-reset
-tran 0.5n 0.9u
-meas tran period_a trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
-set period_a = "$&period_a"
-
-alterparam supply=3.3
-reset
-tran 0.5n 0.9u
-meas tran period_b trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
-set period_b = "$&period_b"
-
-alterparam supply=3.6
-reset
-tran 0.5n 0.9u
-meas tran period_c trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
-set period_c = "$&period_c"
+foreach point 3.0 3.3 3.6
+  alterparam supply=$point
+  reset
+  tran 0.5n 0.9u
+  meas tran period trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
+  set period_$point = "$&period"
+end
 
 echo "supply_a_v = 3.0"
 echo "supply_b_v = 3.3"
 echo "supply_c_v = 3.6"
-let freq_a_mhz = 8 / $period_a / 1e6
-let freq_b_mhz = 8 / $period_b / 1e6
-let freq_c_mhz = 8 / $period_c / 1e6
+let freq_a_mhz = 8 / $period_3.0 / 1e6
+let freq_b_mhz = 8 / $period_3.3 / 1e6
+let freq_c_mhz = 8 / $period_3.6 / 1e6
 print freq_a_mhz freq_b_mhz freq_c_mhz
 .endc
 .end

@@ -1,8 +1,7 @@
 snaptherm sensing frequency, analog chain in normal mode
 
 * SUPPLIES
-* The run starts from the settled operating point; the startup bench holds
-* this start against a supply ramp.
+* The run starts from the settled operating point.
 .param supply={vdd} start_force=0 start_vin=0.84
 Vavdd avdd 0 {supply}
 Vdvdd dvdd 0 {dvdd}

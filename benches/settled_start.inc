@@ -2,12 +2,13 @@
 * The whole sensor's operating point does not converge at 27 C and below on
 * ss, or at 0 C and below on tt, from ngspice's own guess: Newton fails and
 * every stepping method folds back on the self-biased bandgap. Every node
-* therefore gets a starting guess near -20 C, taken from solved operating
-* points at tt, -40 and 27 C and interpolated. Nodes that follow a supply are
+* therefore gets a starting guess near -20 C, interpolated from solved
+* operating points at tt, -40 and 27 C. Nodes that follow a supply are
 * offsets from it, and the V-to-I nodes move to their force-mode values
-* (1.0 V at 27 C) with start_force. Refresh the values when a block changes; a stale guess
-* shows as a slow operating point (ngspice's transient fallback), not as a
-* wrong figure. The including deck sets supply (the avdd of the run), start_force (1 in
+* (1.0 V at 27 C) with start_force. Refresh the values when a block changes.
+* A stale guess shows as a slow operating point (ngspice's transient
+* fallback) or as a run that ends in NaN and gives no figure.
+* The including deck sets supply (the avdd of the run), start_force (1 in
 * force mode) and start_vin (the V-to-I input, vptat or the force voltage).
 .ic v(xsensor.xosc.q)=2.7 v(xsensor.xosc.qb)=0 v(xsensor.xosc.ramp)=0.8 v(xsensor.xosc.top)=0.8
 .nodeset v(xsensor.xbandgap.c1)=0.986 v(xsensor.xbandgap.b1)=0.7776 v(xsensor.xbandgap.c2)=1.312 v(xsensor.xbandgap.vb)=1.54 v(xsensor.xbandgap.c3)=0.9926 v(xsensor.xbandgap.b3)=0.8237 v(xsensor.xbandgap.e3)=0.09252 v(xsensor.xbandgap.c4)=1.312

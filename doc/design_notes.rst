@@ -233,6 +233,12 @@ its crossings in one run, and ``startup`` judges the ramp itself.
   3.3 V in both the ramped and the settled run, so it is not a settling
   artefact; its cause is not found yet.
 
+The rows ``sense_supply_shift``, ``reg_phase_margin``, ``reg_line`` and
+``reg_level`` were named in the review table and the README but never reached
+``signoff/snaptherm.toml``, so ``reg_loop`` and ``supply_sense`` ran in no
+sign-off and the CI run of commit 888930f judged neither. The rows are now in
+the configuration, and the clean-clone run of commit 35880df judged them.
+
 ``osc_core`` runs eight cores for 620 ns. Its maximum step went from 20 to
 50 ps; on the schematic the frequency moved from 18.3188 to 18.3200 MHz at
 ss_cold and the linearity from 0.4858 to 0.4854 % at ff_hot
