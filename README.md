@@ -27,7 +27,7 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit 35880df. Every figure in it comes from the schematic: transistors, kit
+commit 95effab. Every figure in it comes from the schematic: transistors, kit
 models and estimated wire loads between blocks. The oscillator core is drawn
 and signed off on its own (`signoff/snaptherm_osc.toml`, same run: zero DRC
 errors, LVS match, osc_core on the extracted netlist), but the whole-sensor
@@ -168,10 +168,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 31 min 20 s of `make test` on the 8-core machine and 185.3
+CI took 35 min 14 s of `make test` on the 8-core machine and 210.8
 CPU-minutes (user and system time of every process that make waited for), in
-the `.ci/run` named under the results. That is over the 150 CPU-minutes that a
-2-core machine allows within CI's 120 minutes. The settled start took the
+the `.ci/run` named under the results. The run before it, on commit 35880df
+with the same benches, took 31 min 20 s and 185.3 CPU-minutes; the two differ
+by more than their code does, and the cause was not looked into. Both are over
+the 150 CPU-minutes that a 2-core machine allows within CI's 120 minutes. The settled start took the
 sensing benches from about 8 to about 3 simulated microseconds a run, but the
 conversions, force_lin, startup and the extracted core's osc_core still
 simulate 12 to 16 us or eight cores at once, so the item stays in
