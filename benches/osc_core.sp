@@ -30,59 +30,56 @@ XOSC avdd 0 vh vl ich idis icmph icmpl ibias out snaptherm_osc
 CLOAD out 0 40f $ level-down input and its wire
 .ends
 
-XP07 supply vhs vls out07 osc_point volt=0.7
-XP08 supply vhs vls out08 osc_point volt=0.8
-XP09 supply vhs vls out09 osc_point volt=0.9
-XP10 supply vhs vls out10 osc_point volt=1.0
-XP11 supply vhs vls out11 osc_point volt=1.1
-XP12 supply vhs vls out12 osc_point volt=1.2
-XP13 supply vhs vls out13 osc_point volt=1.3
-XP14 supply vhs vls out14 osc_point volt=1.4
+* One core at a time: eight cores in one run share every time step, so the
+* run costs about eight times the sum of eight single runs.
+.param volt=0.7
+XP supply vhs vls out osc_point volt={volt}
 
-.save v(xp10.avdd) i(v.xp10.vdd)
-.save v(out07) v(out08) v(out09) v(out10) v(out11) v(out12) v(out13) v(out14)
-* The core has no DC solution while a steering path is open, so it starts from zero with ramped sources.
-.tran 50p 620n uic
+.save v(xp.avdd) i(v.xp.vdd) v(out)
 
 .control
-run
-let half = 0.5 * v(xp10.avdd)[length(v(xp10.avdd)) - 1]
-let volt = vector(8)
-let freq = vector(8)
-let k = 0
-
 * FREQUENCY AT EACH CURRENT
-* Five periods from the second rising edge. A failed measure keeps the -1
-* default and marks the point with -1.
+* The core has no DC solution while a steering path is open, so each run
+* starts from zero with ramped sources. Five periods from the second rising
+* edge; a failed measure keeps the -1 default and marks the point with -1.
+* Vectors do not outlive a reset, so each result is kept in a variable.
 foreach p 07 08 09 10 11 12 13 14
+  let volt_now = $p / 10
+  alterparam volt = $&volt_now
+  reset
+  * Seventh rising edge near 30 ns + 316 ns / volt at tt; the stop leaves
+  * room for a core 20 % slower.
+  let tstop = 60e-9 + 420e-9 / volt_now
+  tran 50p $&tstop uic
+  let half = 0.5 * v(xp.avdd)[length(v(xp.avdd)) - 1]
   let t2 = -1
   let t7 = -1
-  meas tran t2 when v(out{$p})=$&half rise=2
-  meas tran t7 when v(out{$p})=$&half rise=7
+  meas tran t2 when v(out)=$&half rise=2
+  meas tran t7 when v(out)=$&half rise=7
   let f = 5e-6 / (t7 - t2)
   if t2 < 0 or t7 <= t2
     let f = -1
   end
   echo "freq_{$p}_mhz = $&f"
-  let volt[k] = $p / 10
-  let freq[k] = f
-  let k = k + 1
+  set freq_{$p} = "$&f"
+
+  * DUTY CYCLE AND CORE CURRENT AT 1.0 V
+  if $p = 10
+    let tf = -1
+    let tr3 = -1
+    meas tran tf when v(out)=$&half fall=1 td=$&t2
+    meas tran tr3 when v(out)=$&half rise=3
+    meas tran iavg avg i(v.xp.vdd) from=$&t2 to=$&t7
+    let duty_pct = 100 * (tf - t2) / (tr3 - t2)
+    let icore_ua = -1e6 * iavg
+    echo "icore_ua = $&icore_ua"
+    echo "duty_pct = $&duty_pct"
+  end
 end
 
-* DUTY CYCLE AND CORE CURRENT AT 1.0 V
-let t2 = -1
-let t7 = -1
-let tf = -1
-let tr3 = -1
-meas tran t2 when v(out10)=$&half rise=2
-meas tran t7 when v(out10)=$&half rise=7
-meas tran tf when v(out10)=$&half fall=1 td=$&t2
-meas tran tr3 when v(out10)=$&half rise=3
-meas tran iavg avg i(v.xp10.vdd) from=t2 to=t7
-let duty_pct = 100 * (tf - t2) / (tr3 - t2)
-let icore_ua = -1e6 * iavg
-
 * LINE FIT OVER THE EIGHT POINTS
+compose volt values 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
+compose freq values $freq_07 $freq_08 $freq_09 $freq_10 $freq_11 $freq_12 $freq_13 $freq_14
 let vm = mean(volt)
 let fm = mean(freq)
 let gain = mean((volt - vm) * (freq - fm)) / mean((volt - vm) * (volt - vm))
@@ -91,7 +88,5 @@ let lin_pct = 100 * vecmax(abs(freq - fit)) / (freq[7] - freq[0])
 let freq_mhz = freq[3]
 echo "freq_mhz = $&freq_mhz"
 echo "lin_pct = $&lin_pct"
-echo "icore_ua = $&icore_ua"
-echo "duty_pct = $&duty_pct"
 .endc
 .end

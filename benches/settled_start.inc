@@ -8,6 +8,9 @@
 * (1.0 V at 27 C) with start_force. Refresh the values when a block changes.
 * A stale guess shows as a slow operating point (ngspice's transient
 * fallback) or as a run that ends in NaN and gives no figure.
+* Nodes inside the oscillator core's comparators and latch carry the names of
+* its extracted netlist (xcmph_a1 for xcmph.a1), which the sign-off simulates;
+* a run on the core's schematic ignores those guesses with a warning.
 * The including deck sets supply (the avdd of the run), start_force (1 in
 * force mode) and start_vin (the V-to-I input, vptat or the force voltage).
 .ic v(xsensor.xosc.q)=2.7 v(xsensor.xosc.qb)=0 v(xsensor.xosc.ramp)=0.8 v(xsensor.xosc.top)=0.8
@@ -18,7 +21,7 @@
 .nodeset v(xsensor.xvi.cs1)={supply-0.366-0.028*start_force} v(xsensor.xvi.cs2)={supply-0.366-0.028*start_force} v(xsensor.xvi.cs3)={supply-0.365-0.028*start_force} v(xsensor.xvi.cs4)={supply-0.365-0.028*start_force} v(xsensor.ich)=0.891 v(xsensor.idis)=0.814 v(xsensor.icmp_h)={1.753+0.166*start_force} v(xsensor.icmp_l)={1.538+0.054*start_force} v(xsensor.force_hv_n)={supply*(1-start_force)} v(xsensor.force_hv)={supply*start_force}
 .nodeset v(xsensor.xlevel_up.test_force_b)={dvdd*(1-start_force)} v(xsensor.xlevel_up.set_n)={supply*(1-start_force)} v(xsensor.xlevel_up.reset_n)={supply*start_force} v(xsensor.xlevel_up.dvdd_absent)=0.08
 .nodeset v(xsensor.xreg.vref)=1.044 v(xsensor.xreg.nbias)=0.8023 v(xsensor.xreg.tail)=0.269 v(xsensor.xreg.d1)={supply-1.180} v(xsensor.xreg.fb)=1.044 v(xsensor.xreg.gate)={supply-0.980} v(xsensor.vreg)=2.722
-.nodeset v(xsensor.xosc.nb2)=1.69 v(xsensor.xosc.nb1)=0.755 v(xsensor.xosc.dummy)=0.67 v(xsensor.xosc.sink)=0.632 v(xsensor.xosc.chg)=2.72 v(xsensor.xosc.dis)=0 v(xsensor.xosc.reset)=0 v(xsensor.xosc.set)=0 v(xsensor.xosc.xnorq.mid)=2.71 v(xsensor.xosc.xnorqb.mid)=2.72 v(xsensor.osc_hv)=2.72
-.nodeset v(xsensor.xosc.xcmph.a1)=0.16 v(xsensor.xosc.xcmph.b1)=1.01 v(xsensor.xosc.xcmph.t2)=1.70 v(xsensor.xosc.xcmph.d2)=1.21 v(xsensor.xosc.xcmph.o2)=0 v(xsensor.xosc.xcmph.o3)=2.72
-.nodeset v(xsensor.xosc.xcmpl.a1)=0.20 v(xsensor.xosc.xcmpl.b1)=0.97 v(xsensor.xosc.xcmpl.t2)=1.72 v(xsensor.xosc.xcmpl.d2)=1.21 v(xsensor.xosc.xcmpl.o2)=0 v(xsensor.xosc.xcmpl.o3)=2.72
+.nodeset v(xsensor.xosc.nb2)=1.69 v(xsensor.xosc.nb1)=0.755 v(xsensor.xosc.dummy)=0.67 v(xsensor.xosc.sink)=0.632 v(xsensor.xosc.chg)=2.72 v(xsensor.xosc.dis)=0 v(xsensor.xosc.reset)=0 v(xsensor.xosc.set)=0 v(xsensor.xosc.xnorq_mid)=2.71 v(xsensor.xosc.xnorqb_mid)=2.72 v(xsensor.osc_hv)=2.72
+.nodeset v(xsensor.xosc.xcmph_a1)=0.16 v(xsensor.xosc.xcmph_b1)=1.01 v(xsensor.xosc.xcmph_t2)=1.70 v(xsensor.xosc.xcmph_d2)=1.21 v(xsensor.xosc.xcmph_o2)=0 v(xsensor.xosc.xcmph_o3)=2.72
+.nodeset v(xsensor.xosc.xcmpl_a1)=0.20 v(xsensor.xosc.xcmpl_b1)=0.97 v(xsensor.xosc.xcmpl_t2)=1.72 v(xsensor.xosc.xcmpl_d2)=1.21 v(xsensor.xosc.xcmpl_o2)=0 v(xsensor.xosc.xcmpl_o3)=2.72
 .nodeset v(xsensor.xlevel_down.osc_b)=0 v(xsensor.xlevel_down.node_a)={dvdd} v(xsensor.xlevel_down.node_b)=0 v(osc)={dvdd}

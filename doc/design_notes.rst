@@ -244,6 +244,15 @@ the configuration, and the clean-clone run of commit 35880df judged them.
 ss_cold and the linearity from 0.4858 to 0.4854 % at ff_hot
 (``signoff sim signoff/snaptherm.toml osc_core``).
 
+The eight cores of ``osc_core`` shared one matrix and every time step of
+all eight: on the extracted core the bench took 11.6 CPU-minutes at tt. It
+now runs one core at a time (``alterparam`` and ``reset``), each for about
+seven of its own periods (60 ns + 420 ns / V), and takes 3.0 CPU-minutes
+with the same figures to four digits (19.336 MHz, 0.077 % of span;
+``signoff sim signoff/snaptherm_osc.toml osc_core --corner tt``, extracted
+core). The core's rows now live in ``signoff/snaptherm_osc.toml`` only, so
+the whole-sensor configuration no longer runs the bench a second time.
+
 Crossing window
 ---------------
 
