@@ -16,14 +16,14 @@ Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
 
 .save v(osc) v(xsensor.vreg)
-.tran 0.5n 12u
+.tran 0.5n 8u
 .control
 run
 meas tran first_edge when v(osc)=0.6 rise=1
 wrdata osc_startup.txt v(osc)
 * core supply once running, ripple included
-meas tran vreg_min_v min v(xsensor.vreg) from=10u to=12u
-meas tran vreg_max_v max v(xsensor.vreg) from=10u to=12u
+meas tran vreg_min_v min v(xsensor.vreg) from=6u to=8u
+meas tran vreg_max_v max v(xsensor.vreg) from=6u to=8u
 print first_edge
 .endc
 .end

@@ -253,6 +253,14 @@ with the same figures to four digits (19.336 MHz, 0.077 % of span;
 core). The core's rows now live in ``signoff/snaptherm_osc.toml`` only, so
 the whole-sensor configuration no longer runs the bench a second time.
 
+``force_lin`` now starts settled in force mode at 0.7 V and holds each step
+for 1.5 us from time zero, so it simulates 12 us in place of 16 us. At tt on
+the extracted core it gives the same figures as the run from the supply ramp
+(13.662 against 13.662 MHz at 0.7 V, 0.1276 against 0.1299 % of span, and a
+crossing window change of 0.1681 against 0.1704 %). ``startup`` stops at 8 us
+in place of 12 us and reads vreg from 6 to 8 us. At tt on the extracted core
+both lengths give 3.0929 us, and vreg from 2.7002 to 2.7424 V.
+
 Crossing window
 ---------------
 
