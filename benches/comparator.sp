@@ -10,10 +10,6 @@ VSS vss 0 0
 VVH vhs 0 1.08
 VVL vls 0 0.58
 
-* CORE ANCHOR
-* The comparator is a subcircuit of the core's file, so an unpowered core instance pulls that file into the netlist.
-XANCHOR vss vss vss vss vss vss vss vss vss vss snaptherm_osc
-
 * ONE SLOPE
 * Both comparators as they sit in the core, each with its own bias mirror and a
 * latch gate as load. The ramps cross the thresholds 0.5 V after 20 ns.

@@ -12,10 +12,6 @@ VVL vl 0 0.581
 IBIAS pbias vss 20u
 XBIAS vcore pbias snaptherm_osc_bias
 
-* CORE ANCHOR
-* The comparator is a subcircuit of the core's file, so an unpowered core instance pulls that file into the netlist.
-XANCHOR vss vss vss vss vss vss vss vss vss vss snaptherm_osc
-
 * RAMP INPUTS
 * Each source sets its comparator's input difference: ramp above vh for the
 * upper comparator, ramp below vl for the lower one.
