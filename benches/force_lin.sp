@@ -23,6 +23,10 @@ Ctest_force test_force_pin 0 20f
 .save v(osc) v(xsensor.xosc.ramp) v(xsensor.vh) v(xsensor.vl)
 .tran 0.5n 12u
 .control
+* Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
+* finds the operating point instead.
+optran 1 1 1 2n 6u 1u
+
 run
 
 * Each step settles for 0.5 us. Ten periods then fit in what is left of the

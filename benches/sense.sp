@@ -22,6 +22,10 @@ Ctest_force test_force_pin 0 20f
 
 .save v(osc)
 .control
+* Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
+* finds the operating point instead.
+optran 1 1 1 2n 6u 1u
+
 * ten periods after 0.3 us, force pin low then high
 tran 0.5n 1.1u
 meas tran period_low trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11

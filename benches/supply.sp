@@ -21,6 +21,10 @@ Ctest_force test_force_pin 0 20f
 .save v(osc) i(Vavdd)
 .tran 0.2n 1.5u
 .control
+* Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
+* finds the operating point instead.
+optran 1 1 1 2n 6u 1u
+
 run
 * Average over exactly 20 whole periods so the switching charge is counted once per period.
 meas tran edge_first when v(osc)=0.6 rise=1 td=0.3u

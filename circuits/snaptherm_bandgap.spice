@@ -61,7 +61,7 @@ XRS tl nl vss rppd w=1u l=156u b=0 $ Rs, PTAT share of vl
 XQL nl nl vss vss npn13G2 Nx=1 selft=0 $ VBE of vl
 XRB tl vl vss rppd w=1u l=665u b=0 $ Rb
 XRA vl vss vss rppd w=1u l=875u b=0 $ Ra
-XCL vl vss cap_cmim w=36u l=36u $ 2 pF, vl source resistance is about 110 kOhm
+XCL vl vss cap_cmim w=73u l=73u $ 8 pF against the lower comparator's kick, vl source resistance is about 110 kOhm
 
 * BIAS CURRENT SINKS
 XMSO xo vgn vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ two units, 10 uA

@@ -188,17 +188,27 @@ on the schematic (``signoff run signoff/snaptherm_osc.toml``).
   patches came too close to neighbouring wires (M3.b, M2.b). The taps were
   moved to the block edges, the strip ends 1.5 um short of the ring, and the
   patches and one track were moved.
+- Once the whole sensor simulated the extracted core, the comparator
+  benches lost their subcircuits, because the core is drawn flat and its
+  extracted netlist holds only transistors. The comparator, its bias and the
+  latch gate are now cells of their own in ``signoff/snaptherm.toml``, taken
+  from the core's schematic, so those benches still judge the schematic
+  comparator while every whole-sensor bench runs the drawn core.
+- The extracted core's nets inside the comparators and latch carry flat
+  names (xcmph_a1 for xcmph.a1). The settled start's guesses for those nets
+  were renamed to match. With the old names many operating points of
+  ``force_drift`` needed gmin stepping and some failed.
 
 Settled start of the whole-sensor benches
 -----------------------------------------
 
-``sense``, ``supply_sense``, ``force_drift`` and ``supply`` start from the
-settled operating point: the supplies stand at their value from the start,
+``sense``, ``supply_sense``, ``force_drift``, ``supply`` and ``force_lin``
+start from the settled operating point: the supplies stand at their value from the start,
 the latch is held charging and the ramp at 0.8 V by ``.ic``, and each supply
 point gets an operating point of its own. ``conversion`` and ``sweep`` keep
 the supply ramp, because the counter discards the first conversion after
-reset and 12 us are simulated either way. ``force_lin`` keeps it to record
-its crossings in one run, and ``startup`` judges the ramp itself.
+reset and 12 us are simulated either way, and ``startup`` judges the ramp
+itself.
 
 - The operating point did not converge at 0 C and below on tt, or at 27 C
   and below on ss, and the benches fell back on ngspice's transient
@@ -217,6 +227,12 @@ its crossings in one run, and ``startup`` judges the ramp itself.
   ``force_drift`` and one ``supply_sense`` run. The fallback reaches the
   same operating point with the oscillator already running, so only the
   time is lost.
+- On the extracted core ngspice's own fallback (100 ns steps for 10 us)
+  stopped with a time step too small at ss, -40 C and 3.3 V, in both modes.
+  The decks now set it to 2 ns steps for 6 us after a 1 us supply ramp
+  (``optran``), used only where Newton's method fails. At that point in
+  force mode eight periods read 492.7671 ns after the 6 us fallback and
+  492.7670 ns after a 10 us one.
 - From the held start the period settles with a time constant of about
   0.25 us, from 150 ppm high: the ripple on vh and vl builds up through
   their filters. Eight periods from 0.3 us read 40 to 80 ppm high, the same
@@ -284,9 +300,14 @@ turn.
   was (2.5 to 6.0 mV) and gave 0.23 %, because at 14 to 27 MHz the 2 pF
   already holds vl against the kick. It also moved vl by 1.9 mV and its
   slope by 6.5 uV/K.
-- Both together keep vl's time constant and cut the ripple, but need vl's
-  slope re-centred; that is the next attempt. The design is back at 2 pF and
-  the row stands in ``signoff/pending``.
+- Once ``force_lin`` started settled, vl's time constant no longer
+  mattered to the bench, and at start-up the oscillator settles sooner with
+  a smoother vl. An 8 pF capacitor (73 by 73 um) at the original divider
+  gives a change of 0.030 % at tt and 0.021 % at ff_hot on the extracted
+  core, with a force linearity of 0.092 and 0.356 % of span. The sensing
+  frequency moves up by 0.23 % at tt, because the window that the core sees
+  narrows by 1 mV. vl's time constant is now about 0.9 us, and ``startup``
+  reads 1.60 us at tt against 3.09 us at 2 pF.
 
 Counter in the whole-sensor benches
 -----------------------------------
