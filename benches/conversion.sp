@@ -30,6 +30,10 @@ Crst rst_n_pin 0 20f
 .save v(osc) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 
+* The count needs about 1 % accuracy. reltol = 1e-3 moves the frequency by about 0.1 %
+* and halves the run.
+.option reltol=1e-3
+
 * The first conversion after reset is discarded, so the count is read after the second.
 .tran 0.5n 12.3u
 .control
