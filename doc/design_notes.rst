@@ -233,6 +233,16 @@ itself.
   (``optran``), used only where Newton's method fails. At that point in
   force mode eight periods read 492.7671 ns after the 6 us fallback and
   492.7670 ns after a 10 us one.
+- At ss, -40 C and 3.6 V in force mode the settled start runs 0.47 %
+  slower than at 3.3 V, against about 0.03 % at every other temperature.
+  Eight periods read 493.63 ns from 0.3 to 3.4 us after the settled start,
+  steady to 30 ppm. After a 1 us supply ramp they read 486.6 ns at 5 us and
+  491.4 ns at 6.2 us, still moving. Averaged over 0.5 us at the end of each
+  run, vl sits 1.77 mV lower in the settled run while the top of its divider
+  (tl) differs by only 0.36 mV, so the difference lies in how the lower
+  comparator's switching loads vl rather than in the bandgap. Whether the
+  ramped run ends in the settled run's state was not run long enough to
+  tell, and ``force_drift`` keeps the point as the settled start gives it.
 - From the held start the period settles with a time constant of about
   0.25 us, from 150 ppm high: the ripple on vh and vl builds up through
   their filters. Eight periods from 0.3 us read 40 to 80 ppm high, the same
