@@ -198,6 +198,12 @@ on the schematic (``signoff run signoff/snaptherm_osc.toml``).
   names (xcmph_a1 for xcmph.a1). The settled start's guesses for those nets
   were renamed to match. With the old names many operating points of
   ``force_drift`` needed gmin stepping and some failed.
+- Inside the whole sensor the extracted core reads 19.493 MHz at tt against
+  19.509 MHz for the schematic (``sense``, -0.08 %), and ``force_drift``
+  gives 0.81 and 1.16 % at tt and ff_hot against 0.80 and 1.17 % (``signoff
+  run`` of the whole sensor, 2 pF on vl). The wiring moves the frequency by
+  far less than the corners do, so Rs, C and vl's slope were kept as they
+  were. The 8 pF vl capacitor later moved ``sense`` to 19.539 MHz at tt.
 
 Settled start of the whole-sensor benches
 -----------------------------------------

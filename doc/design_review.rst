@@ -177,12 +177,11 @@ are its findings.
        can move with frequency.
      - minor
      - ``force_lin`` now measures vh at the ramp's up-crossings and vl at
-       its down-crossings. At tt the window grows by 0.24 % over 0.7 to
-       1.4 V, nearly all of it from vl. Two attempts (a larger vl capacitor,
-       a lower vl impedance) did not meet 0.1 % without slowing vl; see the
-       design notes.
-     - project row ``crossing_window`` (at most 0.1 %), unmet and listed in
-       ``signoff/pending``
+       its down-crossings. At 2 pF the window grew by 0.24 % over 0.7 to
+       1.4 V, nearly all of it from vl. With ``force_lin`` started settled,
+       an 8 pF vl capacitor holds the change to 0.021 to 0.031 % at tt,
+       ss_cold and ff_hot on the extracted core; see the design notes.
+     - project row ``crossing_window`` (at most 0.1 %)
    * - RC3
      - vi_loop left the op-amp output unloaded at the loop break, so the
        phase margin read 0.8 to 0.9 deg high.
@@ -196,10 +195,13 @@ are its findings.
        CPU-minutes, over 80 minutes on two cores.
      - serious
      - .ci/run prints its CPU time. ``sense``, ``supply_sense``,
-       ``force_drift`` and ``supply`` start from the settled operating point
-       with a starting guess for every node (``benches/settled_start.inc``),
-       checked against the ramped runs within 0.02 %. The counter benches,
-       ``force_lin`` and ``startup`` keep the ramp. CI's CPU time is in the
+       ``force_drift``, ``supply`` and ``force_lin`` start from the settled
+       operating point with a starting guess for every node
+       (``benches/settled_start.inc``), checked against the ramped runs
+       within 0.02 %. ``osc_core`` runs one core at a time, ``startup``
+       stops at 8 us, and the conversions run at reltol = 1e-3, which moves
+       their frequency by about 0.1 %. The conversions keep the ramp because
+       the counter discards its first conversion. CI's CPU time is in the
        README.
      - CI's CPU time in the README; ``settled_start`` in ``signoff/pending``
        while it is over 150 CPU-minutes

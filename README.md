@@ -27,26 +27,33 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit 95effab. Every figure in it comes from the schematic: transistors, kit
-models and estimated wire loads between blocks. The oscillator core is drawn
-and signed off on its own (`signoff/snaptherm_osc.toml`, same run: zero DRC
-errors, LVS match, osc_core on the extracted netlist), but the whole-sensor
-benches still simulate its schematic, so sense_frequency and force_drift are
-not yet judged on the extracted core. That stands in `signoff/pending`, with
-every other open item.
+commit COMMIT. Every whole-sensor bench (conversion, sweep, sense,
+supply_sense, force_drift, force_lin, startup, supply) simulates the drawn
+oscillator core from its extracted netlist, with the schematics of the
+bandgap, V-to-I converter, regulator and level shifters and kit models. So
+sense_frequency, force_drift, sense_supply_shift and crossing_window are
+judged on the extracted core, although the table says "on the schematic"
+because the other blocks are not drawn. The block benches simulate
+schematics: the comparator rows use the comparator, its bias and latch gate
+as cells of their own, taken from the core's schematic. The core's own
+configuration (`signoff/snaptherm_osc.toml`, same run) passes DRC and LVS
+and runs osc_core on the extracted netlist.
 
 The core runs from its own regulated supply (vreg, 2.72 V), which took the
-sensing frequency's supply shift from -0.84 % to 0.03 % (row
-sense_supply_shift). The sensing benches (sense, supply_sense, force_drift,
-supply) start from the settled operating point, with a starting guess for
-every node in `benches/settled_start.inc`; the counter benches, force_lin and
-startup simulate the supply ramp. Mismatch rows run eight fixed-seed samples
-at each corner. The window that the comparators see at the ramp's crossings
-grows by 0.24 to 0.26 % over the force range against the project's 0.1 %
-(row crossing_window), and is listed as unmet. The planted faults are caught:
-a Miller capacitor drawn 2.6 um on a side (`tests/faults/miller_cap_slip.patch`)
-by vi_phase_margin, and a missing via in the drawn latch
-(`tests/faults/latch_via_missing.patch`) by LVS.
+sensing frequency's supply shift from -0.84 % to at most 0.11 % (row
+sense_supply_shift). The sensing benches and force_lin start from the settled
+operating point, with a starting guess for every node in
+`benches/settled_start.inc`; the conversions and startup simulate the supply
+ramp. Where Newton's method fails (ss at -40 C) the decks find the operating
+point with a 6 us transient from a supply ramp, which signoff reports in a
+note. Mismatch rows run eight fixed-seed samples at each corner. With an
+8 pF capacitor on vl the window that the comparators see at the ramp's
+crossings changes by at most 0.031 % over the force range (row
+crossing_window, at most 0.1 %). The force-mode drift stretch row is still
+missed at ff_hot (1.16 % against 1 %) and stands in `signoff/pending`. The
+planted faults are caught: a Miller capacitor drawn 2.6 um on a side
+(`tests/faults/miller_cap_slip.patch`) by vi_phase_margin, and a missing via
+in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
