@@ -78,6 +78,41 @@ let pm_1v4 = 180 + phase_1v4
 set pm_1v4 = $&pm_1v4
 set ugf_1v4 = $&ugf_1v4
 
+* LOOP GAIN AT 1.55 V
+* vptat reaches about 1.51 V at 125 C with mismatch, above the force range.
+alterparam vin_dc=1.55
+reset
+ac dec 40 1k 2g
+let loop_gain = -v(opout)/v(fgate)
+let mag = db(loop_gain)
+let phase = 180/pi*cph(loop_gain)
+let ugf_1v55 = -1
+let phase_1v55 = -999
+meas ac ugf_1v55 when mag=0 fall=1
+meas ac phase_1v55 find phase at=ugf_1v55
+let pm_1v55 = 180 + phase_1v55
+set pm_1v55 = $&pm_1v55
+
+* SLOPE FROM 1.4 TO 1.55 V AGAINST 1.0 TO 1.4 V, 0.3 V BELOW NOMINAL SUPPLY
+* The load is scaled with the input so the pin stays near 1 V, as at the ramp.
+alterparam supply_drop=0.3
+alterparam vin_dc=1.0
+reset
+op
+set ich_at_1v0 = $&i(Vich)
+alterparam vin_dc=1.4
+reset
+alter Rich = 14.3k
+op
+set ich_at_1v4 = $&i(Vich)
+alterparam vin_dc=1.55
+reset
+alter Rich = 12.9k
+op
+let high_input_slope_pct = 100*((i(Vich) - $ich_at_1v4)/0.15 / (($ich_at_1v4 - $ich_at_1v0)/0.4) - 1)
+set high_input_slope_pct = $&high_input_slope_pct
+alterparam supply_drop=0
+
 * CURRENTS AT 1.0 V
 alterparam vin_dc=1.0
 reset
@@ -119,5 +154,7 @@ echo "i_out_ua = $&i_out_ua"
 echo "iavdd_ua = $&iavdd_ua"
 echo "ich_idis_ratio = $&ich_idis_ratio"
 echo "ich_supply_ppm = $&ich_supply_ppm"
+echo "pm_1v55 = $pm_1v55"
+echo "high_input_slope_pct = $high_input_slope_pct"
 .endc
 .end

@@ -135,8 +135,19 @@ Block benches and mismatch
 - vptat spreads 6.8 % sigma with mismatch (``bandgap_op``, eight samples),
   not the 4 % of a single delta-VBE pair, because the stacked core has two
   pairs. Sample 2 is 13.7 % high, which puts vptat near 1.51 V at 125 C,
-  above the 1.4 V top of the force range. The V-to-I converter's headroom at
-  that input and the model's trim rows must cover it.
+  above the 1.4 V top of the force range. ``vi_loop`` now also runs the
+  loop at 1.55 V and compares the slope of ich from 1.4 to 1.55 V with the
+  slope from 1.0 to 1.4 V at 0.3 V below nominal supply, with the load
+  scaled to hold the pin near 1 V. At 125 C the slope is 2.3 % (ss), 3.4 %
+  (ff) and about 2.4 % (tt) lower, with no sign of a cliff, and the phase
+  margin is 75.6 deg or more (rows ``vi_phase_margin_high_input`` and
+  ``vi_high_input_slope``, ``signoff sim`` at each corner). At -40 C on ss
+  the slope falls by 12.7 %, so the converter nears its headroom there, but
+  vptat is near 0.8 V when cold and force mode stops at 1.4 V. The bench
+  also shows the slope falling smoothly by about 2 % per 0.4 V over the
+  whole range, more than ``force_lin`` shows for the whole sensor; the
+  model's trim rows must take the converter's curvature from the whole
+  sensor, not from this bench.
 - With mismatch the span of vh over temperature reaches 21 to 25 mV against
   1.6 mV nominal. The tilt is mostly linear, and the two-point trim removes
   it.
