@@ -139,7 +139,7 @@ Block benches and mismatch
   loop at 1.55 V and compares the slope of ich from 1.4 to 1.55 V with the
   slope from 1.0 to 1.4 V at 0.3 V below nominal supply, with the load
   scaled to hold the pin near 1 V. At 125 C the slope is 2.3 % (ss), 3.4 %
-  (ff) and about 2.4 % (tt) lower, with no sign of a cliff, and the phase
+  (ff) and 2.3 % (tt) lower, with no sign of a cliff, and the phase
   margin is 75.6 deg or more (rows ``vi_phase_margin_high_input`` and
   ``vi_high_input_slope``, ``signoff sim`` at each corner). At -40 C on ss
   the slope falls by 12.7 %, so the converter nears its headroom there, but
