@@ -27,6 +27,15 @@ Xup_c tf_c fhv_c fhvn_c avdd_c dvdd_c 0 snaptherm_level_up
 Cfhv_c fhv_c 0 100f
 Cfhvn_c fhvn_c 0 100f
 
+* CASE E: FORCE MODE AT THE TOP OF THE AVDD RANGE
+Vavdd_e avdd_e 0 pwl(0 0 1u 0 2u 3.6)
+Vdvdd_e dvdd_e 0 pwl(0 0 1u 0 2u {dvdd})
+Vtf_e tf_e_src 0 pwl(0 0 3u 0 3.001u {dvdd})
+Rtf_e tf_e_src tf_e 50
+Xup_e tf_e fhv_e fhvn_e avdd_e dvdd_e 0 snaptherm_level_up
+Cfhv_e fhv_e 0 100f
+Cfhvn_e fhvn_e 0 100f
+
 * LEVEL DOWN AT 19 MHZ
 * input starts at 22 us so the supply cases settle first
 Vdvdd_d dvdd_d 0 {dvdd}
@@ -38,7 +47,7 @@ Vhalf_vdd half_vdd 0 {vdd/2}
 Vhalf_dvdd half_dvdd 0 {dvdd/2}
 
 .tran 1n 24u
-.save v(half_vdd) v(half_dvdd) v(fhv_a) v(fhv_b) v(fhv_c) v(fhvn_c) v(osc_hv) v(osc)
+.save v(half_vdd) v(half_dvdd) v(fhv_a) v(fhv_b) v(fhv_c) v(fhvn_c) v(fhv_e) v(fhvn_e) v(osc_hv) v(osc)
 
 .control
 run
@@ -49,12 +58,16 @@ let force_hv_max_dvdd_first = -1
 let force_hv_high = -1
 let force_hv_low = -1
 let force_hv_n_high = -1
+let force_hv_n_max_forced = -1
+let force_hv_min_forced = -1
 meas tran force_hv_max_dvdd_off max v(fhv_a) from=2u to=20u
 meas tran force_hv_max_after_dvdd max v(fhv_a) from=21u to=24u
 meas tran force_hv_max_dvdd_first max v(fhv_b) from=2u to=24u
 meas tran force_hv_high find v(fhv_c) at=7.5u
 meas tran force_hv_low find v(fhv_c) at=11.5u
 meas tran force_hv_n_high find v(fhvn_c) at=11.5u
+meas tran force_hv_n_max_forced max v(fhvn_e) from=6u to=24u
+meas tran force_hv_min_forced min v(fhv_e) from=6u to=24u
 
 * LEVEL DOWN
 let level = v(half_vdd)[0]
@@ -80,6 +93,8 @@ echo "force_hv_max_dvdd_first = $&force_hv_max_dvdd_first"
 echo "force_hv_high = $&force_hv_high"
 echo "force_hv_low = $&force_hv_low"
 echo "force_hv_n_high = $&force_hv_n_high"
+echo "force_hv_n_max_forced = $&force_hv_n_max_forced"
+echo "force_hv_min_forced = $&force_hv_min_forced"
 echo "down_tpd_ns = $&down_tpd_ns"
 echo "down_tpd_rise_ns = $&down_tpd_rise_ns"
 echo "down_tpd_fall_ns = $&down_tpd_fall_ns"

@@ -21,10 +21,10 @@ XCS avdd set_n cap_cmim w=8u l=8u
 * DVDD DETECTOR AND KEEPER
 * Without dvdd both input devices are off and the latch could power up in force mode.
 * The keeper then holds reset_n low, so force_hv stays low.
-* off below about 0.6 V of dvdd
-XMD1 dvdd_absent dvdd vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* long and narrow, about 1 uA when dvdd is present
-XMD2 dvdd_absent vss avdd avdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* off without dvdd; wide enough to beat XMD2 at 1.08 V of dvdd, 3.6 V of avdd, ss and -40 C
+XMD1 dvdd_absent dvdd vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* long and narrow, under 1 uA when dvdd is present
+XMD2 dvdd_absent vss avdd avdd sg13_hv_pmos w=0.3u l=40u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * lifts dvdd_absent with the avdd ramp
 XCD avdd dvdd_absent cap_cmim w=8u l=8u
 * keeper, stronger than the weak pull-up, gate sees avdd

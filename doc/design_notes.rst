@@ -250,16 +250,21 @@ itself.
   (``optran``), used only where Newton's method fails. At that point in
   force mode eight periods read 492.7671 ns after the 6 us fallback and
   492.7670 ns after a 10 us one.
-- At ss, -40 C and 3.6 V in force mode the settled start runs 0.47 %
-  slower than at 3.3 V, against about 0.03 % at every other temperature.
-  Eight periods read 493.63 ns from 0.3 to 3.4 us after the settled start,
-  steady to 30 ppm. After a 1 us supply ramp they read 486.6 ns at 5 us and
-  491.4 ns at 6.2 us, still moving. Averaged over 0.5 us at the end of each
-  run, vl sits 1.77 mV lower in the settled run while the top of its divider
-  (tl) differs by only 0.36 mV, so the difference lies in how the lower
-  comparator's switching loads vl rather than in the bandgap. Whether the
-  ramped run ends in the settled run's state was not run long enough to
-  tell, and ``force_drift`` keeps the point as the settled start gives it.
+- At ss, -40 C and 3.6 V in force mode the settled start ran 0.47 % slower
+  than at 3.3 V, against about 0.03 % at every other temperature. A run
+  from the supply ramp settled to the same period after about 9 us, so the
+  state was real. Node averages showed vptat pulled from 0.77 V to 0.99 V,
+  next to the 1.0 V force input: force_hv_n sat at avdd in force mode, so
+  the vptat switch was on and loaded the force pin through its 1 kOhm. The
+  dvdd detector of the level-up shifter had tripped. Its NMOS (1/4 um, gate
+  at dvdd) lost to its pull-up PMOS (0.3/20 um, gate at vss) at 1.08 V of
+  dvdd and 3.6 V of avdd on ss at -40 C, and the keeper then held reset_n
+  low while test_force held set_n low. The crossing runs had not covered
+  slow and cold at high supply. The NMOS is now 4/1 um and the PMOS
+  0.3/40 um. ``sequencing`` has a case in force mode at 3.6 V, and the
+  project row ``force_hv_n_in_force_mode`` holds force_hv_n under 0.3 V at
+  -40, 27 and 125 C at every corner; it read 3.6 V at ss, -40 C before the
+  fix and under 1 uV after.
 - From the held start the period settles with a time constant of about
   0.25 us, from 150 ppm high: the ripple on vh and vl builds up through
   their filters. Eight periods from 0.3 us read 40 to 80 ppm high, the same
