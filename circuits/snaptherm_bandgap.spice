@@ -57,10 +57,10 @@ XRP vptat vss vss rppd w=1u l=384.2u b=0 $ 100 kOhm
 * restore the level at 27 C with XRA.
 XMPL sl pa avdd avdd sg13_hv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ two units
 XMPCL tl pb sl avdd sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ cascode
-XRS tl nl vss rppd w=1u l=156u b=0 $ Rs, PTAT share of vl
+XRS tl nl vss rppd w=1u l=160.05u b=0 $ Rs, PTAT share of vl
 XQL nl nl vss vss npn13G2 Nx=1 selft=0 $ VBE of vl
 XRB tl vl vss rppd w=1u l=665u b=0 $ Rb
-XRA vl vss vss rppd w=1u l=875u b=0 $ Ra
+XRA vl vss vss rppd w=1u l=860.2u b=0 $ Ra
 XCL vl vss cap_cmim w=73u l=73u $ 8 pF against the lower comparator's kick, vl source resistance is about 110 kOhm
 
 * BIAS CURRENT SINKS

@@ -215,6 +215,14 @@ on the schematic (``signoff run signoff/snaptherm_osc.toml``).
   run`` of the whole sensor, 2 pF on vl). The wiring moves the frequency by
   far less than the corners do, so Rs, C and vl's slope were kept as they
   were. The 8 pF vl capacitor later moved ``sense`` to 19.539 MHz at tt.
+- The force-mode drift then stood at 0.79 % at tt and 1.16 % at ff_hot,
+  against the 1 % stretch row, with the 125 C points lowest: a tilt of the
+  frequency over temperature that vl's slope sets. Rs went from 156 to
+  160.05 um (about +1 kOhm) and Ra from 875 to 860.2 um to hold vl at 27 C.
+  vl's slope rose from 162 to 179 uV/K and vl fell by 0.9 mV at tt
+  (``bandgap_op``). ``force_drift`` now gives 0.70 % at tt, 0.84 % at
+  ss_cold and 0.83 % at ff_hot (``signoff sim ... force_drift`` at each corner); a first step
+  of two thirds the size gave 0.94 % at ff_hot.
 
 Settled start of the whole-sensor benches
 -----------------------------------------

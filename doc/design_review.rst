@@ -203,8 +203,7 @@ are its findings.
        their frequency by about 0.1 %. The conversions keep the ramp because
        the counter discards its first conversion. CI's CPU time is in the
        README.
-     - CI's CPU time in the README; ``settled_start`` in ``signoff/pending``
-       while it is over 150 CPU-minutes
+     - CI's CPU time in the README
    * - RC5
      - Two benches were written by Python generators.
      - minor

@@ -49,9 +49,11 @@ point with a 6 us transient from a supply ramp, which signoff reports in a
 note. Mismatch rows run eight fixed-seed samples at each corner. With an
 8 pF capacitor on vl the window that the comparators see at the ramp's
 crossings changes by at most 0.031 % over the force range (row
-crossing_window, at most 0.1 %). The force-mode drift stretch row is still
-missed at ff_hot (1.16 % against 1 %) and stands in `signoff/pending`. The
-planted faults are caught: a Miller capacitor drawn 2.6 um on a side
+crossing_window, at most 0.1 %). A steeper vl slope brought the force-mode
+drift under the 1 % stretch row at every corner. The level-up shifter's dvdd
+detector tripped in force mode at 3.6 V on ss at -40 C and switched vptat
+onto the force input; it is resized, and row force_hv_n_in_force_mode guards
+it. The planted faults are caught: a Miller capacitor drawn 2.6 um on a side
 (`tests/faults/miller_cap_slip.patch`) by vi_phase_margin, and a missing via
 in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 
