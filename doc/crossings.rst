@@ -153,3 +153,50 @@ crossing, so no case was added as a row. The rows as printed:
    row vi_supply_rejection, met on the schematic: -185.775 ppm (at least -1000, at most 1000) at ff_hot_low
    row vi_supply_rejection, met on the schematic: -228.835 ppm (at least -1000, at most 1000) at ff_cold_high
    row vi_supply_rejection, met on the schematic: -277.887 ppm (at least -1000, at most 1000) at ss_fast_passives
+
+Slow and cold at high supply
+----------------------------
+
+The level-up shifter's dvdd detector tripped in force mode at ss, -40 C and
+3.6 V of avdd with 1.08 V of dvdd, a case that none of the crossings above
+covered (see the design notes). We added it as ``ss_cold_high`` (ss, wcs,
+3.6 V, -40 C, dvdd 1.08 V) and ran the same benches there after the
+detector was resized, one corner only, with ``signoff sim
+benches/explore/explore.toml BENCH --corner ss_cold_high`` on commit
+85455aa with the new corner and bench added to the explore configuration.
+osc_core, whose own rows now live in
+``signoff/snaptherm_osc.toml``, runs here as a bench of
+``benches/explore/explore.toml`` on the extracted core and printed
+18.561 MHz at 1.0 V and 0.459 % of span.
+
+bandgap_op failed one mismatch run. In sample 6 the ramped transient at
+-15 C stopped with a time step too small at 0.83 us, in Q2, so
+bandgap_vptat_spread and bandgap_vh_spread gave no value there. The other
+seven samples and the other temperatures ran. Whether the core chatters
+at start-up in that sample or ngspice only lost the step is not known yet,
+and the case is listed in ``signoff/pending``. Every other row was met.
+The rows, with the two ngspice messages cut short:
+
+.. code-block:: text
+
+   row bandgap_vptat, met on the schematic: 1.00049 V (at least 0.95, at most 1.05) at ss_cold_high temp=27
+   row bandgap_vh_flat, met on the schematic: 3.11 mV (at most 5) at ss_cold_high
+   row bandgap_vce_min, met on the schematic: 0.453113 V (at least 0.3) at ss_cold_high
+   row bandgap_vce_max, met on the schematic: 1.00254 V (at most 1.2) at ss_cold_high
+   row bandgap_collector, met on the schematic: 1.29897 V (at most 1.5) at ss_cold_high
+   row bandgap_vptat_spread, not measured: 1 of 8 runs gave no value: at ss_cold_high temp=27 sample 6
+   row bandgap_vh_spread, not measured: 1 of 8 runs gave no value: at ss_cold_high temp=27 sample 6
+   row comparator_delay, met on the schematic: 2.54686 ns (at most 3.5) at ss_cold_high
+   row comparator_fixed_delay, met on the schematic: 1.58919 ns (at most 2.5) at ss_cold_high
+   row reg_phase_margin, met on the schematic: 65.3735 deg (at least 55) at ss_cold_high temp=-40; 3 values from 65.374 to 66.909
+   row reg_line, met on the schematic: 0.19456 mV (at most 3) at ss_cold_high
+   row reg_level, met on the schematic: 2.71778 V (at least 2.6, at most 2.85) at ss_cold_high
+   row force_hv_without_dvdd, met on the schematic: 1.26151e-05 V (at most 0.3) at ss_cold_high
+   row force_hv_dvdd_first, met on the schematic: 0.0160183 V (at most 0.3) at ss_cold_high; 2 values from 0.016018 to 0.016018
+   row force_hv_n_in_force_mode, met on the schematic: 9.75463e-08 V (at most 0.3) at ss_cold_high temp=125; 5 values from 3.8311e-12 to 9.7546e-08
+   row level_down_duty, met on the schematic: 51.5473 % (at least 45, at most 55) at ss_cold_high
+   row vi_phase_margin, met on the schematic: 79.8549 deg (at least 55) at ss_cold_high temp=125; 3 values from 79.855 to 85.959
+   row vi_phase_margin_high_input, met on the schematic: 85.9356 deg (at least 55) at ss_cold_high
+   row vi_high_input_slope, met on the schematic: -1.52436 % (at least -5) at ss_cold_high temp=125
+   row vi_supply_rejection, met on the schematic: -148.37 ppm (at least -1000, at most 1000) at ss_cold_high
+   row vi_mirror_ratio, met on the schematic: 1.00729 (at least 0.95, at most 1.05) at ss_cold_high sample 8; 8 values from 0.99295 to 1.0073
