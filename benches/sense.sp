@@ -24,7 +24,7 @@ Ctest_force test_force_pin 0 20f
 .control
 * Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
 * finds the operating point instead.
-optran 1 1 1 2n 6u 1u
+optran 1 1 1 0.5n 6u 1u
 
 * ten periods after 0.3 us, force pin low then high
 tran 0.5n 1.1u

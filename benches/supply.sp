@@ -23,7 +23,7 @@ Ctest_force test_force_pin 0 20f
 .control
 * Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
 * finds the operating point instead.
-optran 1 1 1 2n 6u 1u
+optran 1 1 1 0.5n 6u 1u
 
 run
 * Average over exactly 20 whole periods so the switching charge is counted once per period.

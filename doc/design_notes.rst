@@ -254,10 +254,13 @@ itself.
   time is lost.
 - On the extracted core ngspice's own fallback (100 ns steps for 10 us)
   stopped with a time step too small at ss, -40 C and 3.3 V, in both modes.
-  The decks now set it to 2 ns steps for 6 us after a 1 us supply ramp
-  (``optran``), used only where Newton's method fails. At that point in
-  force mode eight periods read 492.7671 ns after the 6 us fallback and
-  492.7670 ns after a 10 us one.
+  The decks now set it to 0.5 ns steps for 6 us after a 1 us supply ramp
+  (``optran``), used only where Newton's method fails. With 2 ns steps, at
+  that point in force mode, eight periods read 492.7671 ns after the 6 us
+  fallback and 492.7670 ns after a 10 us one. After vl's slope was
+  steepened the 2 ns fallback itself failed at ss, -40 C and 3.6 V in normal
+  mode, while 1 ns and 0.5 ns steps passed there with periods 76 ppm apart
+  (641.598 and 641.549 ns).
 - At ss, -40 C and 3.6 V in force mode the settled start ran 0.47 % slower
   than at 3.3 V, against about 0.03 % at every other temperature. A run
   from the supply ramp settled to the same period after about 9 us, so the
