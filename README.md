@@ -27,7 +27,7 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit COMMIT. Every whole-sensor bench (conversion, sweep, sense,
+commit 9a31e9d. Every whole-sensor bench (conversion, sweep, sense,
 supply_sense, force_drift, force_lin, startup, supply) simulates the drawn
 oscillator core from its extracted netlist, with the schematics of the
 bandgap, V-to-I converter, regulator and level shifters and kit models. So
@@ -40,7 +40,7 @@ configuration (`signoff/snaptherm_osc.toml`, same run) passes DRC and LVS
 and runs osc_core on the extracted netlist.
 
 The core runs from its own regulated supply (vreg, 2.72 V), which took the
-sensing frequency's supply shift from -0.84 % to at most 0.11 % (row
+sensing frequency's supply shift from -0.84 % to at most 0.16 %, at ss and -40 C (row
 sense_supply_shift). The sensing benches and force_lin start from the settled
 operating point, with a starting guess for every node in
 `benches/settled_start.inc`; the conversions and startup simulate the supply
@@ -59,14 +59,14 @@ in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 97 | counts | tt temp=27 | 97 | 97 | met on the schematic |
-| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 19 | counts | ss_cold | 19 | 28 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.373 | MHz | ss_cold temp=27 | 16.373 | 23.503 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 1.1666 | % | ff_hot | 0.799 | 1.1666 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 1.1666 | % | ff_hot | 0.799 | 1.1666 | missed on the schematic (stretch) |
-| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.6839 | % of span | ss_cold | 0.2152 | 0.6839 | met on the schematic |
-| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.7807 | us | ss_cold | 2.5016 | 3.7807 | met on the schematic |
-| analog supply current, running, at 27 C | at most 1.1 | 0.68154 | mA | tt temp=27 | 0.68154 | 0.68154 | met on the schematic |
+| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 96 | counts | tt temp=27 | 96 | 96 | met on the schematic |
+| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 19 | counts | ss_cold | 19 | 27 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.337 | MHz | ss_cold temp=27 | 16.337 | 23.557 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.8389 | % | ss_cold | 0.7024 | 0.8389 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 0.8389 | % | ss_cold | 0.7024 | 0.8389 | met on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.5664 | % of span | ss_cold | 0.0865 | 0.5664 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.522 | us | ss_cold | 1.5452 | 3.522 | met on the schematic |
+| analog supply current, running, at 27 C | at most 1.1 | 0.67995 | mA | tt temp=27 | 0.67995 | 0.67995 | met on the schematic |
 | V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 75.649 | deg | ff_hot temp=125 | 75.649 | 85.727 | met on the schematic |
 | bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met on the schematic |
 | 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 |  | counts |  |  |  | not measured |
@@ -82,19 +82,20 @@ in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 | routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
-| oscillator core alone at 50 uA, nominal thresholds | at least 14, at most 26 | 18.32 | MHz | ss_cold | 18.32 | 20.181 | met on the schematic |
-| oscillator core alone, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.48545 | % of span | ff_hot | 0.070862 | 0.48545 | met on the schematic |
 | force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0599e-05 | V | ff_hot | 1.1183e-05 | 2.0599e-05 | met on the schematic |
-| force_hv with dvdd up first and test_force low | at most 0.3 | 0.015901 | V | ss_cold | 0.0090428 | 0.015901 | met on the schematic |
+| force_hv with dvdd up first and test_force low | at most 0.3 | 0.015899 | V | ss_cold | 0.0090429 | 0.015899 | met on the schematic |
+| force_hv_n with test_force high, 3.6 V of avdd and the corner's dvdd: the vptat switch stays off in force mode | at most 0.3 | 4.8627e-07 | V | ff_hot temp=125 | 3.8294e-12 | 4.8627e-07 | met on the schematic |
 | duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.405 | % | ss_cold | 51.049 | 51.405 | met on the schematic |
+| V-to-I loop phase margin at 1.55 V input, above the 1.51 V that vptat reaches at 125 C with mismatch | at least 55 | 75.572 | deg | ff_hot | 75.572 | 85.574 | met on the schematic |
+| slope of the charge current from 1.4 to 1.55 V input against 1.0 to 1.4 V, at 0.3 V below nominal supply and 125 C, where vptat ends with mismatch | at least -5 | -3.4127 | % | ff_hot temp=125 | -3.4127 | -2.2984 | met on the schematic |
 | change of the charge current for a 0.3 V drop of avdd | at least -1000, at most 1000 | -180.61 | ppm | ss_cold | -180.61 | -160.3 | met on the schematic |
 | PTAT output at 27 C | at least 0.95, at most 1.05 | 1.0009 | V | tt temp=27 | 1.0005 | 1.0009 | met on the schematic |
 | span of vh over -40 to 125 C | at most 5 | 3.1 | mV | ss_cold | 1.6 | 3.1 | met on the schematic |
 | least VCE of any core npn13G2 | at least 0.3 | 0.44813 | V | ss_cold | 0.44813 | 0.58569 | met on the schematic |
 | largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0025 | V | ss_cold | 0.84739 | 1.0025 | met on the schematic |
 | highest collector of the core | at most 1.5 | 1.458 | V | ff_hot | 1.294 | 1.458 | met on the schematic |
-| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.033276 | % | ss_cold temp=-40 | 0.02422 | 0.033276 | met on the schematic |
-| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.2602 | % | ff_hot | 0.2426 | 0.2602 | missed on the schematic |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.15668 | % | ss_cold temp=-40 | 0.021104 | 0.15668 | met on the schematic |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0311 | % | ss_cold | 0.021 | 0.0311 | met on the schematic |
 | core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 64.274 | deg | ff_hot temp=-40 | 64.274 | 69.671 | met on the schematic |
 | change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.40736 | mV | ff_hot | 0.19456 | 0.40736 | met on the schematic |
 | core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.7178 | V | ss_cold | 2.7178 | 2.7187 | met on the schematic |
@@ -103,14 +104,21 @@ in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 | ratio of two 1/10 um rppd in a divider, about 1 % sigma with the kit's mismatch | at least 0.2 | 0.97755 | % | tt, sigma of 8 samples | 0.97755 | 0.97755 | met |
 | charge ratio of two 10/10 um cap_cmim, about 0.2 % sigma with the kit's mismatch | at least 0.03 | 0.19373 | % | tt, sigma of 8 samples | 0.19373 | 0.19373 | met |
 | VBE difference of two unit npn13G2 at 10 uA, 4.6 to 8 mV sigma from -40 to 125 C with the kit's mismatch | at least 1 | 5.967 | mV | tt, sigma of 8 samples | 5.967 | 5.967 | met |
-| upper comparator's input offset: a static offset moves the 464 mV window by at most 3 %, a gain error that the trim takes out; about 4 mV sigma, so a pair or load of the wrong size fails | at least -15, at most 15 | 5.9249 | mV | tt sample 7 | -5.9247 | 5.9249 | met on the schematic |
-| lower comparator's input offset, held as the upper one | at least -15, at most 15 | 6.4756 | mV | tt sample 8 | -6.2771 | 6.4756 | met on the schematic |
-| temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.074361 | C | tt sample 1 | 0.010518 | 0.074361 | met on the schematic |
+| upper comparator's input offset: a static offset moves the 464 mV window by at most 3 %, a gain error that the trim takes out; about 4 mV sigma, so a pair or load of the wrong size fails | at least -15, at most 15 | -7.8258 | mV | tt sample 2 | -7.8258 | 4.9278 | met on the schematic |
+| lower comparator's input offset, held as the upper one | at least -15, at most 15 | -5.7743 | mV | tt sample 8 | -5.7743 | 3.1836 | met on the schematic |
+| temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.065093 | C | tt sample 8 | 0.0046197 | 0.065093 | met on the schematic |
 | PTAT output at 27 C: its spread (about 7 % sigma from two delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 1.1374 | V | tt temp=27 sample 2 | 0.93654 | 1.1374 | met on the schematic |
 | upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0873 | V | tt temp=27 sample 2 | 1.0236 | 1.0873 | met on the schematic |
 | charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 1.0071 |  | tt sample 8 | 0.99418 | 1.0071 | met on the schematic |
-| lowest vreg from 10 to 12 us after the 1 us supply ramp, ripple included | at least 2.6 | 2.6857 | V | ff_hot | 2.6857 | 2.7062 | met on the schematic |
-| highest vreg from 10 to 12 us after the 1 us supply ramp, ripple included | at most 2.85 | 2.7476 | V | ss_cold | 2.7327 | 2.7476 | met on the schematic |
+| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6867 | V | ff_hot | 2.6867 | 2.7069 | met on the schematic |
+| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.747 | V | ss_cold | 2.7317 | 2.747 | met on the schematic |
+
+The core's own configuration, `signoff/snaptherm_osc.toml`, wrote this table in the same run, on the extracted core:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| oscillator core alone, extracted, fed 50 uA charge and discharge currents and 100 uA comparator tails (V = 1.0 V on 20 kOhm) between nominal thresholds: the sensing-frequency range | at least 14, at most 26 | 18.344 | MHz | ss_cold | 18.344 | 20.187 | met |
+| oscillator core alone, extracted, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.45486 | % of span | ss_cold | 0.076944 | 0.45486 | met |
 
 ## Ports
 
@@ -177,16 +185,15 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 35 min 14 s of `make test` on the 8-core machine and 210.8
+CI took 22 min 1 s of `make test` on the 8-core machine and 141.9
 CPU-minutes (user and system time of every process that make waited for), in
-the `.ci/run` named under the results. The run before it, on commit 35880df
-with the same benches, took 31 min 20 s and 185.3 CPU-minutes; the two differ
-by more than their code does, and the cause was not looked into. Both are over
-the 150 CPU-minutes that a 2-core machine allows within CI's 120 minutes. The settled start took the
-sensing benches from about 8 to about 3 simulated microseconds a run, but the
-conversions, force_lin, startup and the extracted core's osc_core still
-simulate 12 to 16 us or eight cores at once, so the item stays in
-`signoff/pending`.
+the `.ci/run` on commit 9a31e9d named under the results. That is under the
+150 CPU-minutes that a 2-core machine allows within CI's 120 minutes, with
+the extracted core in every whole-sensor bench. The sensing benches and
+force_lin start settled, osc_core runs one core at a time, startup stops at
+8 us, and the conversions run at reltol = 1e-3. An earlier run of the same
+benches before the last fixes (commit 92b20a2) took 20 min 14 s and 133.8
+CPU-minutes.
 
 ## Documents
 
