@@ -68,8 +68,11 @@ and stands in ``signoff/pending``.
      - Nothing exercised supply order; a cross-coupled shifter with both
        inputs low can connect the force pin.
      - serious
-     - The level-up shifter is sized so that force_hv defaults low.
-     - ``sequencing`` (either supply first, dvdd absent)
+     - The level-up shifter is sized so that force_hv defaults low. Its dvdd
+       detector later tripped in force mode at 3.6 V on ss at -40 C and
+       connected vptat to the force input; it was resized (design notes).
+     - ``sequencing`` (either supply first, dvdd absent, force mode at
+       3.6 V; row ``force_hv_n_in_force_mode``)
    * - DR8
      - vh at 1.20 V climbs 0.4 to 0.5 mV/K with the kit's npn.
      - minor
