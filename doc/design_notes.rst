@@ -261,6 +261,12 @@ itself.
   steepened the 2 ns fallback itself failed at ss, -40 C and 3.6 V in normal
   mode, while 1 ns and 0.5 ns steps passed there with periods 76 ppm apart
   (641.598 and 641.549 ns).
+- ``conversion`` at tt on the extracted core took 618 CPU-seconds at
+  reltol = 1e-4 and 339 at 1e-3, with counts of 96 and 97 and oscillator
+  frequencies of 19.471 and 19.497 MHz (0.13 % apart). The count rows need
+  about one count in a hundred, so the conversions and ``sweep`` now run at
+  1e-3. ``startup`` at 1e-3 stopped with a time step too small in the
+  bandgap's Q1 at 1.33 us, so it stays at 1e-4.
 - At ss, -40 C and 3.6 V in force mode the settled start ran 0.47 % slower
   than at 3.3 V, against about 0.03 % at every other temperature. A run
   from the supply ramp settled to the same period after about 9 us, so the
