@@ -21,7 +21,7 @@ build/rtl/snaptherm_counter_w100.vvp: $(RTL) $(COSIM_SHELL)
 
 # TYPICAL CONVERSION
 sim: rtl
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt | tee build/conversion_tt.txt
+	$(SIGNOFF) sim $(EXPLORE) conversion --corner tt | tee build/conversion_tt.txt
 	@grep -q "count=" build/conversion_tt.txt
 
 # DRAWN OSCILLATOR CORE
