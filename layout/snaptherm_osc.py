@@ -187,6 +187,26 @@ def ring(canvas, kind, x1, y1, x2, y2, width=0.78):
     canvas.box("Metal1", x2 + inner, y1 - outer, x2 + outer, y2 + outer)
 
 
+def well_ring(canvas, x1, y1, x2, y2, width=1.0):
+    """N-well tap ring whose inner edge is the given box, in one NWell with what it encloses."""
+    canvas.tap("ntap1", x1 - width, y1 - width, x2 + width, y1)
+    canvas.tap("ntap1", x1 - width, y2, x2 + width, y2 + width)
+
+    # The side strips stop 0.05 um short of the corners, so that their end contacts keep
+    # Cnt.b from those of the top and bottom strips, and bare Activ closes the gap.
+    for x in (x1 - width, x2):
+        canvas.tap("ntap1", x, y1 + 0.05, x + width, y2 - 0.05)
+        canvas.box("Activ", x, y1, x + width, y2)
+
+    inner, outer = 0.03, width - 0.03
+    canvas.box("Metal1", x1 - outer, y1 - outer, x2 + outer, y1 - inner)
+    canvas.box("Metal1", x1 - outer, y2 + inner, x2 + outer, y2 + outer)
+    canvas.box("Metal1", x1 - outer, y1 - outer, x1 - inner, y2 + outer)
+    canvas.box("Metal1", x2 + inner, y1 - outer, x2 + outer, y2 + outer)
+    edge = width + 0.24
+    canvas.box("NWell", x1 - edge, y1 - edge, x2 + edge, y2 + edge)
+
+
 # COMPARATOR
 def comparator(layout):
     c = Canvas(layout, "snaptherm_osc_comparator")
@@ -239,25 +259,27 @@ def comparator(layout):
     pair = c.mos("pmosHV", "XM1", 0.5, y_b, fingers=2 * size("XM1")[2] + 2)
 
     # ROW C: PMOS ON AVDD
-    y_c = pair.top + 4.0
+    # The pair's well (tail) and this one (avdd) are on different nets, so the nBuLay of
+    # their tap rings must be 3.2 um apart (NBL.c).
+    y_c = pair.top + 8.85
     m3t = c.mos("pmosHV", "XM3T", 0.0, y_c)
     m34 = c.mos("pmosHV", "XM3", m3t.right + 1.2, y_c, fingers=4)  # XM3 and XM4 as one cell, ABBA
     m8 = c.mos("pmosHV", "XM8", m34.right + 2.4, y_c)
     inv_p = c.mos("pmosHV", "XINV.XMP", m8.right + 1.2, y_c)
     row_c = [m3t, m34, m8, inv_p]
 
-    # RING AND TAPS
-    x_min = -1.5
-    x_max = max(inv_n.right, inv_p.right) + 1.5
-    y_min = -2.0
-    tap_c = max(m.top for m in row_c) + 1.3
-    y_max = tap_c + 1.0 + 1.2
-    ring(c, "ptap1", x_min, y_min, x_max, y_max)
-    c.tap("ntap1", m3t.x, tap_c, inv_p.right, tap_c + 1.0)
+    # RINGS AND TAPS
+    # Each n-well ring keeps 0.28 um from the thick oxide inside it (TGO.b), and the
+    # substrate ring keeps 0.51 um from the rings' nBuLay (NBL.f).
     tap_b = pair.y - 2.0
-    c.tap("ntap1", pair.x, tap_b, pair.right, tap_b + 1.0)
-    c.box("NWell", pair.x - 0.62, tap_b - 0.3, pair.right + 0.62, pair.top + 0.62)
-    c.box("NWell", m3t.x - 0.62, y_c - 0.62, inv_p.right + 0.62, tap_c + 1.3)
+    tap_c = max(m.top for m in row_c) + 0.9
+    well_ring(c, pair.x - 0.9, tap_b + 1.0, pair.right + 0.9, pair.top + 1.6)
+    well_ring(c, m3t.x - 0.9, y_c - 1.55, inv_p.right + 0.9, tap_c)
+    x_min = m3t.x - 2.65
+    x_max = max(inv_n.right + 1.5, inv_p.right + 2.65)
+    y_min = -2.0
+    y_max = tap_c + 1.75
+    ring(c, "ptap1", x_min, y_min, x_max, y_max)
     c.box("ThickGateOx", m56.x - 0.3, y_a - 0.55, inv_n.right + 0.3, y_a + 3.2)
     c.box("ThickGateOx", pair.x - 0.62, pair.y - 0.62, pair.right + 0.62, pair.top + 1.2)
     c.box("ThickGateOx", m3t.x - 0.62, y_c - 1.2, inv_p.right + 0.62, y_c + 5.62)
@@ -287,7 +309,7 @@ def comparator(layout):
     b_bar = c.gate_bar(pair, [3, 4, 5, 6], "top")
     a_right = c.gate_bar(pair, [7, 8], "top")
     y_inn = a_left.y
-    y_inp = a_left.y + 0.8
+    y_inp = a_left.y + 0.6
     c.via("Metal1", "Metal2", a_left.x, y_inn)
     c.via("Metal1", "Metal2", a_right.x, y_inn)
     c.vwire("Metal1", b_bar.x, b_bar.y, y_inp)
@@ -314,11 +336,11 @@ def comparator(layout):
     bar_ip = c.gate_bar(inv_p, [0], "bottom")
     y_pbias = bar_3t.y - 1.25
     for bar in (bar_3t, bar_8):
-        c.vwire("Metal1", bar.x, bar.y, y_pbias)
-        c.via("Metal1", "Metal2", bar.x, y_pbias)
+        c.via("Metal1", "Metal2", bar.x, bar.y)
+        c.vwire("Metal2", bar.x, bar.y, y_pbias)
     c.hwire("Metal2", y_pbias, bar_3t.x, x_max + 0.78)
     ports["pbias"] = ("Metal2", x_max + 0.6, y_pbias)
-    y_join = bar_3a.y - 0.6
+    y_join = bar_3a.y - 0.5
     c.vwire("Metal1", bar_3a.x, bar_3a.y, y_join)
     c.vwire("Metal1", bar_3b.x, bar_3b.y, y_join)
     c.hwire("Metal1", y_join, bar_3a.x, bar_3b.x)
@@ -409,7 +431,8 @@ def top_cell(layout):
     comparator_cell, ports = comparator(layout)
     left, bottom, right, top = comparator_cell.bbox
 
-    x_mid = 37.41
+    # The latch row's n-well ring keeps 0.51 um from the comparators' substrate rings (NBL.f).
+    x_mid = right - left + 11.42
     y_cmp = 50.1
     x_h = -left
     x_l = 2 * x_mid - x_h
@@ -465,23 +488,27 @@ def top_cell(layout):
     c.label("Metal2", "ich", sw12.stripes[1], sw12.y + sw12.finger_width / 2)
 
     # LATCH AND DRIVERS
-    y_n = y_pbias + 1.35
+    # The pbias track crosses the NMOS row between the drains' vias and the gate bars.
+    # The gate columns climb on Metal1 to the set and reset track and cross the PMOS ring on Metal2.
+    y_n = y_pbias - 1.3
     y_q = y_n + 1.0 + 0.82 + 0.45
     y_qb = y_q + 0.7
     y_in = y_qb + 0.7
-    y_p = y_in + 0.45 + 0.82
-    nor_q_n = c.mos("nmosHV", "XNOR.XMN", 33.98, y_n, fingers=2)
-    nor_qb_n = c.mos("nmosHV", "XNOR.XMN", 37.14, y_n, fingers=2)
-    drv_n = [c.mos("nmosHV", "XINV.XMN", x, y_n) for x in (40.3, 42.4, 44.5)]
-    nor_q_p = c.mos("pmosHV", "XNOR.XMP", 33.98, y_p, fingers=2)
-    nor_qb_p = c.mos("pmosHV", "XNOR.XMP", 37.14, y_p, fingers=2)
-    drv_p = [c.mos("pmosHV", "XINV.XMP", x, y_p) for x in (40.3, 42.4, 44.5)]
-    bias = c.mos("pmosHV", "XMPB", 28.64, y_p, fingers=3)  # XMDB | XMPB | XMPB, sources shared
+    ring_low = y_in + 0.5
+    y_p = ring_low + 1.0 + 1.34
+    x_nor_q, x_nor_qb = x_mid - 3.43, x_mid - 0.27
+    x_drivers = [x_mid + 2.89, x_mid + 4.99, x_mid + 7.09]
+    nor_q_n = c.mos("nmosHV", "XNOR.XMN", x_nor_q, y_n, fingers=2)
+    nor_qb_n = c.mos("nmosHV", "XNOR.XMN", x_nor_qb, y_n, fingers=2)
+    drv_n = [c.mos("nmosHV", "XINV.XMN", x, y_n) for x in x_drivers]
+    nor_q_p = c.mos("pmosHV", "XNOR.XMP", x_nor_q, y_p, fingers=2)
+    nor_qb_p = c.mos("pmosHV", "XNOR.XMP", x_nor_qb, y_p, fingers=2)
+    drv_p = [c.mos("pmosHV", "XINV.XMP", x, y_p) for x in x_drivers]
+    bias = c.mos("pmosHV", "XMPB", x_mid - 8.77, y_p, fingers=3)  # XMDB | XMPB | XMPB, sources shared
     tap_y = y_p + max(m.finger_width for m in [nor_q_p, bias]) + 1.1
-    c.tap("ntap1", bias.x, tap_y, drv_p[-1].right, tap_y + 1.0)
-    c.box("NWell", bias.x - 0.62, y_p - 0.62, drv_p[-1].right + 0.62, tap_y + 1.3)
+    well_ring(c, bias.x - 0.9, ring_low + 1.0, drv_p[-1].right + 0.9, tap_y)
     c.box("ThickGateOx", nor_q_n.x - 0.4, y_n - 0.55, drv_n[-1].right + 0.4, y_in + 0.2)
-    c.box("ThickGateOx", bias.x - 0.62, y_in + 0.2, drv_p[-1].right + 0.62, tap_y - 0.3)
+    c.box("ThickGateOx", bias.x - 0.62, y_p - 1.07, drv_p[-1].right + 0.62, tap_y - 0.3)
     c.label("Metal1", "avdd", drv_p[0].x, tap_y + 0.5)
 
     y_rail_latch = y_n - 0.6
@@ -506,7 +533,10 @@ def top_cell(layout):
             low = c.gate_bar(n, [i], "top")
             high = c.gate_bar(p, [i], "bottom")
             x = (max(low.x1, high.x1) + min(low.x2, high.x2)) / 2
-            c.vwire("Metal1", x, low.y, high.y)
+            c.vwire("Metal1", x, low.y, y_in)
+            c.via("Metal1", "Metal2", x, y_in)
+            c.vwire("Metal2", x, y_in, high.y)
+            c.via("Metal1", "Metal2", x, high.y)
             inputs[name, i] = x
 
     # outputs, NMOS drain to PMOS drain on Metal3
@@ -566,7 +596,7 @@ def top_cell(layout):
 
     # RS AND THE CAPACITOR TOP PLATE
     rs_w, rs_l, _ = SIZES["XRS"]
-    x_rs = 44.4 - rs_w / 2
+    x_rs = x_mid + 6.99 - rs_w / 2
     y_rs = y_ramp - 3.8 - rs_l
     rs_low, rs_high = c.rppd("XRS", x_rs, y_rs)
     c.via("Metal1", "Metal2", rs_high[0], rs_high[1])
