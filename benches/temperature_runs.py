@@ -7,6 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, drift_pct, pick, read_figures, rise_min  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from snaptherm import counts as counter, model  # noqa: E402
+
+CONVERSION_S = counter.window_s(100)
 COUNTER_INCLUDE = ".include benches/cosim/counter.inc"
 SUPPLY_POINTS = ("a", "b", "c")
 REFERENCE_TEMP_C = 27
@@ -39,14 +43,21 @@ def supply_label(volts):
 
 
 # FIGURES FROM THE RUNS
-def sweep_figures(figures_by_temp):
+def sweep_figures(figures_by_temp, sensor):
     counts = {temp: pick(figures, "count") for temp, figures in figures_by_temp.items()}
     for temp, count in counts.items():
         print(f"count_{temp_label(temp)}c = {count:.0f}")
     print(f"rise_min = {rise_min(counts):.0f}")
 
+    # model at the same corner and supply, mean count over the oscillator's phase
+    supply = float(os.environ["SIGNOFF_VDD"])
+    modelled = {temp: model.conversion_count(sensor, temp, supply, CONVERSION_S) for temp in counts}
+    for temp, count in modelled.items():
+        print(f"model_count_{temp_label(temp)}c = {count:.2f}")
+    print(f"error_counts = {max(abs(counts[t] - modelled[t]) for t in counts):.3f}")
 
-def drift_figures(figures_by_temp):
+
+def drift_figures(figures_by_temp, sensor):
     points = []
     for temp, figures in figures_by_temp.items():
         for point in SUPPLY_POINTS:
@@ -92,12 +103,23 @@ def main(bench):
             jobs[temp] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT), folder)
 
+    # The sweep's model runs one deck at a time beside the conversions.
+    sensor = None
+    if bench == "sweep":
+        from model_runs import characterise
+        try:
+            sensor, _ = characterise(run_dir, header, netlist)
+        except BaseException:
+            for process, _ in jobs.values():
+                process.kill()
+            raise
+
     figures_by_temp = {}
     for temp, (process, folder) in jobs.items():
         if process.wait() != 0:
             raise MeasureError(f"ngspice failed at {temp} C, see {folder / 'run.log'}")
         figures_by_temp[temp] = read_figures((folder / "run.log").read_text())
-    report(figures_by_temp)
+    report(figures_by_temp, sensor)
 
 
 if __name__ == "__main__":
@@ -105,5 +127,5 @@ if __name__ == "__main__":
         sys.exit(f"usage: temperature_runs.py {'|'.join(BENCHES)}")
     try:
         main(sys.argv[1])
-    except (MeasureError, OSError, KeyError) as error:
+    except (MeasureError, model.ModelError, OSError, KeyError, ValueError) as error:
         sys.exit(f"temperature_runs.py {sys.argv[1]}: {error}")

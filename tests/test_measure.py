@@ -105,7 +105,7 @@ def test_drift_without_27c_3v3_point_fails():
 def test_drift_figures_fail_on_missing_supply():
     figures = {27: {"freq_a_mhz": 19.0, "supply_a_v": 3.3, "freq_b_mhz": 19.1}}
     with pytest.raises(measure.MeasureError):
-        runs.drift_figures(figures)
+        runs.drift_figures(figures, None)
 
 
 # OUTPUT PARSING

@@ -1,0 +1,176 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError, pick, read_figures  # noqa: E402
+from temperature_runs import build_deck, find_spiceinit  # noqa: E402
+from snaptherm import model  # noqa: E402
+
+CORE_TEMPS_C = (-40, 27, 125)
+FORCE_POINT_V = 1.4
+BLOCK_POINT = re.compile(r"^block_point\s+(.*)$")
+TRANSFER_POINT = re.compile(r"^transfer_point\s+(.*)$")
+NOISE_POINT = re.compile(r"^noise_point\s+(\S+)\s+(\S+)")
+OP_NODE = re.compile(r"^(xsensor\.[a-z0-9_]+(?:\.[a-z0-9_]+)?) = (\S+)$")
+MIN_VPTAT_V = 0.3
+RS_TEST_A = 100e-6
+
+
+class Runner:
+    """Runs the model's decks one after another, each in a folder of its own."""
+
+    def __init__(self, run_dir, header, netlist):
+        self.run_dir = run_dir
+        self.header = header
+        self.netlist = netlist
+        self.spiceinit = find_spiceinit(run_dir).read_text()
+
+    def run(self, name, deck, extra_lines=(), temp=27):
+        folder = self.run_dir / name
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(self.spiceinit)
+        body = (ROOT / deck).read_text().split("\n", 1)[1]
+        (folder / "run.sp").write_text(build_deck(self.header, self.netlist, "\n".join([*extra_lines, body]), temp))
+        # ngspice's notes go to stderr, which would break printed lines if merged.
+        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=notes).returncode
+        text = (folder / "run.log").read_text()
+        if status != 0:
+            raise MeasureError(f"ngspice failed in {folder / 'run.log'}")
+        return folder, text
+
+
+# BLOCK RUNS
+def points(log, pattern, columns):
+    rows = [[float(x) for x in match.group(1).split()] for match in map(pattern.match, log.splitlines()) if match]
+    if not rows or any(len(row) != columns for row in rows):
+        raise MeasureError(f"the block runs printed no complete {pattern.pattern.split()[0][1:]} lines")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("the block runs printed a value that is not a number")
+    return table
+
+
+def read_blocks(log, noise_log):
+    """Block curves at 3.3 V, and at 3.0 and 3.6 V through the supply's shift at three temperatures."""
+    table = points(log, BLOCK_POINT, 12)
+    if np.any(table[:, 2] < MIN_VPTAT_V):
+        raise MeasureError("the bandgap did not start in a block run")
+    table[:, 10] = -table[:, 10]
+    table[:, 11] = table[:, 11] / RS_TEST_A
+    nominal = table[np.isclose(table[:, 1], model.TRIM_SUPPLY_V)]
+    nominal = nominal[np.argsort(nominal[:, 0])]
+    temps = nominal[:, 0]
+
+    def grid(column):
+        rows = []
+        for supply in model.SUPPLIES_V:
+            if np.isclose(supply, model.TRIM_SUPPLY_V):
+                rows.append(nominal[:, column])
+                continue
+            shifted = table[np.isclose(table[:, 1], supply)]
+            if shifted.shape[0] != 3:
+                raise MeasureError(f"need three block runs at {supply} V")
+            shift = [row[column] - nominal[np.isclose(temps, row[0]), column][0] for row in shifted]
+            rows.append(nominal[:, column] + np.polyval(np.polyfit(shifted[:, 0], shift, 2), temps))
+        return np.array(rows)
+
+    transfer = points(log, TRANSFER_POINT, 5)
+    figures = read_figures(log)
+    return model.Blocks(
+        temps_c=temps, supplies_v=np.array(model.SUPPLIES_V),
+        vptat=grid(2), vh=grid(3), vl=grid(4), vreg=grid(5),
+        i_charge=grid(6), i_discharge=grid(7), i_cmp_h=grid(8), i_cmp_l=grid(9),
+        rs_ohm=nominal[:, 11], cap_f=pick(figures, "cap_pf") * 1e-12,
+        force_v=transfer[:, 0], force_i_charge=transfer[:, 1],
+        noise_temps_c=np.array(CORE_TEMPS_C, dtype=float),
+        vfb_noise_v=noise_at(log) * 1e-6,
+        cmp_noise_v=noise_at(noise_log) * 1e-6,
+    ), transfer
+
+
+def noise_at(log):
+    """Noise figures printed at each of the core runs' temperatures, in order."""
+    noise = {float(m.group(1)): float(m.group(2)) for m in map(NOISE_POINT.match, log.splitlines()) if m}
+    missing = [t for t in CORE_TEMPS_C if t not in noise or not np.isfinite(noise[t])]
+    if missing:
+        raise MeasureError(f"no noise figure at {missing} C")
+    return np.array([noise[t] for t in CORE_TEMPS_C])
+
+
+def starting_guess(op_file):
+    """.nodeset lines for every block node of an operating point that ngspice printed."""
+    nodes = [match.groups() for match in map(OP_NODE.match, op_file.read_text().splitlines()) if match]
+    if len(nodes) < 40:
+        raise MeasureError(f"{op_file} holds no operating point")
+    return [".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes[k:k + 6])
+            for k in range(0, len(nodes), 6)]
+
+
+# CORE RUNS
+def block_curve_window(blocks, temp):
+    return (model.block_curve(blocks, blocks.vh, temp, model.TRIM_SUPPLY_V)
+            - model.block_curve(blocks, blocks.vl, temp, model.TRIM_SUPPLY_V))
+
+
+def core_point(runner, blocks, blocks_folder, temp, forced, currents):
+    i_charge, i_discharge, i_cmp_h, i_cmp_l = (float(i) for i in currents)
+    window = float(block_curve_window(blocks, temp))
+    # third rising edge of osc, with room for 10 ns of loop delay a period
+    period_guess = blocks.cap_f * window * (1 / i_charge + 1 / i_discharge) + 10e-9
+    stop = 3.0 * period_guess + 15e-9
+    params = f".param force_mode={int(forced)} force_level={FORCE_POINT_V if forced else 0} tstop={stop:.4g}"
+    op_file = blocks_folder / ("op_force.txt" if forced else f"op_{temp}.txt")
+    name = f"core_{'force' if forced else model.counts_label(temp)}"
+    _, log = runner.run(name, "benches/model/core_point.sp", [params, *starting_guess(op_file)], temp)
+    figures = read_figures(log)
+    return model.CorePoint(temp_c=float(temp), forced=forced, period_s=pick(figures, "period_ns") * 1e-9,
+                           vh_cross=pick(figures, "vh_cross"), vl_cross=pick(figures, "vl_cross"),
+                           i_charge=i_charge, i_discharge=i_discharge, i_cmp_h=i_cmp_h, i_cmp_l=i_cmp_l)
+
+
+def characterise(run_dir, header, netlist):
+    """Block runs and core runs at this corner and sample, fitted into the model."""
+    runner = Runner(run_dir, header, netlist)
+    blocks_folder, blocks_log = runner.run("model_blocks", "benches/model/blocks_dc.sp")
+    _, noise_log = runner.run("model_comparator_noise", "benches/model/comparator_noise.sp")
+    blocks, transfer = read_blocks(blocks_log, noise_log)
+
+    core_points = [core_point(runner, blocks, blocks_folder, temp, False,
+                              model.currents(blocks, temp, model.TRIM_SUPPLY_V)) for temp in CORE_TEMPS_C]
+    force_row = transfer[np.argmin(np.abs(transfer[:, 0] - FORCE_POINT_V))]
+    core_points.append(core_point(runner, blocks, blocks_folder, 27, True, force_row[1:5]))
+    return model.fit(blocks, core_points), core_points
+
+
+def environment():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    return run_dir, header, netlist
+
+
+def main():
+    sensor, points = characterise(*environment())
+    for point in points:
+        label = "force" if point.forced else model.counts_label(point.temp_c)
+        print(f"core_{label}_period_ns = {point.period_s * 1e9:.4f}")
+        print(f"core_{label}_window_mv = {(point.vh_cross - point.vl_cross) * 1e3:.3f}")
+    for name, value in model.figures(sensor).items():
+        print(f"{name} = {value:.6g}")
+    print("repeatability_3sigma_c, jitter_edge_ps, jitter_counts and input_noise_counts are estimates from .noise")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, model.ModelError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"model_runs.py: {error}")

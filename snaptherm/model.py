@@ -1,0 +1,341 @@
+"""Model of the sensor: count against temperature and supply, trim, resolution and noise.
+
+The period of the oscillator is
+
+    P = C (1/Ich + 1/Idis) (W - Rs (Ich + Idis)) + t0 + q (1/Icmp_h + 1/Icmp_l)
+
+with C the ramp capacitor, W = VH - VL the window as the comparators see it at
+the ramp's crossings, Rs the series resistor whose step at each turn shortens
+the ramps, t0 the fixed part of the loop delay and q the charge that scales
+the comparators' delay with their tail currents. In sensing mode every
+current is a copy of Vptat / R, so f = 1 / P rises with absolute temperature.
+
+Block runs at one corner and mismatch sample give Vptat, VH, VL, the
+currents and the regulated core supply at 3.0, 3.3 and 3.6 V over -40 to
+125 C; short runs of the drawn core fed by the sensor's own blocks give the
+period and the crossing thresholds at -40, 27 and 125 C in sensing mode and
+at 27 C with 1.4 V on the force pin. The core runs fix t0 and q(T), and the
+crossing offsets of VH and VL; everything else comes from the block runs.
+"""
+
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from snaptherm import counts, trim
+
+ZERO_C_K = 273.15
+REFERENCE_C = 27.0
+TRIM_POINTS_C = (30.0, 110.0)
+TRIM_SUPPLY_V = 3.3
+SUPPLIES_V = (3.0, 3.3, 3.6)
+HOT_RANGE_C = (30.0, 125.0)
+COLD_RANGE_C = (-40.0, 30.0)
+GRID_C = np.arange(-40.0, 125.0 + 1e-9, 0.5)
+CONVERSION_S = counts.window_s(counts.WINDOW_CYCLES)
+TRIM_PHASE = 0.5
+QUANTISATION_RMS = 0.5
+
+# Coefficients of a typical part, from the model at tt without mismatch
+# (model bench, schematic blocks and extracted core), used for the error
+# before trim.
+TYPICAL_TRIM = trim.Trim(gain_counts_per_c=6.575, offset_counts=1763.8)
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """Block runs: arrays of shape (supplies, temperatures), in V, A and Ohm."""
+    temps_c: np.ndarray
+    supplies_v: np.ndarray
+    vptat: np.ndarray
+    vh: np.ndarray
+    vl: np.ndarray
+    vreg: np.ndarray
+    i_charge: np.ndarray
+    i_discharge: np.ndarray
+    i_cmp_h: np.ndarray
+    i_cmp_l: np.ndarray
+    rs_ohm: np.ndarray          # (temperatures,)
+    cap_f: float
+    force_v: np.ndarray         # V-to-I transfer at 27 C, 3.3 V
+    force_i_charge: np.ndarray
+    noise_temps_c: np.ndarray
+    vfb_noise_v: np.ndarray     # rms over 10 Hz to 10 kHz
+    cmp_noise_v: np.ndarray     # rms at the comparator input
+
+
+@dataclass(frozen=True)
+class CorePoint:
+    """One run of the drawn core with its currents from the block runs."""
+    temp_c: float
+    forced: bool
+    period_s: float
+    vh_cross: float
+    vl_cross: float
+    i_charge: float
+    i_discharge: float
+    i_cmp_h: float
+    i_cmp_l: float
+
+
+@dataclass(frozen=True)
+class Sensor:
+    """Fitted model: block curves, loop delay and crossing offsets."""
+    blocks: Blocks
+    fixed_delay_s: float
+    delay_charge: np.ndarray    # polynomial of q(T) in C, highest power first
+    vh_offset: np.ndarray       # polynomial of VH at its crossings less its DC value
+    vl_offset: np.ndarray
+
+
+# BLOCK CURVES
+def block_curve(blocks, values, temp_c, supply_v):
+    """Cubic spline of a block output over temperature at one supply of the block runs."""
+    rows = np.nonzero(np.isclose(blocks.supplies_v, supply_v))[0]
+    if rows.size != 1:
+        raise ModelError(f"no block run at {supply_v} V")
+    return CubicSpline(blocks.temps_c, values[rows[0]])(temp_c)
+
+
+def currents(blocks, temp_c, supply_v):
+    """Charge, discharge and comparator tail currents in sensing mode."""
+    return tuple(block_curve(blocks, values, temp_c, supply_v) for values in
+                 (blocks.i_charge, blocks.i_discharge, blocks.i_cmp_h, blocks.i_cmp_l))
+
+
+def vi_gain(blocks):
+    """V-to-I transfer in force mode as Ich = (V - Vos) / R: returns (1 / R, Vos)."""
+    slope, offset = np.polyfit(blocks.force_v, blocks.force_i_charge, 1)
+    return slope, -offset / slope
+
+
+def series_resistance(blocks, temp_c):
+    """Rs of the ramp capacitor, a spline of the kit device over temperature."""
+    return CubicSpline(blocks.temps_c, blocks.rs_ohm)(temp_c)
+
+
+# PERIOD
+def ramp_time(cap_f, window_v, rs_ohm, i_charge, i_discharge):
+    """Both ramps: C (1/Ich + 1/Idis) (W - Rs (Ich + Idis))."""
+    return cap_f * (1 / i_charge + 1 / i_discharge) * (window_v - rs_ohm * (i_charge + i_discharge))
+
+
+def loop_delay(fixed_delay_s, delay_charge_c, i_cmp_h, i_cmp_l):
+    """Delay of both turns: t0 + q (1/Icmp_h + 1/Icmp_l)."""
+    return fixed_delay_s + delay_charge_c * (1 / i_cmp_h + 1 / i_cmp_l)
+
+
+def crossing_window(sensor, temp_c, supply_v):
+    """W = VH - VL where the ramp meets them: DC thresholds plus the fitted crossing offsets."""
+    blocks = sensor.blocks
+    vh = block_curve(blocks, blocks.vh, temp_c, supply_v) + np.polyval(sensor.vh_offset, temp_c)
+    vl = block_curve(blocks, blocks.vl, temp_c, supply_v) + np.polyval(sensor.vl_offset, temp_c)
+    return vh - vl
+
+
+def period_s(sensor, temp_c, supply_v, scale=1.0):
+    """Sensing period P(T, VDD); scale multiplies every current (a model variant)."""
+    i_charge, i_discharge, i_cmp_h, i_cmp_l = (scale * i for i in currents(sensor.blocks, temp_c, supply_v))
+    ramps = ramp_time(sensor.blocks.cap_f, crossing_window(sensor, temp_c, supply_v),
+                      series_resistance(sensor.blocks, temp_c), i_charge, i_discharge)
+    return ramps + loop_delay(sensor.fixed_delay_s, np.polyval(sensor.delay_charge, temp_c),
+                              i_cmp_h, i_cmp_l)
+
+
+def frequency_hz(sensor, temp_c, supply_v, scale=1.0):
+    return 1 / period_s(sensor, temp_c, supply_v, scale)
+
+
+# FIT TO THE CORE RUNS
+def fit(blocks, points):
+    """Loop delay and crossing offsets from the core runs.
+
+    Each run gives its delay D = P - C (1/Ich + 1/Idis) (W - Rs (Ich + Idis)).
+    The sensing and forced runs at 27 C give t0 and q(27 C) from
+    D = t0 + q (1/Icmp_h + 1/Icmp_l); the sensing runs at -40 and 125 C give
+    q there with the same t0, and q(T) is the parabola through the three.
+    The crossing offsets of VH and VL are parabolas through the sensing runs.
+    """
+    sensing = sorted((p for p in points if not p.forced), key=lambda p: p.temp_c)
+    forced = [p for p in points if p.forced]
+    if len(sensing) != 3 or len(forced) != 1:
+        raise ModelError("need three sensing core runs and one forced run")
+    if not any(np.isclose(p.temp_c, REFERENCE_C) for p in sensing) or not np.isclose(forced[0].temp_c, REFERENCE_C):
+        raise ModelError(f"the forced run and one sensing run must be at {REFERENCE_C} C")
+
+    def delay(point):
+        ramps = ramp_time(blocks.cap_f, point.vh_cross - point.vl_cross,
+                          series_resistance(blocks, point.temp_c), point.i_charge, point.i_discharge)
+        return point.period_s - ramps
+
+    def tail_sum(point):
+        return 1 / point.i_cmp_h + 1 / point.i_cmp_l
+
+    middle = next(p for p in sensing if np.isclose(p.temp_c, REFERENCE_C))
+    if np.isclose(tail_sum(middle), tail_sum(forced[0]), rtol=1e-3):
+        raise ModelError("the forced run does not move the comparator currents")
+    charge_27 = (delay(middle) - delay(forced[0])) / (tail_sum(middle) - tail_sum(forced[0]))
+    fixed = delay(middle) - charge_27 * tail_sum(middle)
+
+    temps = np.array([p.temp_c for p in sensing])
+    charge = np.array([(delay(p) - fixed) / tail_sum(p) for p in sensing])
+    vh_offset = np.array([p.vh_cross - block_curve(blocks, blocks.vh, p.temp_c, TRIM_SUPPLY_V) for p in sensing])
+    vl_offset = np.array([p.vl_cross - block_curve(blocks, blocks.vl, p.temp_c, TRIM_SUPPLY_V) for p in sensing])
+    return Sensor(blocks, fixed, np.polyfit(temps, charge, 2),
+                  np.polyfit(temps, vh_offset, 2), np.polyfit(temps, vl_offset, 2))
+
+
+# COUNTS AND TRIM
+def conversion_counts(freq_hz, window_s=CONVERSION_S, phase=TRIM_PHASE):
+    """The counter's count, floor(f Tw - phase), for each frequency."""
+    return np.array([counts.count_of_window(f, window_s, phase) for f in np.ravel(freq_hz)], dtype=float)
+
+
+def trimmed_errors(sensor, supplies_v=SUPPLIES_V, scale=None, integer=True):
+    """Error after the two-point trim, T read less T, at every grid point and supply.
+
+    The tester reads one conversion at 30 and 110 C at 3.3 V and fits the line
+    through them (snaptherm.trim); every later count is read through it. With
+    integer = False the mean count f Tw - 1 stands in for the counter's
+    integer count, which takes quantisation out. scale(T) multiplies every
+    current, for the model variants of the cold-error split.
+    """
+    scale_of = (lambda temp_c: 1.0) if scale is None else scale
+
+    def reading(temp_c, supply_v):
+        freq = frequency_hz(sensor, temp_c, supply_v, scale_of(temp_c))
+        if integer:
+            return conversion_counts(freq)
+        return counts.mean_count(freq, CONVERSION_S)
+
+    insertions = [trim.Insertion(t, float(np.ravel(reading(t, TRIM_SUPPLY_V))[0])) for t in TRIM_POINTS_C]
+    coefficients = trim.fit(*insertions)
+    return {supply: trim.temperature_c(coefficients, reading(GRID_C, supply)) - GRID_C
+            for supply in supplies_v}, coefficients
+
+
+def worst_in(errors_by_supply, span):
+    inside = (GRID_C >= span[0]) & (GRID_C <= span[1])
+    return max(np.max(np.abs(errors[inside])) for errors in errors_by_supply.values())
+
+
+def untrimmed_errors(sensor, coefficients=TYPICAL_TRIM):
+    """Error of a part read through the typical part's coefficients, every supply."""
+    return {supply: trim.temperature_c(coefficients, conversion_counts(frequency_hz(sensor, GRID_C, supply))) - GRID_C
+            for supply in SUPPLIES_V}
+
+
+def cold_error_split(sensor):
+    """Trimmed error at -40 C, 3.3 V, and the share of each term in it.
+
+    Each term is the change of that error when the term is removed from the
+    model, on mean counts: delta-VBE (Vptat made exactly PTAT through its
+    27 C value), R's TC2 (the quadratic part of ln(Ich / Vptat), which holds
+    R's TC2 and the mirrors'), and the fixed loop delay (t0 set to zero). The
+    drift term is what is left with all three removed: the oscillator's own
+    bow in force mode.
+    """
+    blocks = sensor.blocks
+    vptat = lambda t: block_curve(blocks, blocks.vptat, t, TRIM_SUPPLY_V)
+    i_charge = lambda t: block_curve(blocks, blocks.i_charge, t, TRIM_SUPPLY_V)
+    ptat_ratio = lambda t: vptat(REFERENCE_C) * (t + ZERO_C_K) / (REFERENCE_C + ZERO_C_K) / vptat(t)
+    tc2 = np.polyfit(blocks.temps_c - REFERENCE_C, np.log(i_charge(blocks.temps_c) / vptat(blocks.temps_c)), 2)[0]
+    tc2_ratio = lambda t: np.exp(-tc2 * (t - REFERENCE_C) ** 2)
+    no_fixed = replace(sensor, fixed_delay_s=0.0)
+    cold = int(np.argmin(np.abs(GRID_C - COLD_RANGE_C[0])))
+
+    def at_cold(model, scale=None):
+        errors, _ = trimmed_errors(model, (TRIM_SUPPLY_V,), scale, integer=False)
+        return errors[TRIM_SUPPLY_V][cold]
+
+    full = at_cold(sensor)
+    drift = at_cold(no_fixed, lambda t: ptat_ratio(t) * tc2_ratio(t))
+    return {
+        "cold_error_c": full,
+        "cold_dvbe_c": full - at_cold(sensor, ptat_ratio),
+        "cold_tc2_c": full - at_cold(sensor, tc2_ratio),
+        "cold_delay_c": full - at_cold(no_fixed),
+        "cold_drift_c": drift,
+    }
+
+
+# RESOLUTION AND REPEATABILITY
+def counts_per_c(sensor, supply_v):
+    """Slope of the mean count of a 100 us conversion, dN/dT = Tw df/dT."""
+    freq = frequency_hz(sensor, GRID_C, supply_v)
+    return CONVERSION_S * np.gradient(freq, GRID_C)
+
+
+def resolution_c(sensor):
+    """Temperature step of one count, worst over -40 to 125 C and every supply."""
+    slopes = np.array([counts_per_c(sensor, supply) for supply in SUPPLIES_V])
+    if np.any(slopes <= 0):
+        raise ModelError("the count does not rise with temperature")
+    return float(np.max(1 / slopes))
+
+
+def repeatability(sensor):
+    """3-sigma spread of one 100 us conversion in C, an estimate from .noise.
+
+    Quantisation gives up to 0.5 count rms for a random phase. Comparator
+    noise vn over the ramp slope I / C gives each crossing a jitter vn C / I;
+    two crossings a period, accumulated over the N periods of a window, give
+    sqrt(N) sigma_P / P counts. Noise of the V-to-I input over 10 Hz to
+    10 kHz moves the count by N vn / V. The sum in quadrature times the
+    temperature step of one count is taken at its worst over -40 to 125 C.
+    """
+    blocks = sensor.blocks
+    temps = blocks.noise_temps_c
+    cmp_noise = np.polyval(np.polyfit(temps, blocks.cmp_noise_v, len(temps) - 1), GRID_C)
+    vfb_noise = np.polyval(np.polyfit(temps, blocks.vfb_noise_v, len(temps) - 1), GRID_C)
+    i_charge, i_discharge, _, _ = currents(blocks, GRID_C, TRIM_SUPPLY_V)
+    period = period_s(sensor, GRID_C, TRIM_SUPPLY_V)
+    periods = CONVERSION_S / period
+    jitter_period = cmp_noise * blocks.cap_f * np.hypot(1 / i_charge, 1 / i_discharge)
+    jitter_counts = np.sqrt(periods) * jitter_period / period
+    input_counts = periods * vfb_noise / block_curve(blocks, blocks.vptat, GRID_C, TRIM_SUPPLY_V)
+    sigma_counts = np.sqrt(QUANTISATION_RMS ** 2 + jitter_counts ** 2 + input_counts ** 2)
+    step_c = 1 / counts_per_c(sensor, TRIM_SUPPLY_V)
+    return {
+        "repeatability_3sigma_c": float(np.max(3 * sigma_counts * step_c)),
+        "jitter_edge_ps": float(np.max(cmp_noise * blocks.cap_f / np.minimum(i_charge, i_discharge)) * 1e12),
+        "jitter_counts": float(np.max(jitter_counts)),
+        "input_noise_counts": float(np.max(input_counts)),
+    }
+
+
+# FIGURES
+def figures(sensor):
+    """Every figure of the model at one corner and sample, by name."""
+    trimmed, coefficients = trimmed_errors(sensor)
+    nominal = trimmed[TRIM_SUPPLY_V]
+    supply_shift = max(np.max(np.abs(trimmed[s] - nominal)) for s in SUPPLIES_V)
+    result = {
+        "trim_error_hot_c": worst_in(trimmed, HOT_RANGE_C),
+        "trim_error_cold_c": worst_in(trimmed, COLD_RANGE_C),
+        "untrimmed_error_c": worst_in(untrimmed_errors(sensor), (GRID_C[0], GRID_C[-1])),
+        "resolution_c": resolution_c(sensor),
+        "supply_error_c": supply_shift,
+        "gain_counts_per_c": coefficients.gain_counts_per_c,
+        "offset_counts": coefficients.offset_counts,
+        "fixed_delay_ns": sensor.fixed_delay_s * 1e9,
+    }
+    for temp in (-40.0, 27.0, 125.0):
+        result[f"freq_{counts_label(temp)}c_mhz"] = float(frequency_hz(sensor, temp, TRIM_SUPPLY_V)) / 1e6
+    result.update(cold_error_split(sensor))
+    result.update(repeatability(sensor))
+    return result
+
+
+def counts_label(temp_c):
+    return f"m{-temp_c:.0f}" if temp_c < 0 else f"{temp_c:.0f}"
+
+
+def conversion_count(sensor, temp_c, supply_v, window_s):
+    """Mean count of a conversion of window_s at one temperature, f Tw - 1."""
+    return float(counts.mean_count(float(frequency_hz(sensor, temp_c, supply_v)), window_s))
