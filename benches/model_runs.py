@@ -14,6 +14,12 @@ from temperature_runs import build_deck, find_spiceinit  # noqa: E402
 from snaptherm import model  # noqa: E402
 
 CORE_TEMPS_C = (-40, 27, 125)
+SUPPLY_END_TEMPS_C = (-40, 30, 125)
+FORCE_TEMP_C = 27
+# Each block run starts from the operating point of the one before it; the
+# first starts from the sensor's settled start, which is near -20 C.
+BLOCK_TEMPS_C = (-20, 0, 20, 27, 30, 50, 75, 100, 110, 125, -40)
+BLOCK_NEIGHBOUR = {-40: -20, 0: -20, 20: 0, 27: 20, 30: 27, 50: 30, 75: 50, 100: 75, 110: 100, 125: 110}
 FORCE_POINT_V = 1.4
 BLOCK_POINT = re.compile(r"^block_point\s+(.*)$")
 TRANSFER_POINT = re.compile(r"^transfer_point\s+(.*)$")
@@ -106,9 +112,10 @@ def noise_at(log):
     return np.array([noise[t] for t in CORE_TEMPS_C])
 
 
-def starting_guess(op_file):
+def starting_guess(op_file, skip=()):
     """.nodeset lines for every block node of an operating point that ngspice printed."""
-    nodes = [match.groups() for match in map(OP_NODE.match, op_file.read_text().splitlines()) if match]
+    nodes = [match.groups() for match in map(OP_NODE.match, op_file.read_text().splitlines())
+             if match and not any(match.group(1).startswith(prefix) for prefix in skip)]
     if len(nodes) < 40:
         raise MeasureError(f"{op_file} holds no operating point")
     return [".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes[k:k + 6])
@@ -128,26 +135,44 @@ def core_point(runner, blocks, blocks_folder, temp, forced, currents):
     period_guess = blocks.cap_f * window * (1 / i_charge + 1 / i_discharge) + 10e-9
     stop = 3.0 * period_guess + 15e-9
     params = f".param force_mode={int(forced)} force_level={FORCE_POINT_V if forced else 0} tstop={stop:.4g}"
-    op_file = blocks_folder / ("op_force.txt" if forced else f"op_{temp}.txt")
+    op_file = blocks_folder / ("op_force.txt" if forced else "op_sensing.txt")
     name = f"core_{'force' if forced else model.counts_label(temp)}"
-    _, log = runner.run(name, "benches/model/core_point.sp", [params, *starting_guess(op_file)], temp)
+    # the core run's own settled start covers the level-up shifter
+    guess = starting_guess(op_file, skip=("xsensor.xlevel_up.",))
+    _, log = runner.run(name, "benches/model/core_point.sp", [params, *guess], temp)
     figures = read_figures(log)
     return model.CorePoint(temp_c=float(temp), forced=forced, period_s=pick(figures, "period_ns") * 1e-9,
                            vh_cross=pick(figures, "vh_cross"), vl_cross=pick(figures, "vl_cross"),
                            i_charge=i_charge, i_discharge=i_discharge, i_cmp_h=i_cmp_h, i_cmp_l=i_cmp_l)
 
 
+def block_runs(runner):
+    """One block run a temperature, each started from its neighbour's operating point."""
+    folders, logs = {}, []
+    for temp in BLOCK_TEMPS_C:
+        flags = (f".param run_temp={temp} supply_ends={int(temp in SUPPLY_END_TEMPS_C)} "
+                 f"force_points={int(temp == FORCE_TEMP_C)} core_point={int(temp in CORE_TEMPS_C)}")
+        if temp in BLOCK_NEIGHBOUR:
+            guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
+        else:
+            guess = [".include benches/settled_blocks.inc"]
+        folders[temp], log = runner.run(f"model_blocks_{model.counts_label(temp)}",
+                                        "benches/model/blocks_dc.sp", [flags, *guess], temp)
+        logs.append(log)
+    return folders, "\n".join(logs)
+
+
 def characterise(run_dir, header, netlist):
     """Block runs and core runs at this corner and sample, fitted into the model."""
     runner = Runner(run_dir, header, netlist)
-    blocks_folder, blocks_log = runner.run("model_blocks", "benches/model/blocks_dc.sp")
+    folders, blocks_log = block_runs(runner)
     _, noise_log = runner.run("model_comparator_noise", "benches/model/comparator_noise.sp")
     blocks, transfer = read_blocks(blocks_log, noise_log)
 
-    core_points = [core_point(runner, blocks, blocks_folder, temp, False,
+    core_points = [core_point(runner, blocks, folders[temp], temp, False,
                               model.currents(blocks, temp, model.TRIM_SUPPLY_V)) for temp in CORE_TEMPS_C]
     force_row = transfer[np.argmin(np.abs(transfer[:, 0] - FORCE_POINT_V))]
-    core_points.append(core_point(runner, blocks, blocks_folder, 27, True, force_row[1:5]))
+    core_points.append(core_point(runner, blocks, folders[FORCE_TEMP_C], FORCE_TEMP_C, True, force_row[1:5]))
     return model.fit(blocks, core_points), core_points
 
 

@@ -182,10 +182,12 @@ Core supply
 Drawn oscillator core
 ---------------------
 
-The core is 5983 um2 with 190 fF of extracted wiring. The ramp carries 20 fF
-against the 50 fF estimate. osc_core gives 19.33, 18.34 and 20.19 MHz on the
-extracted netlist at tt, ss_cold and ff_hot, against 19.32, 18.32 and 20.18 MHz
-on the schematic (``signoff run signoff/snaptherm_osc.toml``).
+The core is 6647 um2 with 204 fF of extracted wiring. The ramp carries 20 fF
+against the 50 fF estimate. osc_core gives 19.24, 18.26 and 20.07 MHz on the
+extracted netlist at tt, ss_cold and ff_hot (``signoff run
+signoff/snaptherm_osc.toml``). Before the n-well rings were closed the core
+was 5983 um2 with 190 fF, and gave 19.33, 18.34 and 20.19 MHz, against
+19.32, 18.32 and 20.18 MHz on the schematic.
 
 - A one-cut via stack from Metal1 to Metal3 leaves 0.058 um2 of Metal2,
   under the 0.144 um2 minimum (M2.d). Every stack now gets a 0.3 by 0.5 um
@@ -223,6 +225,25 @@ on the schematic (``signoff run signoff/snaptherm_osc.toml``).
   (``bandgap_op``). ``force_drift`` now gives 0.70 % at tt, 0.84 % at
   ss_cold and 0.83 % at ff_hot (``signoff sim ... force_drift`` at each corner); a first step
   of two thirds the size gave 0.94 % at ff_hot.
+- Every PMOS well is now enclosed by a closed ntap1 ring on its own net. The
+  input pairs' wells are on their tails, and the second stage and the latch
+  row are on avdd. The ntap1 PCell draws nBuLay, so a comparator's tail and
+  avdd rings keep 3.2 um of PWell between them (NBL.c), and the substrate
+  rings keep 0.5 um from them (NBL.f). Each comparator grew from 26.4 by
+  30.1 um to 28.3 by 34.1 um. The rings cost 0.5 % of frequency at every
+  corner (osc_core 19.33 to 19.24 MHz at tt, ``sense`` 19.505 to
+  19.413 MHz), with 1 to 2 fF more on each tail, on q and qb, and on set
+  and a1.
+- The first DRC of the rings found 0.21 um between a ring's Metal1 and the
+  Metal1 that joins XM3's gate bars, where M1.e asks 0.22 um along a run of
+  more than 1 um. The ring's inner edge was moved 0.05 um down.
+- With the inp track 0.55 um above inn, the ramp track came 0.2 um from the
+  vh label pad at the comparator's edge (M2.b). The inp track now runs
+  0.6 um above inn.
+- The latch's gate columns first changed to Metal2 0.5 um above the set and
+  reset track. That left 0.1 um to the Metal2 patch of the track's via
+  stack, which is on the same net, and M2.b counts that as a notch. The
+  columns now change layer at the track itself.
 
 Settled start of the whole-sensor benches
 -----------------------------------------
@@ -375,3 +396,32 @@ Counter in the whole-sensor benches
 - d_cosim does not restart Icarus when a second transient runs in the same
   ngspice session, so its outputs stay at zero. ``sweep`` runs each
   temperature in an ngspice process of its own.
+
+Model bench
+-----------
+
+- A first model fed the drawn core alone from ideal currents, with vh and
+  vl through 35 and 110 kOhm and their decoupling, for 250 ns. It read
+  50.77 ns at tt, 27 C, against 51.27 ns in the whole sensor (1.0 %). vl
+  sat 2.5 mV above its crossing value in the sensor, because its 0.9 us
+  filter had not settled. The core runs now use the sensor's own bandgap,
+  V-to-I converter and regulator, started from the block runs' own
+  operating point at the same temperature, and time the second period: 51.26
+  against 51.27 ns, and the crossing thresholds within 0.03 mV.
+- ngspice's temperature sweep moved vptat by up to 1.5 % from operating
+  points solved at the same temperature after its first point, and a supply
+  sweep by 0.06 %. The block runs take one operating point each.
+- With the comparator in the block deck, held at balance for its noise, every
+  operating point needed ngspice's transient fallback (35 s for the deck).
+  The comparator has a deck of its own, with inp 20 mV above inn so that its
+  later stages rest at a rail, and the block deck needs one fallback (10 s).
+- Figures echoed from a loop lost their line when ngspice's notes on stderr
+  came between, so the bench keeps stderr in a file of its own.
+- Mismatch is drawn in the order of the instances, so a block deck and a
+  core deck draw different samples unless their instances come in the same
+  order. The block deck instantiates the bandgap, V-to-I converter, level-up
+  shifter and regulator in the order of ``circuits/snaptherm.spice``, and
+  the core runs use that file itself.
+- At reltol = 1e-3 the core run stopped with a time step too small in the
+  bandgap's Q1 at 38 ns, so the model's runs keep the sign-off's 1e-4.
+

@@ -236,7 +236,8 @@ def cold_error_split(sensor):
     Each term is the change of that error when the term is removed from the
     model, on mean counts: delta-VBE (Vptat made exactly PTAT through its
     27 C value), R's TC2 (the quadratic part of ln(Ich / Vptat), which holds
-    R's TC2 and the mirrors'), and the fixed loop delay (t0 set to zero). The
+    R's TC2 and the mirrors'), and the fixed loop delay (t0 made to scale
+    with 1 / Icmp from its 27 C value, which keeps the 27 C period). The
     drift term is what is left with all three removed: the oscillator's own
     bow in force mode.
     """
@@ -246,7 +247,9 @@ def cold_error_split(sensor):
     ptat_ratio = lambda t: vptat(REFERENCE_C) * (t + ZERO_C_K) / (REFERENCE_C + ZERO_C_K) / vptat(t)
     tc2 = np.polyfit(blocks.temps_c - REFERENCE_C, np.log(i_charge(blocks.temps_c) / vptat(blocks.temps_c)), 2)[0]
     tc2_ratio = lambda t: np.exp(-tc2 * (t - REFERENCE_C) ** 2)
-    no_fixed = replace(sensor, fixed_delay_s=0.0)
+    _, _, i_cmp_h, i_cmp_l = currents(blocks, REFERENCE_C, TRIM_SUPPLY_V)
+    scaled_charge = sensor.delay_charge + np.array([0.0, 0.0, sensor.fixed_delay_s / (1 / i_cmp_h + 1 / i_cmp_l)])
+    no_fixed = replace(sensor, fixed_delay_s=0.0, delay_charge=scaled_charge)
     cold = int(np.argmin(np.abs(GRID_C - COLD_RANGE_C[0])))
 
     def at_cold(model, scale=None):

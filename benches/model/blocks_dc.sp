@@ -1,7 +1,10 @@
-bandgap, V-to-I converter and regulator against temperature and supply, for the model
+bandgap, V-to-I converter and regulator at one temperature, for the model
 
-* The model bench prepends the kit header and the netlist, and reads the
-* files that the control block writes into the run folder.
+* The model bench prepends the kit header, the netlist, a .param line with
+* run_temp, supply_ends, force_points and core_point, and a starting guess:
+* the operating point of the neighbouring temperature's run, or the sensor's
+* settled start for the first. It reads what the control block prints and
+* the operating points it writes into the run folder.
 
 * SENSOR WITHOUT ITS OSCILLATOR CORE
 * Instances, their order and net names follow circuits/snaptherm.spice. The
@@ -24,13 +27,14 @@ Vibias_cmp ibias_cmp vss 1.72
 Iload vreg vss 160u
 .ends
 
-.param supply={vdd} start_force=0 start_vin=0.84
-Vavdd avdd 0 dc {supply} ac 1
+* At 3.3 V, where the tester trims, whatever the corner's own supply. The
+* transient of the supply-end runs steps avdd to 3.0 V, then to 3.6 V.
+.param supply=3.3 start_force=0 start_vin=0.84
+Vavdd avdd 0 dc {supply} ac 1 pwl(0 3.3 0.2u 3.3 1.2u 3.0 2.5u 3.0 3.5u 3.6 5u 3.6)
 Vdvdd dvdd 0 {dvdd}
 Vforce force 0 1.0
 Vtest_force test_force 0 0
 Xsensor avdd dvdd 0 force test_force model_chain
-.include benches/settled_blocks.inc
 
 * KIT RAMP CAPACITOR AND SERIES RESISTOR
 * The same devices as the core's XCR and XRS, measured alone.
@@ -41,58 +45,64 @@ XRS rs_top 0 0 rppd w=2u l=7u b=0
 Irs 0 rs_top 100u
 
 .csparam dvdd_level={dvdd}
+.csparam run_temp={run_temp}
+.csparam supply_ends={supply_ends}
+.csparam force_points={force_points}
+.csparam core_point={core_point}
 
 .control
-* BLOCKS AGAINST TEMPERATURE AND SUPPLY
-* One operating point each, sensing mode: ten temperatures at 3.3 V, and the
-* supply's ends at three of them. ngspice's DC sweeps are not used: their
-* points after the first moved by up to 1.5 % (temperature) and 0.06 %
-* (supply) from operating points solved on their own. A failed operating
-* point falls back to ngspice's transient one, which the bench checks
-* through vptat.
-foreach t -40 -20 0 20 30 50 75 100 110 125
-  option temp=$t
-  op
-  echo "block_point $t 3.3 $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
-end
-foreach t -40 30 125
-  option temp=$t
-  foreach point 3.0 3.6
-    alter vavdd dc=$point
-    op
-    echo "block_point $t $point $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
-  end
-  alter vavdd dc=3.3
-end
-option temp=27
+* SENSING MODE AT 3.3 V
+* ngspice's DC sweeps are not used: their points after the first moved by up
+* to 1.5 % (temperature) and 0.06 % (supply) from operating points solved on
+* their own.
+op
+echo "block_point $&run_temp 3.3 $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
+print all > op_sensing.txt
 
-* V-TO-I TRANSFER IN FORCE MODE
-alter vtest_force dc=$&dvdd_level
-foreach level 0.7 1.0 1.4
-  alter vforce dc=$level
-  op
-  echo "transfer_point $level $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l)"
-end
-print all > op_force.txt
-alter vforce dc=1.0
-alter vtest_force dc=0
-
-* RAMP CAPACITANCE
-ac lin 1 1meg 1meg
-let cap_pf = -imag(i(vcap)) / (2 * pi * 1e6) * 1e12
-echo "cap_pf = $&cap_pf"
-
-* OPERATING POINTS AND NOISE AT THE CORE RUNS' TEMPERATURES
-* The core runs are made at 3.3 V, where the tester trims.
+* NOISE OF THE V-TO-I INPUT
 * vfb carries the V-to-I input as the current sees it, vptat and op-amp
 * noise included, over the band that a 100 us conversion passes.
-foreach t -40 27 125
-  option temp=$t
-  op
-  print all > op_{$t}.txt
+if core_point
   noise v(xsensor.xvi.vfb) vavdd dec 10 10 10k
   let vfb_noise_uv = onoise_total * 1e6
-  echo "noise_point $t $&vfb_noise_uv"
+  echo "noise_point $&run_temp $&vfb_noise_uv"
+end
+
+* ENDS OF THE SUPPLY RANGE
+* A slow transient from the operating point at 3.3 V, read at the end of each
+* step. Operating points solved at 3.0 or 3.6 V from the 3.3 V starting
+* guess failed in some mismatch samples, and ngspice's transient fallback
+* lost its time step in Q1.
+if supply_ends
+  tran 5n 5u
+  foreach stop 2.5u 5u
+    meas tran vptat_end find v(xsensor.vptat) at=$stop
+    meas tran vh_end find v(xsensor.vh) at=$stop
+    meas tran vl_end find v(xsensor.vl) at=$stop
+    meas tran vreg_end find v(xsensor.vreg) at=$stop
+    meas tran ich_end find i(v.xsensor.vich) at=$stop
+    meas tran idis_end find i(v.xsensor.vidis) at=$stop
+    meas tran icmp_h_end find i(v.xsensor.vicmp_h) at=$stop
+    meas tran icmp_l_end find i(v.xsensor.vicmp_l) at=$stop
+    meas tran ibias_end find i(v.xsensor.vibias_cmp) at=$stop
+    meas tran rs_end find v(rs_top) at=$stop
+    meas tran supply_end find v(avdd) at=$stop
+    echo "block_point $&run_temp $&supply_end $&vptat_end $&vh_end $&vl_end $&vreg_end $&ich_end $&idis_end $&icmp_h_end $&icmp_l_end $&ibias_end $&rs_end"
+  end
+end
+
+* V-TO-I TRANSFER IN FORCE MODE AND RAMP CAPACITANCE
+if force_points
+  alter vtest_force dc=$&dvdd_level
+  foreach level 0.7 1.0 1.4
+    alter vforce dc=$level
+    op
+    echo "transfer_point $level $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l)"
+  end
+  print all > op_force.txt
+  ac lin 1 1meg 1meg
+  let cap_pf = -imag(i(vcap)) / (2 * pi * 1e6) * 1e12
+  echo "cap_pf = $&cap_pf"
 end
 .endc
 .end
