@@ -33,15 +33,17 @@ and stands in ``signoff/pending``.
      - serious
      - Delay scaled as in DR1, force drift designed to 1 %, vl slope chosen
        from the trimmed sensing error.
-     - ``force_drift`` (stretch row printed); trim rows of the model (not
-       built yet)
+     - ``force_drift`` (stretch row printed); the model's rows
+       ``trim_error_hot`` and ``trim_error_cold`` at every corner with eight
+       mismatch samples, which print the cold error split into its drift,
+       delay, TC2 and delta-VBE terms
    * - DR3
      - A plain two-stage comparator needs about 2.5 ns, which puts ss at
        14.6 MHz and resolution at 0.286 C per count.
      - serious
      - Low-swing preamplifier comparators biased as in DR1, C centred for
        19 MHz from the comparator bench.
-     - ``comparator``; ``sense``; resolution row of the model (not built yet)
+     - ``comparator``; ``sense``; the model's row ``resolution``
    * - DR4
      - An oscillator stopping 99 us into a window left a partial count
        flagged valid; avdd arriving mid-window gave a torn count.
@@ -49,15 +51,15 @@ and stands in ``signoff/pending``.
      - ack must rise and fall within 12 clk_ref cycles of gate, the count is
        copied when ack falls, an invalid conversion reads 0 and the first one
        after reset is discarded (``rtl/snaptherm_counter.sv``).
-     - ``conversion`` and ``sweep`` (normal path); counter bench with the
+     - ``sweep`` (normal path); counter bench with the
        stop, 3 MHz and late-supply cases (not built yet)
    * - DR5
      - Uncascoded PMOS mirrors move f by about 1.6 % from 3.0 to 3.6 V.
      - serious
      - Output cascodes on the charge source, the NMOS-mirror feed and the
        bandgap outputs, mirror L of 1 um or more.
-     - ``force_drift`` at 3.0, 3.3 and 3.6 V; supply term of the model (not
-       built yet)
+     - ``force_drift`` at 3.0, 3.3 and 3.6 V; the model's supply term
+       (block runs at 3.0 and 3.6 V, ``supply_error_c``) inside its trim rows
    * - DR6
      - Rail-to-rail sg13_hv gates see 3.6 V at ff_hot against a 3.3 V rating.
      - serious
@@ -98,13 +100,14 @@ and stands in ``signoff/pending``.
      - done was defined two ways.
      - minor
      - done pulses at the end of every conversion.
-     - ``conversion`` (done must pulse); counter bench (not built yet)
+     - ``sweep`` (each conversion must see done pulse); counter bench (not
+       built yet)
    * - DR13
      - Quantisation was taken as 1/sqrt(12) count instead of up to 0.5 count
        rms.
      - minor
      - The model uses 0.5 count.
-     - repeatability row of the model (not built yet)
+     - the model's row ``repeatability`` (stretch), an estimate from .noise
    * - DR14
      - clk_test could stay high after test_clkout fell.
      - minor
@@ -133,7 +136,8 @@ and stands in ``signoff/pending``.
      - serious
      - The trim rows take the worst reading over 3.0, 3.3 and 3.6 V after a
        trim at 3.3 V, at each process corner and mismatch sample.
-     - model (not built yet; the rule stands in its pending entry)
+     - ``trim_error_hot`` and ``trim_error_cold``: the model trims at 3.3 V
+       and reads every temperature at 3.0, 3.3 and 3.6 V
    * - S2
      - Delay that does not scale as R / V (later stages, latch, drivers)
        leaves force linearity without margin.
@@ -261,3 +265,62 @@ decks of its own.
      - Rows on the level, the line regulation and vreg after start-up.
      - ``reg_level``, ``reg_line``, ``reg_startup_low``,
        ``reg_startup_high``
+
+Review of the drawn core
+------------------------
+
+The drawn core (commit 40f81e0) was run from a clean clone and read as a
+designer reads it, with extra runs of the project's own decks outside CI.
+RD1 to RD5 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RD1
+     - A clean-clone ``.ci/run`` took 30 min 35 s and 201.7 CPU-minutes with
+       the load at 18 on 8 cores, against 22 min and 141.9 recorded from a
+       quieter run. ``sweep`` was the critical path, ``conversion`` at tt
+       repeated its 27 C run, and a separate match bench would have repeated
+       all nine conversions.
+     - serious
+     - The locked rows ``main_typical`` and ``model_match`` read
+       ``sweep.count_27c`` and ``sweep.error_counts``, so each conversion is
+       simulated once and the conversion deck serves only ``make sim``. The
+       conversions start settled and stop after the second done. The model
+       runs its decks one at a time.
+     - CI's wall and CPU time in the README, with the run and machine that
+       gave them and the costliest benches
+   * - RD2
+     - ``bandgap_op`` at ss, wcs, 3.6 V, 27 C, mismatch sample 6 stopped with
+       a time step too small at 0.83 us under its 20 ns step.
+     - minor
+     - A 10 ns maximum step; the crossing was rerun (doc/crossings.rst).
+     - ``bandgap_op`` at every corner; the crossing run of ss_cold_high
+   * - RD3
+     - ``reg_loop`` fed vh from an ideal source. At vh of 1.087 and 1.114 V
+       vreg was 2.83 and 2.90 V, and its change from 3.3 to 3.0 V at 400 uA
+       grew from 0.6 to 2.0 and 6.6 mV at ss_cold.
+     - minor
+     - ``reg_loop`` takes vh and its bias from the bandgap, so the sample's
+       mismatch reaches the regulator. The pass device went from 40 to
+       120 um.
+     - project row ``reg_line_mismatch`` (eight samples, 3.0 V, 400 uA)
+   * - RD4
+     - The comparators' PMOS wells had a one-sided ntap1 strip instead of a
+       closed n-well ring.
+     - minor
+     - Closed ntap1 rings on every PMOS well, on its own net (design notes).
+     - DRC, LVS and ``osc_core`` in ``signoff/snaptherm_osc.toml``
+   * - RD5
+     - The README's CPU figure came from one quiet run.
+     - minor
+     - The README names the run and machine of every wall and CPU figure and
+       says that both move with the machine's load.
+     - README
+
