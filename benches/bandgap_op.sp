@@ -19,16 +19,18 @@ Vcmp dcmp bias_cmp 0
 
 .save v(out_ptat) v(out_h) v(out_l) i(vdd) i(vop) i(vcmp)
 .save v(xbg.c1) v(xbg.b1) v(xbg.c2) v(xbg.c3) v(xbg.e3) v(xbg.b3) v(xbg.c4) v(xbg.nh) v(xbg.nl) v(xbg.nq)
-.tran 20n 21u
+* A 20 ns step lost the time step during the core's turn-on in one mismatch
+* sample at ss, 3.6 V and -15 C. At 10 ns every sample runs through.
+.tran 10n 21u
 
 .control
 * OPERATING POINT AT THE CORNER TEMPERATURE
-* Results are read from a linearized record (20 ns points) rather than
+* Results are read from a linearized record (10 ns points) rather than
 * with meas, which would print every intermediate value.
 run
 linearize v(out_ptat) v(out_h) v(out_l) i(vdd) i(vop) i(vcmp) v(xbg.c1) v(xbg.b1) v(xbg.c2) v(xbg.c3) v(xbg.e3) v(xbg.b3) v(xbg.c4) v(xbg.nh) v(xbg.nl) v(xbg.nq)
 let last = length(time) - 1
-let first = last - 250
+let first = last - 500
 let vptat = v(out_ptat)[last]
 let vh = v(out_h)[last]
 let vl = v(out_l)[last]
