@@ -200,3 +200,88 @@ The rows, with the two ngspice messages cut short:
    row vi_high_input_slope, met on the schematic: -1.52436 % (at least -5) at ss_cold_high temp=125
    row vi_supply_rejection, met on the schematic: -148.37 ppm (at least -1000, at most 1000) at ss_cold_high
    row vi_mirror_ratio, met on the schematic: 1.00729 (at least 0.95, at most 1.05) at ss_cold_high sample 8; 8 values from 0.99295 to 1.0073
+
+Bandgap at a 10 ns step
+-----------------------
+
+The failure of sample 6 was numerical. We ran that sample alone at -15 C
+for 3 us at maximum steps of 20, 10 and 1 ns. At every step the core rose
+once and smoothly (vb from 0.10 V at 0.6 us to 1.57 V at 0.9 us), with no
+chatter, and the 10 and 1 ns runs agreed within 1 mV. Inside the bench the
+same transient follows the runs at 27 and -40 C, and there the 20 ns step
+was lost during that fast rise. bandgap_op now runs at a 10 ns maximum step
+(commit a1ddb0e). At tt the bench (ten runs of nine transients each) took
+81 CPU-seconds against 56 at 20 ns, and 163 at 5 ns.
+
+We reran the crossing with ``signoff sim benches/explore/explore.toml
+bandgap_op --corner ss_cold_high --samples 8``. Every sample ran to the end
+and both spread rows were met. The samples at 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - vptat (V)
+     - vh (V)
+   * - 1
+     - 0.99945
+     - 1.05051
+   * - 2
+     - 1.13738
+     - 1.09259
+   * - 3
+     - 1.07702
+     - 1.07724
+   * - 4
+     - 0.98607
+     - 1.04448
+   * - 5
+     - 0.98742
+     - 1.04606
+   * - 6
+     - 0.93604
+     - 1.02878
+   * - 7
+     - 1.07091
+     - 1.07405
+   * - 8
+     - 0.96575
+     - 1.03204
+
+The bench was also run at the sign-off corners tt, ss_cold and ff_hot
+(``signoff sim signoff/snaptherm.toml bandgap_op --corner X``, eight samples
+each) and at the other five crossings with eight samples. Every row was met.
+At tt every figure that the bench prints agrees with the 20 ns run to the
+five digits printed, and at ss_cold the rows are those of the crossing runs
+above. The rows at the crossing and at the sign-off corners:
+
+.. code-block:: text
+
+   row bandgap_vptat, met on the schematic: 1.00049 V (at least 0.95, at most 1.05) at ss_cold_high temp=27
+   row bandgap_vh_flat, met on the schematic: 3.11 mV (at most 5) at ss_cold_high
+   row bandgap_vce_min, met on the schematic: 0.453113 V (at least 0.3) at ss_cold_high
+   row bandgap_vce_max, met on the schematic: 1.00254 V (at most 1.2) at ss_cold_high
+   row bandgap_collector, met on the schematic: 1.29897 V (at most 1.5) at ss_cold_high
+   row bandgap_vptat_spread, met on the schematic: 1.13738 V (at least 0.8, at most 1.2) at ss_cold_high temp=27 sample 2; 8 values from 0.93604 to 1.1374
+   row bandgap_vh_spread, met on the schematic: 1.09259 V (at least 0.98, at most 1.12) at ss_cold_high temp=27 sample 2; 8 values from 1.0288 to 1.0926
+   row bandgap_vptat, met on the schematic: 1.00093 V (at least 0.95, at most 1.05) at tt temp=27
+   row bandgap_vh_flat, met on the schematic: 1.6 mV (at most 5) at tt
+   row bandgap_vce_min, met on the schematic: 0.569246 V (at least 0.3) at tt
+   row bandgap_vce_max, met on the schematic: 0.958965 V (at most 1.2) at tt
+   row bandgap_collector, met on the schematic: 1.35162 V (at most 1.5) at tt
+   row bandgap_vptat_spread, met on the schematic: 1.13736 V (at least 0.8, at most 1.2) at tt temp=27 sample 2; 8 values from 0.93654 to 1.1374
+   row bandgap_vh_spread, met on the schematic: 1.08725 V (at least 0.98, at most 1.12) at tt temp=27 sample 2; 8 values from 1.0236 to 1.0873
+   row bandgap_vptat, met on the schematic: 1.00046 V (at least 0.95, at most 1.05) at ss_cold temp=27
+   row bandgap_vh_flat, met on the schematic: 3.1 mV (at most 5) at ss_cold
+   row bandgap_vce_min, met on the schematic: 0.448126 V (at least 0.3) at ss_cold
+   row bandgap_vce_max, met on the schematic: 1.00252 V (at most 1.2) at ss_cold
+   row bandgap_collector, met on the schematic: 1.29399 V (at most 1.5) at ss_cold
+   row bandgap_vptat_spread, met on the schematic: 1.13734 V (at least 0.8, at most 1.2) at ss_cold temp=27 sample 2; 8 values from 0.93601 to 1.1373
+   row bandgap_vh_spread, met on the schematic: 1.09258 V (at least 0.98, at most 1.12) at ss_cold temp=27 sample 2; 8 values from 1.0288 to 1.0926
+   row bandgap_vptat, met on the schematic: 1.00064 V (at least 0.95, at most 1.05) at ff_hot temp=27
+   row bandgap_vh_flat, met on the schematic: 2.09 mV (at most 5) at ff_hot
+   row bandgap_vce_min, met on the schematic: 0.585694 V (at least 0.3) at ff_hot
+   row bandgap_vce_max, met on the schematic: 0.847392 V (at most 1.2) at ff_hot
+   row bandgap_collector, met on the schematic: 1.45804 V (at most 1.5) at ff_hot
+   row bandgap_vptat_spread, met on the schematic: 1.1364 V (at least 0.8, at most 1.2) at ff_hot temp=27 sample 2; 8 values from 0.93636 to 1.1364
+   row bandgap_vh_spread, met on the schematic: 1.08371 V (at least 0.98, at most 1.12) at ff_hot temp=27 sample 2; 8 values from 1.0203 to 1.0837
