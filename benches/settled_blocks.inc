@@ -6,4 +6,4 @@
 .nodeset v(xsensor.xbandgap.vgn)=0.8241 v(xsensor.xbandgap.nc)=1.028 v(xsensor.xbandgap.nq)=0.7621 v(xsensor.vh)=1.044 v(xsensor.xbandgap.nh)=0.7775 v(xsensor.vptat)=0.8384 v(xsensor.xbandgap.tl)=1.008 v(xsensor.xbandgap.nl)=0.7696 v(xsensor.vl)=0.5728 v(xsensor.xbandgap.xo)=0.9939 v(xsensor.ibias_op)={supply-0.945} v(xsensor.xbandgap.xc)=0.9896 v(xsensor.ibias_cmp)=1.725 v(xsensor.xbandgap.st)=0.0005347
 .nodeset v(xsensor.xvi.vin)={start_vin} v(xsensor.xvi.vfb)={start_vin} v(xsensor.xvi.tail)={supply-1.423+0.23*start_force} v(xsensor.follower_gate)={1.744+0.189*start_force} v(xsensor.xvi.opout_c)={1.744+0.189*start_force} v(xsensor.xvi.nbias)=0.9104 v(xsensor.xvi.vcasc)={supply-1.288-0.026*start_force} v(xsensor.xvi.n1)=0.9132 v(xsensor.xvi.out1)=0.9093 v(xsensor.xvi.fdrain)={supply-0.924}
 .nodeset v(xsensor.xvi.cs1)={supply-0.366-0.028*start_force} v(xsensor.xvi.cs2)={supply-0.366-0.028*start_force} v(xsensor.xvi.cs3)={supply-0.365-0.028*start_force} v(xsensor.xvi.cs4)={supply-0.365-0.028*start_force} v(xsensor.ich)=0.891 v(xsensor.idis)=0.814 v(xsensor.icmp_h)={1.753+0.166*start_force} v(xsensor.icmp_l)={1.538+0.054*start_force} v(xsensor.force_hv_n)={supply*(1-start_force)} v(xsensor.force_hv)={supply*start_force}
-.nodeset v(xsensor.xreg.vref)=1.044 v(xsensor.xreg.nbias)=0.8023 v(xsensor.xreg.tail)=0.269 v(xsensor.xreg.d1)={supply-1.180} v(xsensor.xreg.fb)=1.044 v(xsensor.xreg.gate)={supply-0.980} v(xsensor.vreg)=2.722
+.nodeset v(xsensor.xreg.vref)=1.044 v(xsensor.xreg.nbias)=0.8023 v(xsensor.xreg.tail)=0.269 v(xsensor.xreg.d1)={supply-1.180} v(xsensor.xreg.fb)=1.044 v(xsensor.xreg.gate)={supply-0.809} v(xsensor.vreg)=2.722

@@ -20,7 +20,7 @@ XM3 d1 d1 avdd avdd sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u 
 XM4 gate d1 avdd avdd sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ matched to XM3
 
 * PASS DEVICE AND COMPENSATION
-XMP vreg gate avdd avdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12p ad=12p ps=82.4u pd=82.4u $ rated length, gate sees avdd, 0.3 V of dropout at 400 uA
+XMP vreg gate avdd avdd sg13_hv_pmos w=120u l=0.5u ng=12 as=36p ad=36p ps=247.2u pd=247.2u $ rated length, gate sees avdd, wide enough to hold the line change under 2 mV at 400 uA and 3.0 V with vh 3 sigma high
 XCC gate vreg cap_cmim w=41u l=41u $ 2.5 pF Miller capacitor, splits the gate and output poles
 XCO vreg vss cap_cmim w=115u l=115u $ 20 pF, output pole and the core's switching charge
 
