@@ -207,15 +207,16 @@ Bandgap at a 10 ns step
 The failure of sample 6 was numerical. We ran that sample alone at -15 C
 for 3 us at maximum steps of 20, 10 and 1 ns. At every step the core rose
 once and smoothly (vb from 0.10 V at 0.6 us to 1.57 V at 0.9 us), with no
-chatter, and the 10 and 1 ns runs agreed within 1 mV. Inside the bench the
+chatter, and the 10 and 1 ns runs agreed within 5 mV. Inside the bench the
 same transient follows the runs at 27 and -40 C, and there the 20 ns step
-was lost during that fast rise. bandgap_op now runs at a 10 ns maximum step
-(commit a1ddb0e). At tt the bench (ten runs of nine transients each) took
-81 CPU-seconds against 56 at 20 ns, and 163 at 5 ns.
+was lost during that fast rise. bandgap_op now runs at a 10 ns maximum step.
+At tt the bench (ten runs of nine transients each) took 81 CPU-seconds
+against 56 at 20 ns, and 163 at 5 ns.
 
-We reran the crossing with ``signoff sim benches/explore/explore.toml
-bandgap_op --corner ss_cold_high --samples 8``. Every sample ran to the end
-and both spread rows were met. The samples at 27 C:
+We reran the crossing with the new step, with ``signoff sim
+benches/explore/explore.toml bandgap_op --corner ss_cold_high --samples 8``.
+Every sample ran to the end and both spread rows were met. The samples at
+27 C:
 
 .. list-table::
    :header-rows: 1
