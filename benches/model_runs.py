@@ -23,6 +23,7 @@ BLOCK_NEIGHBOUR = {-40: -20, 0: -20, 20: 0, 27: 20, 30: 27, 50: 30, 75: 50, 100:
 FORCE_POINT_V = 1.4
 BLOCK_POINT = re.compile(r"^block_point\s+(.*)$")
 TRANSFER_POINT = re.compile(r"^transfer_point\s+(.*)$")
+SUPPLY_GUESS = re.compile(r"v\(([a-z0-9_.]+)\)=\{supply")
 NOISE_POINT = re.compile(r"^noise_point\s+(\S+)\s+(\S+)")
 OP_NODE = re.compile(r"^(xsensor\.[a-z0-9_]+(?:\.[a-z0-9_]+)?) = (\S+)$")
 MIN_VPTAT_V = 0.3
@@ -112,14 +113,51 @@ def noise_at(log):
     return np.array([noise[t] for t in CORE_TEMPS_C])
 
 
-def starting_guess(op_file, skip=()):
-    """.nodeset lines for every block node of an operating point that ngspice printed."""
-    nodes = [match.groups() for match in map(OP_NODE.match, op_file.read_text().splitlines())
-             if match and not any(match.group(1).startswith(prefix) for prefix in skip)]
+def starting_guess(state_file, skip=(), shift=0.0):
+    """.nodeset lines for every block node of an operating point that ngspice printed,
+    or of the last point of an ASCII raw file. shift moves the nodes that follow
+    the supply, as the sensor's settled start names them, by that many volts."""
+    text = state_file.read_text()
+    if state_file.suffix == ".raw":
+        nodes = last_point(text, state_file)
+    else:
+        nodes = [match.groups() for match in map(OP_NODE.match, text.splitlines()) if match]
+    nodes = [(name, value) for name, value in nodes if not any(name.startswith(prefix) for prefix in skip)]
+    if shift:
+        following = supply_nodes()
+        nodes = [(name, f"{float(value) + shift:.6g}" if name in following and float(value) > 1.5 else value)
+                 for name, value in nodes]
     if len(nodes) < 40:
-        raise MeasureError(f"{op_file} holds no operating point")
+        raise MeasureError(f"{state_file} holds no operating point")
     return [".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes[k:k + 6])
             for k in range(0, len(nodes), 6)]
+
+
+def supply_nodes():
+    """Nodes whose settled-start guess is written in terms of the supply; those
+    that sit near ground there (force_hv in sensing mode) stay where they are."""
+    text = "".join((ROOT / f"benches/{name}").read_text() for name in ("settled_blocks.inc", "settled_core.inc"))
+    return set(SUPPLY_GUESS.findall(text))
+
+
+def last_point(text, raw_file):
+    """Node voltages of the last point of ngspice's ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise MeasureError(f"{raw_file} is not an ASCII raw file") from error
+    names = [lines[start + k].split()[1:3] for k in range(count)]
+    numbers = " ".join(lines[values_at:]).split()
+    points = len(numbers) // (count + 1)
+    if points < 1 or len(numbers) != points * (count + 1):
+        raise MeasureError(f"{raw_file} holds a cut-off record")
+    last = numbers[-count:]
+    nodes = [(name[2:-1] if name.startswith("v(") else name, value)
+             for (name, kind), value in zip(names, last) if kind == "voltage"]
+    return [(name, value) for name, value in nodes if OP_NODE.match(f"{name} = {value}")]
 
 
 # CORE RUNS
@@ -135,7 +173,7 @@ def core_point(runner, blocks, blocks_folder, temp, forced, currents):
     period_guess = blocks.cap_f * window * (1 / i_charge + 1 / i_discharge) + 10e-9
     stop = 3.0 * period_guess + 15e-9
     params = f".param force_mode={int(forced)} force_level={FORCE_POINT_V if forced else 0} tstop={stop:.4g}"
-    op_file = blocks_folder / ("op_force.txt" if forced else "op_sensing.txt")
+    op_file = blocks_folder / ("force_run.raw" if forced else "op_sensing.txt")
     name = f"core_{'force' if forced else model.counts_label(temp)}"
     # the core run's own settled start covers the level-up shifter
     guess = starting_guess(op_file, skip=("xsensor.xlevel_up.",))
@@ -147,18 +185,27 @@ def core_point(runner, blocks, blocks_folder, temp, forced, currents):
 
 
 def block_runs(runner):
-    """One block run a temperature, each started from its neighbour's operating point."""
+    """Block runs at 3.3 V, each started from its neighbour's operating point, then
+    the supply's ends, each started from the 3.3 V point with the supply's nodes moved."""
     folders, logs = {}, []
+
+    def run(temp, supply, guess):
+        flags = (f".param run_temp={temp} run_supply={supply} force_points={int(temp == FORCE_TEMP_C and supply == 3.3)} "
+                 f"core_point={int(temp in CORE_TEMPS_C and supply == 3.3)}")
+        label = model.counts_label(temp) + ("" if supply == 3.3 else f"_{supply:.1f}".replace(".", "v"))
+        folder, log = runner.run(f"model_blocks_{label}", "benches/model/blocks_dc.sp", [flags, *guess], temp)
+        logs.append(log)
+        return folder
+
     for temp in BLOCK_TEMPS_C:
-        flags = (f".param run_temp={temp} supply_ends={int(temp in SUPPLY_END_TEMPS_C)} "
-                 f"force_points={int(temp == FORCE_TEMP_C)} core_point={int(temp in CORE_TEMPS_C)}")
         if temp in BLOCK_NEIGHBOUR:
             guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
         else:
             guess = [".include benches/settled_blocks.inc"]
-        folders[temp], log = runner.run(f"model_blocks_{model.counts_label(temp)}",
-                                        "benches/model/blocks_dc.sp", [flags, *guess], temp)
-        logs.append(log)
+        folders[temp] = run(temp, 3.3, guess)
+    for temp in SUPPLY_END_TEMPS_C:
+        for supply in (3.0, 3.6):
+            run(temp, supply, starting_guess(folders[temp] / "op_sensing.txt", shift=supply - 3.3))
     return folders, "\n".join(logs)
 
 

@@ -92,33 +92,26 @@ def main(bench):
     spiceinit = find_spiceinit(run_dir).read_text()
 
     # d_cosim cannot restart Icarus within one ngspice session, so each
-    # temperature gets a process of its own, and they run side by side.
-    jobs = {}
+    # temperature gets a process of its own. They run one after another: the
+    # sign-off already runs a bench on every core, and side by side they loaded
+    # 8 cores to 18 and more.
+    figures_by_temp = {}
     for temp in temps:
         folder = run_dir / f"temp_{temp_label(temp)}"
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit)
         (folder / "run.sp").write_text(build_deck(header, netlist, body, temp))
         with open(folder / "run.log", "w") as log:
-            jobs[temp] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT), folder)
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+        if status != 0:
+            raise MeasureError(f"ngspice failed at {temp} C, see {folder / 'run.log'}")
+        figures_by_temp[temp] = read_figures((folder / "run.log").read_text())
 
-    # The sweep's model runs one deck at a time beside the conversions.
     sensor = None
     if bench == "sweep":
         from model_runs import characterise
-        try:
-            sensor, _ = characterise(run_dir, header, netlist)
-        except BaseException:
-            for process, _ in jobs.values():
-                process.kill()
-            raise
-
-    figures_by_temp = {}
-    for temp, (process, folder) in jobs.items():
-        if process.wait() != 0:
-            raise MeasureError(f"ngspice failed at {temp} C, see {folder / 'run.log'}")
-        figures_by_temp[temp] = read_figures((folder / "run.log").read_text())
+        sensor, _ = characterise(run_dir, header, netlist)
     report(figures_by_temp, sensor)
 
 

@@ -178,6 +178,25 @@ Core supply
   follower on avdd the ripple was 24 mV, but the core would need a second
   supply pin. The frequency moved the same 0.02 to 0.03 % for a 0.3 V supply
   step either way, so the core keeps one supply pin.
+- With vh from the bandgap in ``reg_loop``, the highest vh of the mismatch
+  spread sets vreg near 2.85 V, and at 3.0 V and 400 uA the 40 um pass
+  device left saturation. The change of vreg from 3.3 to 3.0 V reached
+  4.7 mV at ff_hot in sample 2 (row ``reg_line_mismatch``, at most 3 mV),
+  and 6.6 mV at ss_cold with vh at 1.114 V (about +3 sigma), where the
+  loop's crossover at 400 uA fell to 0.12 MHz. The pass device is now
+  120 um wide. The row gives at most 1.08 mV at tt, ss_cold and ff_hot,
+  +3 sigma gives 0.99 and 1.93 mV, vreg stays at 2.72 V, and the phase
+  margin is at least 67.9 deg (``signoff sim ... reg_loop --samples 8`` at
+  each corner). ``sense`` at tt moved from 19.50515 to 19.50546 MHz.
+- ``reg_loop``'s inductor break left the loop open in ngspice's transient
+  fallback for the operating point, which Newton's method needs at ss and
+  -40 C with mismatch. vreg then sat near avdd. The loop is now closed at
+  the sense pin and its gain is taken from Middlebrook's double injection.
+  At tt it gives 65.86 deg against 65.35 deg from the inductor break, on
+  the 40 um pass device.
+- With the wide pass device ``reg_line`` fell to tens of uV, which the
+  sign-off read as a figure missing its unit's prefix; the bench lists
+  ``line_mv`` and ``line_low_400_mv`` as printed.
 
 Drawn oscillator core
 ---------------------
@@ -396,6 +415,13 @@ Counter in the whole-sensor benches
 - d_cosim does not restart Icarus when a second transient runs in the same
   ngspice session, so its outputs stay at zero. ``sweep`` runs each
   temperature in an ngspice process of its own.
+- The conversions now start from the settled operating point, release reset
+  at 75 ns and stop at 11.85 us, after the second done. At ss_cold this took
+  the conversion from 479 to 292 CPU-seconds with the same count (61) and
+  osc within 0.07 %. At tt it saved nothing (379 to 384 against 329 to 383
+  CPU-seconds on a busy machine, count 96), because the settled oscillator
+  runs through the whole discarded first frame, where the ramped one only
+  started 1.5 us in (``signoff sim benches/explore/explore.toml conversion``).
 
 Model bench
 -----------

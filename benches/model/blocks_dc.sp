@@ -1,9 +1,9 @@
 bandgap, V-to-I converter and regulator at one temperature, for the model
 
 * The model bench prepends the kit header, the netlist, a .param line with
-* run_temp, supply_ends, force_points and core_point, and a starting guess:
-* the operating point of the neighbouring temperature's run, or the sensor's
-* settled start for the first. It reads what the control block prints and
+* run_temp, run_supply, force_points and core_point, and a starting guess:
+* the operating point of the neighbouring run, or the sensor's settled start
+* for the first. It reads what the control block prints and
 * the operating points it writes into the run folder.
 
 * SENSOR WITHOUT ITS OSCILLATOR CORE
@@ -27,13 +27,15 @@ Vibias_cmp ibias_cmp vss 1.72
 Iload vreg vss 160u
 .ends
 
-* At 3.3 V, where the tester trims, whatever the corner's own supply. The
-* transient of the supply-end runs steps avdd to 3.0 V, then to 3.6 V.
-.param supply=3.3 start_force=0 start_vin=0.84
-Vavdd avdd 0 dc {supply} ac 1 pwl(0 3.3 0.2u 3.3 1.2u 3.0 2.5u 3.0 3.5u 3.6 5u 3.6)
+* At the run's own supply, whatever the corner's: 3.3 V, where the tester
+* trims, or an end of the supply range.
+.param supply={run_supply} start_force=0 start_vin=0.84
+Vavdd avdd 0 dc {supply} ac 1
 Vdvdd dvdd 0 {dvdd}
-Vforce force 0 1.0
-Vtest_force test_force 0 0
+* The transient of the force run switches to force mode at 0.2 us and steps
+* the force pin from 0.7 to 1.0 and 1.4 V.
+Vforce force 0 pwl(0 0.7 1.5u 0.7 1.51u 1.0 2.5u 1.0 2.51u 1.4)
+Vtest_force test_force 0 pwl(0 0 0.2u 0 0.21u {dvdd*force_points})
 Xsensor avdd dvdd 0 force test_force model_chain
 
 * KIT RAMP CAPACITOR AND SERIES RESISTOR
@@ -46,17 +48,17 @@ Irs 0 rs_top 100u
 
 .csparam dvdd_level={dvdd}
 .csparam run_temp={run_temp}
-.csparam supply_ends={supply_ends}
+.csparam run_supply={run_supply}
 .csparam force_points={force_points}
 .csparam core_point={core_point}
 
 .control
-* SENSING MODE AT 3.3 V
+* SENSING MODE
 * ngspice's DC sweeps are not used: their points after the first moved by up
 * to 1.5 % (temperature) and 0.06 % (supply) from operating points solved on
 * their own.
 op
-echo "block_point $&run_temp 3.3 $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
+echo "block_point $&run_temp $&run_supply $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
 print all > op_sensing.txt
 
 * NOISE OF THE V-TO-I INPUT
@@ -68,38 +70,26 @@ if core_point
   echo "noise_point $&run_temp $&vfb_noise_uv"
 end
 
-* ENDS OF THE SUPPLY RANGE
-* A slow transient from the operating point at 3.3 V, read at the end of each
-* step. Operating points solved at 3.0 or 3.6 V from the 3.3 V starting
-* guess failed in some mismatch samples, and ngspice's transient fallback
-* lost its time step in Q1.
-if supply_ends
-  tran 5n 5u
-  foreach stop 2.5u 5u
-    meas tran vptat_end find v(xsensor.vptat) at=$stop
-    meas tran vh_end find v(xsensor.vh) at=$stop
-    meas tran vl_end find v(xsensor.vl) at=$stop
-    meas tran vreg_end find v(xsensor.vreg) at=$stop
+* V-TO-I TRANSFER IN FORCE MODE AND RAMP CAPACITANCE
+* A transient from the operating point in sensing mode, read at the end of
+* each force step. Operating points solved in force mode from the sensing
+* mode's starting guess failed in some mismatch samples. A second run keeps
+* only its last points, written out as the starting guess of the forced core
+* run.
+if force_points
+  tran 5n 3.5u
+  foreach stop 1.5u 2.5u 3.5u
+    meas tran force_end find v(force) at=$stop
     meas tran ich_end find i(v.xsensor.vich) at=$stop
     meas tran idis_end find i(v.xsensor.vidis) at=$stop
     meas tran icmp_h_end find i(v.xsensor.vicmp_h) at=$stop
     meas tran icmp_l_end find i(v.xsensor.vicmp_l) at=$stop
-    meas tran ibias_end find i(v.xsensor.vibias_cmp) at=$stop
-    meas tran rs_end find v(rs_top) at=$stop
-    meas tran supply_end find v(avdd) at=$stop
-    echo "block_point $&run_temp $&supply_end $&vptat_end $&vh_end $&vl_end $&vreg_end $&ich_end $&idis_end $&icmp_h_end $&icmp_l_end $&ibias_end $&rs_end"
+    echo "transfer_point $&force_end $&ich_end $&idis_end $&icmp_h_end $&icmp_l_end"
   end
-end
-
-* V-TO-I TRANSFER IN FORCE MODE AND RAMP CAPACITANCE
-if force_points
-  alter vtest_force dc=$&dvdd_level
-  foreach level 0.7 1.0 1.4
-    alter vforce dc=$level
-    op
-    echo "transfer_point $level $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l)"
-  end
-  print all > op_force.txt
+  destroy all
+  tran 5n 3.6u 3.58u 5n
+  set filetype=ascii
+  write force_run.raw
   ac lin 1 1meg 1meg
   let cap_pf = -imag(i(vcap)) / (2 * pi * 1e6) * 1e12
   echo "cap_pf = $&cap_pf"
