@@ -23,7 +23,7 @@ BLOCK_NEIGHBOUR = {-40: -20, 0: -20, 20: 0, 27: 20, 30: 27, 50: 30, 75: 50, 100:
 FORCE_POINT_V = 1.4
 BLOCK_POINT = re.compile(r"^block_point\s+(.*)$")
 TRANSFER_POINT = re.compile(r"^transfer_point\s+(.*)$")
-SUPPLY_GUESS = re.compile(r"v\(([a-z0-9_.]+)\)=\{supply")
+SUPPLY_SLOPE = re.compile(r"^supply_slope\s+(.*)$")
 NOISE_POINT = re.compile(r"^noise_point\s+(\S+)\s+(\S+)")
 OP_NODE = re.compile(r"^(xsensor\.[a-z0-9_]+(?:\.[a-z0-9_]+)?) = (\S+)$")
 MIN_VPTAT_V = 0.3
@@ -67,28 +67,23 @@ def points(log, pattern, columns):
 
 
 def read_blocks(log, noise_log):
-    """Block curves at 3.3 V, and at 3.0 and 3.6 V through the supply's shift at three temperatures."""
+    """Block curves at 3.3 V, and at 3.0 and 3.6 V through the slope from the supply
+    at three temperatures, as a parabola over temperature."""
     table = points(log, BLOCK_POINT, 12)
     if np.any(table[:, 2] < MIN_VPTAT_V):
         raise MeasureError("the bandgap did not start in a block run")
+    table = table[np.argsort(table[:, 0])]
     table[:, 10] = -table[:, 10]
     table[:, 11] = table[:, 11] / RS_TEST_A
-    nominal = table[np.isclose(table[:, 1], model.TRIM_SUPPLY_V)]
-    nominal = nominal[np.argsort(nominal[:, 0])]
-    temps = nominal[:, 0]
+    temps = table[:, 0]
+    slopes = points(log, SUPPLY_SLOPE, 10)
+    if slopes.shape[0] != 3:
+        raise MeasureError("need the supply's slopes at three temperatures")
+    slopes[:, 9] = -slopes[:, 9]
 
     def grid(column):
-        rows = []
-        for supply in model.SUPPLIES_V:
-            if np.isclose(supply, model.TRIM_SUPPLY_V):
-                rows.append(nominal[:, column])
-                continue
-            shifted = table[np.isclose(table[:, 1], supply)]
-            if shifted.shape[0] != 3:
-                raise MeasureError(f"need three block runs at {supply} V")
-            shift = [row[column] - nominal[np.isclose(temps, row[0]), column][0] for row in shifted]
-            rows.append(nominal[:, column] + np.polyval(np.polyfit(shifted[:, 0], shift, 2), temps))
-        return np.array(rows)
+        shift = np.polyval(np.polyfit(slopes[:, 0], slopes[:, column - 1], 2), temps)
+        return np.array([table[:, column] + (supply - model.TRIM_SUPPLY_V) * shift for supply in model.SUPPLIES_V])
 
     transfer = points(log, TRANSFER_POINT, 5)
     figures = read_figures(log)
@@ -96,7 +91,7 @@ def read_blocks(log, noise_log):
         temps_c=temps, supplies_v=np.array(model.SUPPLIES_V),
         vptat=grid(2), vh=grid(3), vl=grid(4), vreg=grid(5),
         i_charge=grid(6), i_discharge=grid(7), i_cmp_h=grid(8), i_cmp_l=grid(9),
-        rs_ohm=nominal[:, 11], cap_f=pick(figures, "cap_pf") * 1e-12,
+        rs_ohm=table[:, 11], cap_f=pick(figures, "cap_pf") * 1e-12,
         force_v=transfer[:, 0], force_i_charge=transfer[:, 1],
         noise_temps_c=np.array(CORE_TEMPS_C, dtype=float),
         vfb_noise_v=noise_at(log) * 1e-6,
@@ -113,31 +108,19 @@ def noise_at(log):
     return np.array([noise[t] for t in CORE_TEMPS_C])
 
 
-def starting_guess(state_file, skip=(), shift=0.0):
+def starting_guess(state_file, skip=()):
     """.nodeset lines for every block node of an operating point that ngspice printed,
-    or of the last point of an ASCII raw file. shift moves the nodes that follow
-    the supply, as the sensor's settled start names them, by that many volts."""
+    or of the last point of an ASCII raw file."""
     text = state_file.read_text()
     if state_file.suffix == ".raw":
         nodes = last_point(text, state_file)
     else:
         nodes = [match.groups() for match in map(OP_NODE.match, text.splitlines()) if match]
     nodes = [(name, value) for name, value in nodes if not any(name.startswith(prefix) for prefix in skip)]
-    if shift:
-        following = supply_nodes()
-        nodes = [(name, f"{float(value) + shift:.6g}" if name in following and float(value) > 1.5 else value)
-                 for name, value in nodes]
     if len(nodes) < 40:
         raise MeasureError(f"{state_file} holds no operating point")
     return [".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes[k:k + 6])
             for k in range(0, len(nodes), 6)]
-
-
-def supply_nodes():
-    """Nodes whose settled-start guess is written in terms of the supply; those
-    that sit near ground there (force_hv in sensing mode) stay where they are."""
-    text = "".join((ROOT / f"benches/{name}").read_text() for name in ("settled_blocks.inc", "settled_core.inc"))
-    return set(SUPPLY_GUESS.findall(text))
 
 
 def last_point(text, raw_file):
@@ -185,27 +168,18 @@ def core_point(runner, blocks, blocks_folder, temp, forced, currents):
 
 
 def block_runs(runner):
-    """Block runs at 3.3 V, each started from its neighbour's operating point, then
-    the supply's ends, each started from the 3.3 V point with the supply's nodes moved."""
+    """Block runs at 3.3 V, each started from its neighbour's operating point."""
     folders, logs = {}, []
-
-    def run(temp, supply, guess):
-        flags = (f".param run_temp={temp} run_supply={supply} force_points={int(temp == FORCE_TEMP_C and supply == 3.3)} "
-                 f"core_point={int(temp in CORE_TEMPS_C and supply == 3.3)}")
-        label = model.counts_label(temp) + ("" if supply == 3.3 else f"_{supply:.1f}".replace(".", "v"))
-        folder, log = runner.run(f"model_blocks_{label}", "benches/model/blocks_dc.sp", [flags, *guess], temp)
-        logs.append(log)
-        return folder
-
     for temp in BLOCK_TEMPS_C:
+        flags = (f".param run_temp={temp} run_supply=3.3 supply_slopes={int(temp in SUPPLY_END_TEMPS_C)} "
+                 f"force_points={int(temp == FORCE_TEMP_C)} core_point={int(temp in CORE_TEMPS_C)}")
         if temp in BLOCK_NEIGHBOUR:
             guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
         else:
             guess = [".include benches/settled_blocks.inc"]
-        folders[temp] = run(temp, 3.3, guess)
-    for temp in SUPPLY_END_TEMPS_C:
-        for supply in (3.0, 3.6):
-            run(temp, supply, starting_guess(folders[temp] / "op_sensing.txt", shift=supply - 3.3))
+        folders[temp], log = runner.run(f"model_blocks_{model.counts_label(temp)}",
+                                        "benches/model/blocks_dc.sp", [flags, *guess], temp)
+        logs.append(log)
     return folders, "\n".join(logs)
 
 

@@ -450,4 +450,29 @@ Model bench
   the core runs use that file itself.
 - At reltol = 1e-3 the core run stopped with a time step too small in the
   bandgap's Q1 at 38 ns, so the model's runs keep the sign-off's 1e-4.
+- Block runs at 3.0 and 3.6 V, solved from the 3.3 V run's starting guess,
+  failed in one ff_hot sample, where even ngspice's transient fallback lost
+  its time step in Q1. A slow transient of the supply from the 3.3 V point
+  left vl 0.1 mV short of its operating point after 1.2 us (its 0.9 us
+  filter), which doubled the model's supply term to 0.30 C at tt. The ends of
+  the supply now start from the 3.3 V point with every node that the
+  sensor's settled start writes in terms of the supply moved by the step,
+  and agree with operating points solved on their own within 2 uV.
+- Operating points in force mode, solved from the sensing mode's guess,
+  failed in one tt sample (CI run of commit ad908f9). The V-to-I transfer is
+  now read from a transient that switches to force mode and steps the force
+  pin, and the forced core run starts from its last point.
+- In the fixed-delay variant of the cold-error split, t0 set to zero
+  raised the frequency at 125 C on ff by 30 %, past the counter's 4095. The
+  variant now makes t0 scale with 1 / Icmp from its 27 C value, so the 27 C
+  period stays.
+
+CPU time
+--------
+
+- The CI run of commit ad908f9 took 38.5 minutes and 231.8 CPU-minutes.
+  ``sweep`` and ``force_drift`` ran their temperatures side by side, so the
+  load reached 24 on 8 cores. Runs that take about 65 CPU-seconds alone
+  (``sense`` at tt) took 385 to 484 s there, and the CPU time grew with the
+  load. Both now run one temperature at a time.
 

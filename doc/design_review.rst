@@ -292,8 +292,10 @@ RD1 to RD5 are its findings.
      - The locked rows ``main_typical`` and ``model_match`` read
        ``sweep.count_27c`` and ``sweep.error_counts``, so each conversion is
        simulated once and the conversion deck serves only ``make sim``. The
-       conversions start settled and stop after the second done. The model
-       runs its decks one at a time.
+       conversions start settled and stop after the second done. ``sweep``
+       and ``force_drift`` run their temperatures one after another, and the
+       model its decks, so that no bench loads more than the one core that
+       the sign-off gives it.
      - CI's wall and CPU time in the README, with the run and machine that
        gave them and the costliest benches
    * - RD2

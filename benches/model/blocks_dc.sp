@@ -1,9 +1,9 @@
 bandgap, V-to-I converter and regulator at one temperature, for the model
 
 * The model bench prepends the kit header, the netlist, a .param line with
-* run_temp, run_supply, force_points and core_point, and a starting guess:
-* the operating point of the neighbouring run, or the sensor's settled start
-* for the first. It reads what the control block prints and
+* run_temp, run_supply, supply_slopes, force_points and core_point, and a
+* starting guess: the operating point of the neighbouring run, or the
+* sensor's settled start for the first. It reads what the control block prints and
 * the operating points it writes into the run folder.
 
 * SENSOR WITHOUT ITS OSCILLATOR CORE
@@ -27,8 +27,7 @@ Vibias_cmp ibias_cmp vss 1.72
 Iload vreg vss 160u
 .ends
 
-* At the run's own supply, whatever the corner's: 3.3 V, where the tester
-* trims, or an end of the supply range.
+* At 3.3 V, where the tester trims, whatever the corner's own supply.
 .param supply={run_supply} start_force=0 start_vin=0.84
 Vavdd avdd 0 dc {supply} ac 1
 Vdvdd dvdd 0 {dvdd}
@@ -49,6 +48,7 @@ Irs 0 rs_top 100u
 .csparam dvdd_level={dvdd}
 .csparam run_temp={run_temp}
 .csparam run_supply={run_supply}
+.csparam supply_slopes={supply_slopes}
 .csparam force_points={force_points}
 .csparam core_point={core_point}
 
@@ -60,6 +60,24 @@ Irs 0 rs_top 100u
 op
 echo "block_point $&run_temp $&run_supply $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
 print all > op_sensing.txt
+
+* SUPPLY SLOPES
+* The ends of the supply range are taken as the 3.3 V point plus 0.3 V times
+* the slope from avdd at 1 Hz. Operating points solved at 3.0 V failed in
+* some corners and samples, even through ngspice's transient fallback.
+if supply_slopes
+  ac lin 1 1 1
+  let slope_vptat = real(v(xsensor.vptat))
+  let slope_vh = real(v(xsensor.vh))
+  let slope_vl = real(v(xsensor.vl))
+  let slope_vreg = real(v(xsensor.vreg))
+  let slope_ich = real(i(v.xsensor.vich))
+  let slope_idis = real(i(v.xsensor.vidis))
+  let slope_icmp_h = real(i(v.xsensor.vicmp_h))
+  let slope_icmp_l = real(i(v.xsensor.vicmp_l))
+  let slope_ibias = real(i(v.xsensor.vibias_cmp))
+  echo "supply_slope $&run_temp $&slope_vptat $&slope_vh $&slope_vl $&slope_vreg $&slope_ich $&slope_idis $&slope_icmp_h $&slope_icmp_l $&slope_ibias"
+end
 
 * NOISE OF THE V-TO-I INPUT
 * vfb carries the V-to-I input as the current sees it, vptat and op-amp

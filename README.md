@@ -149,6 +149,15 @@ The core's own configuration, `signoff/snaptherm_osc.toml`, wrote this table in 
 | snaptherm | circuits/snaptherm.spice | top level of the analog blocks, with wire load estimates |
 | snaptherm_counter | rtl/snaptherm_counter.sv | conversion counter, synchronisers, validity check, divide by four |
 
+The Python package `snaptherm/` is product code shared by the tester and the
+model:
+
+| Module | Job |
+|---|---|
+| snaptherm/counts.py | the counter's count of a steady oscillator, floor(f Tw - phase) saturated at 4095 and 0 below 3.64 MHz, its mean f Tw - 1, and its inverse |
+| snaptherm/trim.py | the tester's two-point trim, its file formats and command line |
+| snaptherm/model.py | the model of the count against temperature and supply, the trim, resolution and repeatability |
+
 The oscillator core is drawn by `layout/snaptherm_osc.py`, a KLayout script
 that places the kit's PCells by hand (common-centroid input pairs with
 dummies, interdigitated loads and mirrors, guard rings, the comparators placed
@@ -167,15 +176,15 @@ and Icarus (`benches/cosim/`), with WINDOW = 100 for 5 us conversions.
 The project needs these tools on PATH: `signoff` (the sign-off command, which
 is a required tool of this project), ngspice 45 with the IHP SG13G2 PDK under
 `$PDK_ROOT`, Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE`), GNU make and time,
-and Python 3 with numpy and pytest.
+and Python 3 with numpy, scipy and pytest.
 `.ci/run` installs the Debian packages and runs the same commands on a fresh
 machine.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the counter for d_cosim and runs the typical conversion; prints its count |
+| `make sim` | builds the counter for d_cosim and runs the typical conversion (explore configuration); prints its count |
 | `make layout` | draws the oscillator core into build/layout/snaptherm_osc.gds |
-| `make test` | draws the core, runs the Python tests and both sign-off configurations, `signoff/snaptherm_osc.toml` and `signoff/snaptherm.toml` |
+| `make test` | draws the core, runs the Python tests (`python3 -m pytest -q tests`) and both sign-off configurations, `signoff/snaptherm_osc.toml` and `signoff/snaptherm.toml` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make supply_split` | sensing at 125 C with one block group at a time on 3.0 V, outside CI |
 | `make pending` | prints the open items |
