@@ -20,11 +20,16 @@ Ctest_force test_force_pin 0 20f
 Vtest_clkout test_clkout_pin 0 0
 
 * REFERENCE CLOCK AND RESET
-* Reset is held across one reference edge and released halfway to the next.
-Vclk clk_source 0 pulse(0 {dvdd} 0 1n 1n 24n 50n)
+* The counter discards its first conversion after reset, so the bench runs
+* that conversion's window on a 200 MHz reference (118 edges, the last at
+* 585 ns) and returns to 20 MHz from 635 ns for its gap, which the oscillator
+* domain must see low, and for the counted conversion. Reset is released
+* between two edges of the fast clock.
+Vclk_fast clk_fast 0 pulse(0 {dvdd} 0 0.5n 0.5n 2n 5n 118)
+Vclk clk_source clk_fast pulse(0 {dvdd} 635n 1n 1n 24n 50n)
 Rclk clk_source clk_ref_pin 50
 Cclk clk_ref_pin 0 50f
-Vrst rst_source 0 pwl(0 0 75n 0 76n {dvdd})
+Vrst rst_source 0 pwl(0 0 77n 0 78n {dvdd})
 Rrst rst_source rst_n_pin 50
 Crst rst_n_pin 0 20f
 
@@ -38,28 +43,27 @@ Crst rst_n_pin 0 20f
 * and halves the run.
 .option reltol=1e-3
 
-* The first conversion after reset is discarded. With reset released at 75 ns
-* the frames start at 0.2 us, the second done is high from 11.75 to 11.80 us,
-* and the count is read just after it.
+* The counted conversion's gate is high from 1.385 to 6.385 us, its done
+* from 7.185 to 7.235 us, and the count is read inside that pulse.
 .control
 * Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
 * finds the operating point instead.
 optran 1 1 1 0.5n 6u 1u
-tran 0.5n 11.85u
-meas tran bit0 find v(count0) at=11.82u
-meas tran bit1 find v(count1) at=11.82u
-meas tran bit2 find v(count2) at=11.82u
-meas tran bit3 find v(count3) at=11.82u
-meas tran bit4 find v(count4) at=11.82u
-meas tran bit5 find v(count5) at=11.82u
-meas tran bit6 find v(count6) at=11.82u
-meas tran bit7 find v(count7) at=11.82u
-meas tran bit8 find v(count8) at=11.82u
-meas tran bit9 find v(count9) at=11.82u
-meas tran bit10 find v(count10) at=11.82u
-meas tran bit11 find v(count11) at=11.82u
-meas tran done_high max v(done) from=11.5u to=11.85u
-meas tran osc_period trig v(osc) val=0.6 td=5u rise=1 targ v(osc) val=0.6 td=5u rise=51
+tran 0.5n 7.26u
+meas tran bit0 find v(count0) at=7.22u
+meas tran bit1 find v(count1) at=7.22u
+meas tran bit2 find v(count2) at=7.22u
+meas tran bit3 find v(count3) at=7.22u
+meas tran bit4 find v(count4) at=7.22u
+meas tran bit5 find v(count5) at=7.22u
+meas tran bit6 find v(count6) at=7.22u
+meas tran bit7 find v(count7) at=7.22u
+meas tran bit8 find v(count8) at=7.22u
+meas tran bit9 find v(count9) at=7.22u
+meas tran bit10 find v(count10) at=7.22u
+meas tran bit11 find v(count11) at=7.22u
+meas tran done_high max v(done) from=7.1u to=7.26u
+meas tran osc_period trig v(osc) val=0.6 td=2u rise=1 targ v(osc) val=0.6 td=2u rise=51
 
 * A d_cosim model that fails to load only warns, so no done pulse means no count.
 if done_high < 0.6
