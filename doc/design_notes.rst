@@ -422,6 +422,14 @@ Counter in the whole-sensor benches
   CPU-seconds on a busy machine, count 96), because the settled oscillator
   runs through the whole discarded first frame, where the ramped one only
   started 1.5 us in (``signoff sim benches/explore/explore.toml conversion``).
+- The counter discards its first conversion after reset, and that
+  conversion cost half of every run. The bench now clocks the first
+  conversion's window at 200 MHz (118 edges to 585 ns) and returns to
+  20 MHz for its gap, which the oscillator domain must see low to clear the
+  count, and for the counted conversion, whose done comes at 7.19 us. At tt
+  the conversion took 225 CPU-seconds against 379 to 384 (count 96, osc
+  19.417 MHz), and at ss_cold 180 against 292 (count 61, osc 12.395 MHz),
+  on the extracted core with the closed n-well rings.
 
 Model bench
 -----------
@@ -475,4 +483,9 @@ CPU time
   load reached 24 on 8 cores. Runs that take about 65 CPU-seconds alone
   (``sense`` at tt) took 385 to 484 s there, and the CPU time grew with the
   load. Both now run one temperature at a time.
+- With both benches on one core each, the 200 MHz first window in the
+  conversions and the model's fixes, the clean-clone CI run of commit
+  35460a5 took 26 min 4 s and 164.0 CPU-minutes on 8 cores, with the load
+  near 8. That is still over the 150 CPU-minutes that a 2-core machine
+  allows; the item stands in ``signoff/pending`` with the costliest benches.
 

@@ -312,7 +312,9 @@ RD1 to RD5 are its findings.
      - ``reg_loop`` takes vh and its bias from the bandgap, so the sample's
        mismatch reaches the regulator. The pass device went from 40 to
        120 um.
-     - project row ``reg_line_mismatch`` (eight samples, 3.0 V, 400 uA)
+     - project row ``reg_line_mismatch`` (eight samples at tt, 3.0 V,
+       400 uA); the same eight samples at ss_cold and ff_hot in
+       ``signoff sim`` runs outside CI
    * - RD4
      - The comparators' PMOS wells had a one-sided ntap1 strip instead of a
        closed n-well ring.

@@ -27,59 +27,64 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit 9a31e9d. Every whole-sensor bench (conversion, sweep, sense,
-supply_sense, force_drift, force_lin, startup, supply) simulates the drawn
-oscillator core from its extracted netlist, with the schematics of the
-bandgap, V-to-I converter, regulator and level shifters and kit models. So
-sense_frequency, force_drift, sense_supply_shift and crossing_window are
-judged on the extracted core, although the table says "on the schematic"
-because the other blocks are not drawn. The block benches simulate
-schematics: the comparator rows use the comparator, its bias and latch gate
-as cells of their own, taken from the core's schematic. The core's own
-configuration (`signoff/snaptherm_osc.toml`, same run) passes DRC and LVS
-and runs osc_core on the extracted netlist.
+commit 35460a5 on the 8-core machine. Every whole-sensor bench (sweep, sense,
+supply_sense, force_drift, force_lin, startup, supply) and the model's core
+runs simulate the drawn oscillator core from its extracted netlist, with the
+schematics of the bandgap, V-to-I converter, regulator and level shifters and
+kit models. So sense_frequency, force_drift, sense_supply_shift and
+crossing_window are judged on the extracted core, although the table says "on
+the schematic" because the other blocks are not drawn. The block benches
+simulate schematics: the comparator rows use the comparator, its bias and
+latch gate as cells of their own, taken from the core's schematic. The rows
+model_match, trim_error_hot, trim_error_cold, untrimmed_error, resolution and
+repeatability are figures of the Python model (below), whose parameters come
+from block runs and runs of the extracted core at the same corner and sample;
+repeatability is an estimate from .noise. The core's own configuration
+(`signoff/snaptherm_osc.toml`, same run) passes DRC and LVS and runs osc_core
+on the extracted netlist.
 
 The core runs from its own regulated supply (vreg, 2.72 V), which took the
-sensing frequency's supply shift from -0.84 % to at most 0.16 %, at ss and -40 C (row
-sense_supply_shift). The sensing benches and force_lin start from the settled
-operating point, with a starting guess for every node in
-`benches/settled_start.inc`; the conversions and startup simulate the supply
-ramp. Where Newton's method fails (ss at -40 C) the decks find the operating
-point with a 6 us transient from a supply ramp, which signoff reports in a
-note. Mismatch rows run eight fixed-seed samples at each corner. With an
-8 pF capacitor on vl the window that the comparators see at the ramp's
-crossings changes by at most 0.031 % over the force range (row
-crossing_window, at most 0.1 %). A steeper vl slope brought the force-mode
-drift under the 1 % stretch row at every corner. The level-up shifter's dvdd
-detector tripped in force mode at 3.6 V on ss at -40 C and switched vptat
-onto the force input; it is resized, and row force_hv_n_in_force_mode guards
-it. The planted faults are caught: a Miller capacitor drawn 2.6 um on a side
-(`tests/faults/miller_cap_slip.patch`) by vi_phase_margin, and a missing via
-in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
+sensing frequency's supply shift from -0.84 % to at most 0.16 %, at ss and
+-40 C (row sense_supply_shift). The regulator's pass device is 120 um wide,
+so its line change stays under 3 mV with the bandgap's mismatch on vh (row
+reg_line_mismatch, eight samples at tt in CI; 0.18 and 1.08 mV at ss_cold and
+ff_hot with eight samples each in `signoff sim` runs outside CI). The sensing benches, force_lin and the conversions start
+from the settled operating point, with a starting guess for every node in
+`benches/settled_start.inc`; startup simulates the supply ramp. Where Newton's
+method fails (ss at -40 C) the decks find the operating point with a 6 us
+transient from a supply ramp, which signoff reports in a note. Mismatch rows
+run eight fixed-seed samples at each corner. The planted faults are caught: a
+Miller capacitor drawn 2.6 um on a side (`tests/faults/miller_cap_slip.patch`)
+by vi_phase_margin, a vptat resistor drawn 234.2 um long instead of 384.2 um
+(`tests/faults/vptat_resistor_slip.patch`) by the model's resolution row, and
+a missing via in the drawn latch (`tests/faults/latch_via_missing.patch`) by
+LVS. The 3-sigma repeatability, a stretch row, is missed at ss_cold and
+stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 96 | counts | tt temp=27 | 96 | 96 | met on the schematic |
-| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 19 | counts | ss_cold | 19 | 27 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.337 | MHz | ss_cold temp=27 | 16.337 | 23.557 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.8389 | % | ss_cold | 0.7024 | 0.8389 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 0.8389 | % | ss_cold | 0.7024 | 0.8389 | met on the schematic (stretch) |
-| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.5664 | % of span | ss_cold | 0.0865 | 0.5664 | met on the schematic |
-| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.522 | us | ss_cold | 1.5452 | 3.522 | met on the schematic |
-| analog supply current, running, at 27 C | at most 1.1 | 0.67995 | mA | tt temp=27 | 0.67995 | 0.67995 | met on the schematic |
+| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 96 | counts | tt | 96 | 96 | met on the schematic |
+| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 20 | counts | ss_cold | 20 | 27 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.264 | MHz | ss_cold temp=27 | 16.264 | 23.441 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.8896 | % | ff_hot | 0.6583 | 0.8896 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 0.8896 | % | ff_hot | 0.6583 | 0.8896 | met on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.5978 | % of span | ss_cold | 0.1164 | 0.5978 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.5023 | us | ss_cold | 1.5341 | 3.5023 | met on the schematic |
+| analog supply current, running, at 27 C | at most 1.1 | 0.68044 | mA | tt temp=27 | 0.68044 | 0.68044 | met on the schematic |
 | V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 75.649 | deg | ff_hot temp=125 | 75.649 | 85.727 | met on the schematic |
 | bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met on the schematic |
-| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 |  | counts |  |  |  | not measured |
-| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 |  | C |  |  |  | not measured |
-| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 |  | C |  |  |  | not measured |
-| error before trim, reported, with mismatch | no limit |  | C |  |  |  | not measured (stretch) |
-| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 |  | C/count |  |  |  | not measured |
-| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 |  | C |  |  |  | not measured (stretch) |
+| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.878 | counts | tt | 0.672 | 0.878 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1.1225 | C | ff_hot sample 2 | 0.42373 | 1.1225 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 5.3159 | C | ff_hot sample 2 | 0.67833 | 5.3159 | met on the schematic |
+| error before trim, reported, with mismatch | no limit | 4.3802 | C | tt sample 1 | 4.3802 | 124.96 | measured on the schematic (stretch) |
+| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18303 | C/count | ss_cold | 0.14084 | 0.18303 | met on the schematic |
+| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.30948 | C | ss_cold | 0.25556 | 0.30948 | missed on the schematic (stretch) |
 | self-checking counter bench around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs that stay unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
 | routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.15647 | % | ss_cold temp=-40 | 0.022906 | 0.15647 | met on the schematic |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
 | force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0599e-05 | V | ff_hot | 1.1183e-05 | 2.0599e-05 | met on the schematic |
@@ -94,11 +99,10 @@ in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 | least VCE of any core npn13G2 | at least 0.3 | 0.44813 | V | ss_cold | 0.44813 | 0.58569 | met on the schematic |
 | largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0025 | V | ss_cold | 0.84739 | 1.0025 | met on the schematic |
 | highest collector of the core | at most 1.5 | 1.458 | V | ff_hot | 1.294 | 1.458 | met on the schematic |
-| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.15668 | % | ss_cold temp=-40 | 0.021104 | 0.15668 | met on the schematic |
-| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0311 | % | ss_cold | 0.021 | 0.0311 | met on the schematic |
-| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 64.274 | deg | ff_hot temp=-40 | 64.274 | 69.671 | met on the schematic |
-| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.40736 | mV | ff_hot | 0.19456 | 0.40736 | met on the schematic |
-| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.7178 | V | ss_cold | 2.7178 | 2.7187 | met on the schematic |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0307 | % | ss_cold | 0.0212 | 0.0307 | met on the schematic |
+| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 67.938 | deg | ff_hot temp=125 | 67.938 | 74.822 | met on the schematic |
+| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.07798 | mV | tt | 0.030252 | 0.07798 | met on the schematic |
+| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.7108 | V | ff_hot | 2.7108 | 2.7267 | met on the schematic |
 | VGS difference of two 1/1 um sg13_hv_nmos at 10 uA, about 9 mV sigma with the kit's mismatch | at least 2 | 9.0663 | mV | tt, sigma of 8 samples | 9.0663 | 9.0663 | met |
 | VSG difference of two 1/1 um sg13_hv_pmos at 10 uA, about 8.5 mV sigma with the kit's mismatch | at least 1.5 | 8.4923 | mV | tt, sigma of 8 samples | 8.4923 | 8.4923 | met |
 | ratio of two 1/10 um rppd in a divider, about 1 % sigma with the kit's mismatch | at least 0.2 | 0.97755 | % | tt, sigma of 8 samples | 0.97755 | 0.97755 | met |
@@ -110,15 +114,73 @@ in the drawn latch (`tests/faults/latch_via_missing.patch`) by LVS.
 | PTAT output at 27 C: its spread (about 7 % sigma from two delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 1.1374 | V | tt temp=27 sample 2 | 0.93654 | 1.1374 | met on the schematic |
 | upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0873 | V | tt temp=27 sample 2 | 1.0236 | 1.0873 | met on the schematic |
 | charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 1.0071 |  | tt sample 8 | 0.99418 | 1.0071 | met on the schematic |
-| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6867 | V | ff_hot | 2.6867 | 2.7069 | met on the schematic |
-| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.747 | V | ss_cold | 2.7317 | 2.747 | met on the schematic |
+| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.28074 | mV | tt sample 2 | 0.0026856 | 0.28074 | met on the schematic |
+| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6904 | V | ff_hot | 2.6904 | 2.7097 | met on the schematic |
+| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7463 | V | ss_cold | 2.7344 | 2.7463 | met on the schematic |
 
 The core's own configuration, `signoff/snaptherm_osc.toml`, wrote this table in the same run, on the extracted core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| oscillator core alone, extracted, fed 50 uA charge and discharge currents and 100 uA comparator tails (V = 1.0 V on 20 kOhm) between nominal thresholds: the sensing-frequency range | at least 14, at most 26 | 18.344 | MHz | ss_cold | 18.344 | 20.187 | met |
-| oscillator core alone, extracted, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.45486 | % of span | ss_cold | 0.076944 | 0.45486 | met |
+| oscillator core alone, extracted, fed 50 uA charge and discharge currents and 100 uA comparator tails (V = 1.0 V on 20 kOhm) between nominal thresholds: the sensing-frequency range | at least 14, at most 26 | 18.256 | MHz | ss_cold | 18.256 | 20.074 | met |
+| oscillator core alone, extracted, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.44365 | % of span | ff_hot | 0.03155 | 0.44365 | met |
+
+## The model
+
+`snaptherm/model.py` models the count against temperature and supply. The
+period is
+
+    P = C (1/Ich + 1/Idis) (W - Rs (Ich + Idis)) + t0 + q (1/Icmp_h + 1/Icmp_l)
+
+with C the ramp capacitor, W = VH - VL the window as the comparators see it at
+the ramp's crossings, Rs the series resistor, t0 the fixed part of the loop
+delay and q the charge that scales the comparators' delay with their tail
+currents. The counter reports floor(f Tw - phase) edges, saturated at 4095,
+whose mean over a random phase is f Tw - 1 (`snaptherm/counts.py`).
+
+The model bench (`benches/model_runs.py`, bench `model`) runs its own decks at
+the corner and mismatch sample that it is given, one at a time:
+
+- `benches/model/blocks_dc.sp`: the bandgap, V-to-I converter, level-up shifter
+  and regulator at eleven temperatures at 3.3 V, each run started from its
+  neighbour's operating point, with the slope of every output from avdd at
+  -40, 30 and 125 C (the model takes 3.0 and 3.6 V as linear in the supply
+  around 3.3 V), the V-to-I transfer in force mode from a transient, the kit's
+  ramp capacitor and Rs, and .noise of the V-to-I input over 10 Hz to 10 kHz.
+  The instances come in the order of `circuits/snaptherm.spice`, so that they
+  draw the same mismatch as in the core runs.
+- `benches/model/core_point.sp`: the extracted core fed by those blocks, at
+  -40, 27 and 125 C in sensing mode and at 27 C with 1.4 V on the force pin,
+  started from the block runs' own operating point. Each gives the second
+  period and the thresholds at the ramp's crossings, which fix t0, q(T) and
+  the crossing offsets of VH and VL.
+- `benches/model/comparator_noise.sp`: .noise of one comparator at its
+  threshold.
+
+The tester's trim (`snaptherm/trim.py`) is applied to the model's integer
+counts: a trim at 30 and 110 C at 3.3 V, read over -40 to 125 C at 3.0, 3.3
+and 3.6 V. The bench prints the worst error from 30 to 125 C and from -40 to
+30 C, the error before trim against a typical part's coefficients, the
+temperature step of one count, the 3-sigma repeatability (an estimate from
+.noise: quantisation of 0.5 count rms, comparator noise over the ramp slope,
+and the V-to-I input's noise), and the cold error at -40 C split into its
+delta-VBE, TC2, fixed-delay and drift terms. The sweep bench runs the same
+characterisation at its own corner and compares the model's mean count with
+each of its 5 us transistor conversions (row model_match).
+
+## Trim procedure
+
+A production tester reads one 100 us conversion at each of two insertions and
+fits the line through them:
+
+    python3 -m snaptherm.trim fit insertions.txt -o part.trim
+    python3 -m snaptherm.trim read part.trim 2012 2530
+
+The insertion file holds `insertion_1_temp_c`, `insertion_1_count`,
+`insertion_2_temp_c` and `insertion_2_count` as `key = value` lines; the trim
+file holds `format_version`, `gain_counts_per_c` and `offset_counts`. Both
+formats are described in the module, and bad input stops with a one-line
+message.
 
 ## Ports
 
@@ -194,15 +256,35 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 22 min 1 s of `make test` on the 8-core machine and 141.9
-CPU-minutes (user and system time of every process that make waited for), in
-the `.ci/run` on commit 9a31e9d named under the results. That is under the
-150 CPU-minutes that a 2-core machine allows within CI's 120 minutes, with
-the extracted core in every whole-sensor bench. The sensing benches and
-force_lin start settled, osc_core runs one core at a time, startup stops at
-8 us, and the conversions run at reltol = 1e-3. An earlier run of the same
-benches before the last fixes (commit 92b20a2) took 20 min 14 s and 133.8
-CPU-minutes.
+CI took 26 min 4 s of `make test` and 164.0 CPU-minutes (user and system
+time of every process that make waited for) in the `.ci/run` on a clean clone
+of commit 35460a5, with an empty HOME, on this project's 8-core machine, while
+nothing else ran on it. Both figures move with the machine's load: the same
+benches before the changes below took 38 min 30 s and 231.8 CPU-minutes at a
+load of up to 24 (commit ad908f9), and the review of commit 40f81e0 measured
+30 min 35 s and 201.7 CPU-minutes at a load of 18, where an earlier quiet run
+had given 22 min and 141.9. The run is over the 150 CPU-minutes that a 2-core
+machine allows within CI's 120 minutes, and stands in `signoff/pending`.
+
+The five costliest benches of that run, as the summed wall time of their
+ngspice runs (each had one core, so this is close to their CPU time):
+
+| Bench | Minutes |
+|---|---|
+| sweep (nine conversions and three model runs) | 39.1 |
+| force_drift | 29.7 |
+| force_lin | 21.1 |
+| model (27 runs) | 17.8 |
+| supply_sense | 17.1 |
+
+Every bench runs on one core: `sweep` and `force_drift` simulate their
+temperatures one after another, and the model its decks, because side by side
+they had loaded the machine to 18 and more. Each transistor conversion runs
+the discarded first conversion's window on a 200 MHz reference, which took a
+conversion from 380 to 225 CPU-seconds at tt; conversion and the model's
+match are one simulation (rows main_typical and model_match read the sweep).
+The sensing benches and force_lin start settled, osc_core runs one core at a
+time, startup stops at 8 us, and the conversions run at reltol = 1e-3.
 
 ## Documents
 
