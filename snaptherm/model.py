@@ -327,7 +327,11 @@ def figures(sensor):
         "gain_counts_per_c": coefficients.gain_counts_per_c,
         "offset_counts": coefficients.offset_counts,
         "fixed_delay_ns": sensor.fixed_delay_s * 1e9,
+        "vreg_27c_v": float(block_curve(sensor.blocks, sensor.blocks.vreg, REFERENCE_C, TRIM_SUPPLY_V)),
     }
+    conductance, offset = vi_gain(sensor.blocks)
+    result["vi_conductance_us"] = conductance * 1e6
+    result["vi_offset_mv"] = offset * 1e3
     for temp in (-40.0, 27.0, 125.0):
         result[f"freq_{counts_label(temp)}c_mhz"] = float(frequency_hz(sensor, temp, TRIM_SUPPLY_V)) / 1e6
     result.update(cold_error_split(sensor))

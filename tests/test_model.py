@@ -106,6 +106,13 @@ def test_fit_refuses_a_forced_run_at_the_sensing_currents():
         model.fit(blocks, runs)
 
 
+def test_vi_gain_known_answer():
+    # Ich = (V - 10 mV) / 20 kOhm: 50 uS and 10 mV
+    conductance, offset = model.vi_gain(ideal_blocks())
+    assert conductance == pytest.approx(1 / R_OHM, rel=1e-9)
+    assert offset == pytest.approx(0.01, abs=1e-9)
+
+
 def test_block_curve_missing_supply_fails():
     blocks = ideal_blocks()
     with pytest.raises(model.ModelError):
