@@ -27,7 +27,7 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit 35460a5 on the 8-core machine. Every whole-sensor bench (sweep, sense,
+commit e89f099 on the 8-core machine. Every whole-sensor bench (sweep, sense,
 supply_sense, force_drift, force_lin, startup, supply) and the model's core
 runs simulate the drawn oscillator core from its extracted netlist, with the
 schematics of the bandgap, V-to-I converter, regulator and level shifters and
@@ -47,8 +47,7 @@ The core runs from its own regulated supply (vreg, 2.72 V), which took the
 sensing frequency's supply shift from -0.84 % to at most 0.16 %, at ss and
 -40 C (row sense_supply_shift). The regulator's pass device is 120 um wide,
 so its line change stays under 3 mV with the bandgap's mismatch on vh (row
-reg_line_mismatch, eight samples at tt in CI; 0.18 and 1.08 mV at ss_cold and
-ff_hot with eight samples each in `signoff sim` runs outside CI). The sensing benches, force_lin and the conversions start
+reg_line_mismatch). The sensing benches, force_lin and the conversions start
 from the settled operating point, with a starting guess for every node in
 `benches/settled_start.inc`; startup simulates the supply ramp. Where Newton's
 method fails (ss at -40 C) the decks find the operating point with a 6 us
@@ -142,13 +141,11 @@ The model bench (`benches/model_runs.py`, bench `model`) runs its own decks at
 the corner and mismatch sample that it is given, one at a time:
 
 - `benches/model/blocks_dc.sp`: the bandgap, V-to-I converter, level-up shifter
-  and regulator at eleven temperatures at 3.3 V, each run started from its
-  neighbour's operating point, with the slope of every output from avdd at
-  -40, 30 and 125 C (the model takes 3.0 and 3.6 V as linear in the supply
-  around 3.3 V), the V-to-I transfer in force mode from a transient, the kit's
-  ramp capacitor and Rs, and .noise of the V-to-I input over 10 Hz to 10 kHz.
-  The instances come in the order of `circuits/snaptherm.spice`, so that they
-  draw the same mismatch as in the core runs.
+  and regulator at eleven temperatures at 3.3 V and at 3.0 and 3.6 V at -40,
+  30 and 125 C, the V-to-I transfer in force mode, the kit's ramp capacitor and
+  Rs, and .noise of the V-to-I input over 10 Hz to 10 kHz. The instances come
+  in the order of `circuits/snaptherm.spice`, so that they draw the same
+  mismatch as in the core runs.
 - `benches/model/core_point.sp`: the extracted core fed by those blocks, at
   -40, 27 and 125 C in sensing mode and at 27 C with 1.4 V on the force pin,
   started from the block runs' own operating point. Each gives the second
@@ -256,26 +253,28 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 26 min 4 s of `make test` and 164.0 CPU-minutes (user and system
+CI took 24 min 6 s of `make test` and 152.0 CPU-minutes (user and system
 time of every process that make waited for) in the `.ci/run` on a clean clone
-of commit 35460a5, with an empty HOME, on this project's 8-core machine, while
-nothing else ran on it. Both figures move with the machine's load: the same
-benches before the changes below took 38 min 30 s and 231.8 CPU-minutes at a
-load of up to 24 (commit ad908f9), and the review of commit 40f81e0 measured
-30 min 35 s and 201.7 CPU-minutes at a load of 18, where an earlier quiet run
-had given 22 min and 141.9. The run is over the 150 CPU-minutes that a 2-core
-machine allows within CI's 120 minutes, and stands in `signoff/pending`.
+of commit e89f099, with an empty HOME, on this project's 8-core machine, while
+nothing else ran on it. Both figures move with the machine's load: the run of
+commit 35460a5 just before, with the same benches, took 26 min 4 s and 164.0
+CPU-minutes; before the changes below the run of commit ad908f9 took 38 min
+30 s and 231.8 CPU-minutes at a load of up to 24; and the review of commit
+40f81e0 measured 30 min 35 s and 201.7 CPU-minutes at a load of 18, where an
+earlier quiet run had given 22 min and 141.9. The run is over the 150
+CPU-minutes that a 2-core machine allows within CI's 120 minutes, and stands
+in `signoff/pending`.
 
-The five costliest benches of that run, as the summed wall time of their
-ngspice runs (each had one core, so this is close to their CPU time):
+The five costliest benches of the run of e89f099, as the summed wall time of
+their ngspice runs (each had one core, so this is close to their CPU time):
 
 | Bench | Minutes |
 |---|---|
-| sweep (nine conversions and three model runs) | 39.1 |
-| force_drift | 29.7 |
-| force_lin | 21.1 |
-| model (27 runs) | 17.8 |
-| supply_sense | 17.1 |
+| sweep (nine conversions and three model runs) | 35.8 |
+| force_drift | 26.2 |
+| force_lin | 19.2 |
+| model (27 runs) | 17.2 |
+| supply_sense | 17.2 |
 
 Every bench runs on one core: `sweep` and `force_drift` simulate their
 temperatures one after another, and the model its decks, because side by side
