@@ -489,4 +489,11 @@ CPU time
   near 8, and the run of e89f099 24 min 6 s and 152.0. That is still over
   the 150 CPU-minutes that a 2-core machine allows; the item stands in
   ``signoff/pending`` with the costliest benches.
+- The two transient fallbacks for the operating point at ss and -40 C cost
+  about 290 s in each of ``supply_sense`` and ``force_drift``. A 1 ns step in
+  place of 0.5 ns took those runs from 399 to 357 s and from 365 to 363 s
+  (``signoff sim ... --corner ss_cold``, shift 0.1512 against 0.1565 %),
+  because the oscillator's edges, not the maximum step, set the time steps.
+  The step stays at 0.5 ns; better starting guesses at -40 C are the way to
+  drop the fallbacks.
 
