@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError, pick, read_figures  # noqa: E402
-from temperature_runs import build_deck, find_spiceinit  # noqa: E402
+from temperature_runs import Runner  # noqa: E402
 from snaptherm import model  # noqa: E402
 
 CORE_TEMPS_C = (-40, 27, 125)
@@ -28,31 +27,6 @@ NOISE_POINT = re.compile(r"^noise_point\s+(\S+)\s+(\S+)")
 OP_NODE = re.compile(r"^(xsensor\.[a-z0-9_]+(?:\.[a-z0-9_]+)?) = (\S+)$")
 MIN_VPTAT_V = 0.3
 RS_TEST_A = 100e-6
-
-
-class Runner:
-    """Runs the model's decks one after another, each in a folder of its own."""
-
-    def __init__(self, run_dir, header, netlist):
-        self.run_dir = run_dir
-        self.header = header
-        self.netlist = netlist
-        self.spiceinit = find_spiceinit(run_dir).read_text()
-
-    def run(self, name, deck, extra_lines=(), temp=27):
-        folder = self.run_dir / name
-        folder.mkdir(exist_ok=True)
-        (folder / ".spiceinit").write_text(self.spiceinit)
-        body = (ROOT / deck).read_text().split("\n", 1)[1]
-        (folder / "run.sp").write_text(build_deck(self.header, self.netlist, "\n".join([*extra_lines, body]), temp))
-        # ngspice's notes go to stderr, which would break printed lines if merged.
-        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=notes).returncode
-        text = (folder / "run.log").read_text()
-        if status != 0:
-            raise MeasureError(f"ngspice failed in {folder / 'run.log'}")
-        return folder, text
 
 
 # BLOCK RUNS
@@ -157,7 +131,7 @@ def core_point(runner, blocks, blocks_folder, temp, forced, currents):
     stop = 3.0 * period_guess + 15e-9
     params = f".param force_mode={int(forced)} force_level={FORCE_POINT_V if forced else 0} tstop={stop:.4g}"
     op_file = blocks_folder / ("force_run.raw" if forced else "op_sensing.txt")
-    name = f"core_{'force' if forced else model.counts_label(temp)}"
+    name = f"core_{'force' if forced else model.temp_label(temp)}"
     # the core run's own settled start covers the level-up shifter
     guess = starting_guess(op_file, skip=("xsensor.xlevel_up.",))
     _, log = runner.run(name, "benches/model/core_point.sp", [params, *guess], temp)
@@ -171,13 +145,13 @@ def block_runs(runner):
     """Block runs at 3.3 V, each started from its neighbour's operating point."""
     folders, logs = {}, []
     for temp in BLOCK_TEMPS_C:
-        flags = (f".param run_temp={temp} run_supply=3.3 supply_slopes={int(temp in SUPPLY_END_TEMPS_C)} "
+        flags = (f".param run_temp={temp} supply_slopes={int(temp in SUPPLY_END_TEMPS_C)} "
                  f"force_points={int(temp == FORCE_TEMP_C)} core_point={int(temp in CORE_TEMPS_C)}")
         if temp in BLOCK_NEIGHBOUR:
             guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
         else:
             guess = [".include benches/settled_blocks.inc"]
-        folders[temp], log = runner.run(f"model_blocks_{model.counts_label(temp)}",
+        folders[temp], log = runner.run(f"model_blocks_{model.temp_label(temp)}",
                                         "benches/model/blocks_dc.sp", [flags, *guess], temp)
         logs.append(log)
     return folders, "\n".join(logs)
@@ -207,7 +181,7 @@ def environment():
 def main():
     sensor, points = characterise(*environment())
     for point in points:
-        label = "force" if point.forced else model.counts_label(point.temp_c)
+        label = "force" if point.forced else model.temp_label(point.temp_c)
         print(f"core_{label}_period_ns = {point.period_s * 1e9:.4f}")
         print(f"core_{label}_window_mv = {(point.vh_cross - point.vl_cross) * 1e3:.3f}")
     for name, value in model.figures(sensor).items():

@@ -9,16 +9,13 @@ from measure import MeasureError, drift_pct, pick, read_figures, rise_min  # noq
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from snaptherm import counts as counter, model  # noqa: E402
+from snaptherm.model import temp_label  # noqa: E402
 
 CONVERSION_S = counter.window_s(100)
 COUNTER_INCLUDE = ".include benches/cosim/counter.inc"
 SUPPLY_POINTS = ("a", "b", "c")
 REFERENCE_TEMP_C = 27
 REFERENCE_SUPPLY_V = 3.3
-
-
-def temp_label(temp):
-    return f"m{-temp}" if temp < 0 else str(temp)
 
 
 def find_spiceinit(run_dir):
@@ -35,6 +32,31 @@ def build_deck(header, netlist_path, body, temp):
     body = body.replace(COUNTER_INCLUDE, counter)
     return "\n".join([f"* run at {temp} C", *header_lines, f".temp {temp}",
                       f".include {netlist_path}", body])
+
+
+class Runner:
+    """Runs decks one after another, each in a folder of its own below the run folder."""
+
+    def __init__(self, run_dir, header, netlist):
+        self.run_dir = run_dir
+        self.header = header
+        self.netlist = netlist
+        self.spiceinit = find_spiceinit(run_dir).read_text()
+
+    def run(self, name, deck, extra_lines=(), temp=27):
+        folder = self.run_dir / name
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(self.spiceinit)
+        body = (ROOT / deck).read_text().split("\n", 1)[1]
+        (folder / "run.sp").write_text(build_deck(self.header, self.netlist, "\n".join([*extra_lines, body]), temp))
+        # ngspice's notes go to stderr, which would break printed lines if merged.
+        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=notes).returncode
+        text = (folder / "run.log").read_text()
+        if status != 0:
+            raise MeasureError(f"ngspice failed in {folder / 'run.log'}")
+        return folder, text
 
 
 def supply_label(volts):
@@ -88,8 +110,7 @@ def main(bench):
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    body = (ROOT / deck).read_text().split("\n", 1)[1]
-    spiceinit = find_spiceinit(run_dir).read_text()
+    runner = Runner(run_dir, header, netlist)
 
     # d_cosim cannot restart Icarus within one ngspice session, so each
     # temperature gets a process of its own. They run one after another: the
@@ -97,16 +118,8 @@ def main(bench):
     # 8 cores to 18 and more.
     figures_by_temp = {}
     for temp in temps:
-        folder = run_dir / f"temp_{temp_label(temp)}"
-        folder.mkdir(exist_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit)
-        (folder / "run.sp").write_text(build_deck(header, netlist, body, temp))
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-        if status != 0:
-            raise MeasureError(f"ngspice failed at {temp} C, see {folder / 'run.log'}")
-        figures_by_temp[temp] = read_figures((folder / "run.log").read_text())
+        _, log = runner.run(f"temp_{temp_label(temp)}", deck, temp=temp)
+        figures_by_temp[temp] = read_figures(log)
 
     sensor = None
     if bench == "sweep":

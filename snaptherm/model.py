@@ -333,13 +333,14 @@ def figures(sensor):
     result["vi_conductance_us"] = conductance * 1e6
     result["vi_offset_mv"] = offset * 1e3
     for temp in (-40.0, 27.0, 125.0):
-        result[f"freq_{counts_label(temp)}c_mhz"] = float(frequency_hz(sensor, temp, TRIM_SUPPLY_V)) / 1e6
+        result[f"freq_{temp_label(temp)}c_mhz"] = float(frequency_hz(sensor, temp, TRIM_SUPPLY_V)) / 1e6
     result.update(cold_error_split(sensor))
     result.update(repeatability(sensor))
     return result
 
 
-def counts_label(temp_c):
+def temp_label(temp_c):
+    """Temperature in a figure or folder name: m40 for -40 C, 125 for 125 C."""
     return f"m{-temp_c:.0f}" if temp_c < 0 else f"{temp_c:.0f}"
 
 

@@ -1,7 +1,7 @@
 bandgap, V-to-I converter and regulator at one temperature, for the model
 
 * The model bench prepends the kit header, the netlist, a .param line with
-* run_temp, run_supply, supply_slopes, force_points and core_point, and a
+* run_temp, supply_slopes, force_points and core_point, and a
 * starting guess: the operating point of the neighbouring run, or the
 * sensor's settled start for the first. It reads what the control block prints and
 * the operating points it writes into the run folder.
@@ -28,7 +28,7 @@ Iload vreg vss 160u
 .ends
 
 * At 3.3 V, where the tester trims, whatever the corner's own supply.
-.param supply={run_supply} start_force=0 start_vin=0.84
+.param supply=3.3 start_force=0 start_vin=0.84
 Vavdd avdd 0 dc {supply} ac 1
 Vdvdd dvdd 0 {dvdd}
 * The transient of the force run switches to force mode at 0.2 us and steps
@@ -47,7 +47,6 @@ Irs 0 rs_top 100u
 
 .csparam dvdd_level={dvdd}
 .csparam run_temp={run_temp}
-.csparam run_supply={run_supply}
 .csparam supply_slopes={supply_slopes}
 .csparam force_points={force_points}
 .csparam core_point={core_point}
@@ -58,7 +57,7 @@ Irs 0 rs_top 100u
 * to 1.5 % (temperature) and 0.06 % (supply) from operating points solved on
 * their own.
 op
-echo "block_point $&run_temp $&run_supply $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
+echo "block_point $&run_temp 3.3 $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
 print all > op_sensing.txt
 
 * SUPPLY SLOPES
