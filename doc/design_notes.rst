@@ -486,7 +486,8 @@ CPU time
 - With both benches on one core each, the 200 MHz first window in the
   conversions and the model's fixes, the clean-clone CI run of commit
   35460a5 took 26 min 4 s and 164.0 CPU-minutes on 8 cores, with the load
-  near 8, and the run of e89f099 24 min 6 s and 152.0. That is still over
+  near 8, the run of e89f099 24 min 6 s and 152.0, and the run of f6f1fda
+  23 min 39 s and 152.4. That is still over
   the 150 CPU-minutes that a 2-core machine allows; the item stands in
   ``signoff/pending`` with the costliest benches.
 - The two transient fallbacks for the operating point at ss and -40 C cost

@@ -27,7 +27,7 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit e89f099 on the 8-core machine. Every whole-sensor bench (sweep, sense,
+commit f6f1fda on the 8-core machine. Every whole-sensor bench (sweep, sense,
 supply_sense, force_drift, force_lin, startup, supply) and the model's core
 runs simulate the drawn oscillator core from its extracted netlist, with the
 schematics of the bandgap, V-to-I converter, regulator and level shifters and
@@ -253,28 +253,28 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 24 min 6 s of `make test` and 152.0 CPU-minutes (user and system
+CI took 23 min 39 s of `make test` and 152.4 CPU-minutes (user and system
 time of every process that make waited for) in the `.ci/run` on a clean clone
-of commit e89f099, with an empty HOME, on this project's 8-core machine, while
-nothing else ran on it. Both figures move with the machine's load: the run of
-commit 35460a5 just before, with the same benches, took 26 min 4 s and 164.0
-CPU-minutes; before the changes below the run of commit ad908f9 took 38 min
-30 s and 231.8 CPU-minutes at a load of up to 24; and the review of commit
-40f81e0 measured 30 min 35 s and 201.7 CPU-minutes at a load of 18, where an
-earlier quiet run had given 22 min and 141.9. The run is over the 150
-CPU-minutes that a 2-core machine allows within CI's 120 minutes, and stands
-in `signoff/pending`.
+of commit f6f1fda, with an empty HOME, on this project's 8-core machine, while
+nothing else ran on it. Both figures move with the machine's load: the runs of
+commits e89f099 and 35460a5 just before, with the same simulations, took
+24 min 6 s and 152.0 CPU-minutes, and 26 min 4 s and 164.0; before the
+changes below the run of commit ad908f9 took 38 min 30 s and 231.8
+CPU-minutes at a load of up to 24; and the review of commit 40f81e0 measured
+30 min 35 s and 201.7 CPU-minutes at a load of 18, where an earlier quiet run
+had given 22 min and 141.9. The run is over the 150 CPU-minutes that a 2-core
+machine allows within CI's 120 minutes, and stands in `signoff/pending`.
 
-The five costliest benches of the run of e89f099, as the summed wall time of
+The five costliest benches of the run of f6f1fda, as the summed wall time of
 their ngspice runs (each had one core, so this is close to their CPU time):
 
 | Bench | Minutes |
 |---|---|
-| sweep (nine conversions and three model runs) | 35.8 |
-| force_drift | 26.2 |
-| force_lin | 19.2 |
-| model (27 runs) | 17.2 |
-| supply_sense | 17.2 |
+| sweep (nine conversions and three model runs) | 36.3 |
+| force_drift | 27.6 |
+| force_lin | 19.7 |
+| model (27 runs) | 17.4 |
+| supply_sense | 15.5 |
 
 Every bench runs on one core: `sweep` and `force_drift` simulate their
 temperatures one after another, and the model its decks, because side by side
