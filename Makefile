@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 RTL := rtl/snaptherm_counter.sv
 COSIM_SHELL := benches/cosim/snaptherm_counter_cosim.sv
 
-.PHONY: all rtl sim test pytest signoff pending clean
+.PHONY: all rtl sim test pytest signoff pending clean counter_tb
 
 all: rtl
 
@@ -18,6 +18,16 @@ rtl: build/rtl/snaptherm_counter_w100.vvp
 build/rtl/snaptherm_counter_w100.vvp: $(RTL) $(COSIM_SHELL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -P snaptherm_counter_cosim.WINDOW=100 -o $@ $(COSIM_SHELL) $(RTL)
+
+# COUNTER TESTBENCH AND RESET TEST
+# Built on every run, so that a patched copy of the RTL is never tested
+# through an older program.
+COUNTER_TB := benches/counter/counter_tb.sv benches/counter/counter_model.sv
+
+counter_tb:
+	@mkdir -p build/counter_tb
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/counter_tb/counter_tb.vvp $(COUNTER_TB) $(RTL)
+	@vvp -n build/counter_tb/counter_tb.vvp
 
 # TYPICAL CONVERSION
 sim: rtl
