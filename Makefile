@@ -60,6 +60,12 @@ signoff: rtl layout
 pending:
 	@cat signoff/pending
 
+# COUNTER THROUGH THE STOCK FLOW
+.PHONY: counter_flow
+
+counter_flow:
+	scripts/counter_flow
+
 # DESIGN RUNS OUTSIDE CI
 .PHONY: supply_split crossings
 SPLIT_OUT := build/supply_split
