@@ -1,9 +1,11 @@
 snaptherm force-mode drift, analog chain at one temperature and three supplies
 
 * SUPPLIES
-* Each supply point starts from its own settled operating point.
-.param supply={vdd} start_force=1 start_vin=1.0
-Vavdd avdd 0 {supply}
+* One run steps avdd from 3.0 to 3.3 and 3.6 V in 50 ns. Started at 3.3 or 3.6 V
+* at ss and -40 C, Newton's method fails, and the transient fallback left the
+* frequency 0.14 % high and still falling after 4 us.
+.param supply=3.0 start_force=1 start_vin=1.0
+Vavdd avdd 0 pwl(0 3.0 0.9u 3.0 0.95u 3.3 1.8u 3.3 1.85u 3.6)
 Vdvdd dvdd 0 {dvdd}
 .include benches/settled_start.inc
 
@@ -20,25 +22,21 @@ Ctest_force test_force_pin 0 20f
 
 .save v(osc)
 .control
-* Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
-* finds the operating point instead.
+* transient fallback where Newton fails
 optran 1 1 1 0.5n 6u 1u
+tran 0.5n 2.7u
 
-* eight periods after 0.3 us at each supply
-foreach point 3.0 3.3 3.6
-  alterparam supply=$point
-  reset
-  tran 0.5n 0.9u
-  meas tran period trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
-  set period_$point = "$&period"
-end
+* eight periods 0.25 us after each step
+meas tran period_a trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
+meas tran period_b trig v(osc) val=0.6 td=1.2u rise=1 targ v(osc) val=0.6 td=1.2u rise=9
+meas tran period_c trig v(osc) val=0.6 td=2.1u rise=1 targ v(osc) val=0.6 td=2.1u rise=9
 
 echo "supply_a_v = 3.0"
 echo "supply_b_v = 3.3"
 echo "supply_c_v = 3.6"
-let freq_a_mhz = 8 / $period_3.0 / 1e6
-let freq_b_mhz = 8 / $period_3.3 / 1e6
-let freq_c_mhz = 8 / $period_3.6 / 1e6
+let freq_a_mhz = 8 / period_a / 1e6
+let freq_b_mhz = 8 / period_b / 1e6
+let freq_c_mhz = 8 / period_c / 1e6
 print freq_a_mhz freq_b_mhz freq_c_mhz
 .endc
 .end

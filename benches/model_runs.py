@@ -186,6 +186,8 @@ def main():
         print(f"core_{label}_window_mv = {(point.vh_cross - point.vl_cross) * 1e3:.3f}")
     for name, value in model.figures(sensor).items():
         print(f"{name} = {value:.6g}")
+    for name, value in model.curves(sensor).items():
+        print(f"{name} = {value:.6g}")
     print("repeatability_3sigma_c, jitter_edge_ps, jitter_counts and input_noise_counts are estimates from .noise")
 
 

@@ -33,6 +33,7 @@ SUPPLIES_V = (3.0, 3.3, 3.6)
 HOT_RANGE_C = (30.0, 125.0)
 COLD_RANGE_C = (-40.0, 30.0)
 GRID_C = np.arange(-40.0, 125.0 + 1e-9, 0.5)
+CURVE_C = np.arange(-40.0, 125.0 + 1e-9, 5.0)
 CONVERSION_S = counts.window_s(counts.WINDOW_CYCLES)
 TRIM_PHASE = 0.5
 QUANTISATION_RMS = 0.5
@@ -336,6 +337,18 @@ def figures(sensor):
         result[f"freq_{temp_label(temp)}c_mhz"] = float(frequency_hz(sensor, temp, TRIM_SUPPLY_V)) / 1e6
     result.update(cold_error_split(sensor))
     result.update(repeatability(sensor))
+    return result
+
+
+def curves(sensor):
+    """Mean count and error after trim at 3.3 V every 5 C, for the datasheet's plots."""
+    trimmed, _ = trimmed_errors(sensor, supplies_v=(TRIM_SUPPLY_V,))
+    errors = np.interp(CURVE_C, GRID_C, trimmed[TRIM_SUPPLY_V])
+    result = {}
+    for temp, error in zip(CURVE_C, errors):
+        label = temp_label(temp)
+        result[f"curve_count_{label}c"] = conversion_count(sensor, temp, TRIM_SUPPLY_V, CONVERSION_S)
+        result[f"curve_error_{label}c_c"] = float(error)
     return result
 
 

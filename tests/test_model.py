@@ -200,3 +200,12 @@ def test_cold_split_finds_a_delta_vbe_bow():
 def test_conversion_count_known_answer():
     # 20 MHz over 5 us is 100 edges; the counter's mean is f Tw - 1
     assert model.conversion_count(ideal_sensor(), 27.0, 3.3, 5e-6) == pytest.approx(99.0, abs=1e-6)
+
+
+def test_curves_known_answer():
+    result = model.curves(ideal_sensor())
+    # 20 MHz at 27 C scales with absolute temperature: 2000 * 398.15 / 300.15 - 1 at 125 C
+    assert result["curve_count_125c"] == pytest.approx(2000 * 398.15 / 300.15 - 1, rel=1e-6)
+    assert result["curve_count_m40c"] == pytest.approx(2000 * 233.15 / 300.15 - 1, rel=1e-6)
+    assert len([name for name in result if name.startswith("curve_error_")]) == 34
+    assert max(abs(value) for name, value in result.items() if name.startswith("curve_error_")) < 0.5
