@@ -7,9 +7,9 @@ import numpy as np
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FORCE_STEPS_V = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
 SETTLE_TOLERANCE = 0.02
-WINDOW_START_S = 0.5e-6
-STEP_S = 1.5e-6
-MEASURE_S = 1.0e-6
+WINDOW_START_S = 0.3e-6
+STEP_S = 1.15e-6
+MEASURE_S = 0.8e-6
 
 
 class MeasureError(RuntimeError):
