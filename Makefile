@@ -66,6 +66,16 @@ pending:
 counter_flow:
 	scripts/counter_flow
 
+# DATASHEET FROM A SIGN-OFF RUN
+# RUN names the run in the generated table, for example
+# make datasheet RUN="the .ci/run of commit abc1234".
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN=..."; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/snaptherm/spec doc
+	$(PYTHON) scripts/datasheet_table.py "$(RUN)" doc/datasheet_rows.rst build/signoff
+
 # DESIGN RUNS OUTSIDE CI
 .PHONY: supply_split crossings
 SPLIT_OUT := build/supply_split

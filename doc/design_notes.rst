@@ -498,3 +498,52 @@ CPU time
   The step stays at 0.5 ns; better starting guesses at -40 C are the way to
   drop the fallbacks.
 
+- The transient fallback did not give a settled operating point. At ss,
+  -40 C and 3.3 V in force mode the frequency after the fallback read
+  16.159 MHz at 0.3 us and fell to 16.137 MHz after 4 us, so the points at
+  3.3 and 3.6 V of ``force_drift`` and ``supply_sense`` read up to 0.14 %
+  high there, and ``sense_supply_shift`` printed 0.156 % where the settled
+  shift is near 0.06 %. Only 3.0 V converges from the settled start at ss
+  and -40 C. Both benches now solve the operating point at 3.0 V and step
+  avdd to 3.3 and 3.6 V within one run (50 ns edges, eight periods after
+  0.25 us). The step kicks the start-up node ``st`` through its 0.34 pF
+  capacitor to 83 mV, and it decays over microseconds, so a stepped point
+  reads about 0.04 % above one started from its own operating point at tt
+  and -40 C (shift 0.062 % against 0.026 %, force-mode point at 3.3 V
+  19.2835 against 19.2759 MHz). The error is smaller than the fallback's and
+  on the pessimistic side of the supply rows. ``force_drift`` at ss_cold
+  went from 710 to 349 CPU-seconds, with the drift 0.834 % against 0.804 %,
+  and at tt 0.693 % against 0.658 % (``signoff sim`` of each corner).
+  ``.option reltol=1e-3`` made the fallback itself fail, and ``rshunt`` of
+  1 TOhm did not help Newton's method.
+- ``force_lin`` settles each force step for 0.3 us instead of 0.5 us and
+  measures eight periods instead of ten, in steps of 1.15 us. At ss_cold the
+  linearity read 0.5972 % against 0.5978 % and the crossing window 0.026 %
+  against 0.031 %, at tt 0.114 % against 0.116 %, and the run took 265 and
+  307 CPU-seconds against about 394 on average before.
+
+Counter
+-------
+
+- With only ``set_max_delay -from`` on ``test_force`` and ``test_clkout``,
+  OpenSTA's ``check_setup`` listed the first synchroniser flip-flops as
+  unconstrained endpoints, because an input with no input delay carries no
+  clocked arrival. Each asynchronous input now has an input delay of 0
+  against its destination clock, a ``set_max_delay -ignore_clock_latency``
+  of one destination period and no hold check.
+- At a placement density of 0.6 and 35 % utilisation the detailed router
+  started from 168 violations and the flow took 104 CPU-seconds. At 0.45 and
+  30 % it starts from 68 and takes about 82, for 13 % more die area. Both
+  routed clean.
+- The flow's KLayout DRC (``make drc`` in the flow, not part of the bench)
+  reports 15 errors on the routed counter, all of them density rules over
+  the whole block (Activ and GatPoly fill, Metal1 to Metal5 and the top
+  metals), since the block has no metal fill. ``route_violations`` counts the
+  detailed router's DRC and the antenna check, and density is left to the
+  fill of the chip that takes the macro.
+- A 3 MHz oscillator does not always read 0. The 12-cycle ack rule passes
+  when the first oscillator edge comes within 0.65 of a period of the
+  gate's rise, and the count is then exact (299 in 100 us). The counter
+  bench accepts 0 or exactly the model's count at 3 MHz and requires 0 at
+  1.5 MHz, which agrees with ``snaptherm/counts.py`` (every phase valid
+  above 3.64 MHz, none below 1.82 MHz). No torn count was seen.

@@ -51,8 +51,11 @@ and stands in ``signoff/pending``.
      - ack must rise and fall within 12 clk_ref cycles of gate, the count is
        copied when ack falls, an invalid conversion reads 0 and the first one
        after reset is discarded (``rtl/snaptherm_counter.sv``).
-     - ``sweep`` (normal path); counter bench with the
-       stop, 3 MHz and late-supply cases (not built yet)
+     - ``sweep`` (normal path); ``counter_tb`` (row ``counter_bench``):
+       the oscillator stopping 40 and 99 us into a window reads 0 there and
+       while it stays stopped, 3 MHz reads 0 or exactly the model's count
+       and 1.5 MHz always 0, and an oscillator starting 30 us into a window
+       reads 0 there and the right count after
    * - DR5
      - Uncascoded PMOS mirrors move f by about 1.6 % from 3.0 to 3.6 V.
      - serious
@@ -100,8 +103,9 @@ and stands in ``signoff/pending``.
      - done was defined two ways.
      - minor
      - done pulses at the end of every conversion.
-     - ``sweep`` (each conversion must see done pulse); counter bench (not
-       built yet)
+     - ``sweep`` (each conversion must see done pulse); ``counter_tb``,
+       which checks done and count on every clk_ref cycle against its model,
+       valid and invalid conversions alike
    * - DR13
      - Quantisation was taken as 1/sqrt(12) count instead of up to 0.5 count
        rms.
@@ -112,12 +116,15 @@ and stands in ``signoff/pending``.
      - clk_test could stay high after test_clkout fell.
      - minor
      - The divider is held clear while the synchronised test_clkout is low.
-     - counter bench (not built yet)
+     - ``counter_tb``: test_clkout falls in each of the four divider states,
+       and clk_test is low for good by the third osc edge
    * - DR15
      - A conversion straddling a change of test_force mixed two frequencies.
      - minor
      - A change restarts the cycle and discards that conversion.
-     - counter bench (not built yet)
+     - ``counter_tb``: six changes (mid-window, early, in the gap and in the
+       last cycles of a frame) each read 0 and the next conversion is valid;
+       the planted fault ``tests/faults/restart_without_discard.patch``
    * - DR16
      - A 1 mV reference-synchronous ground disturbance can pull the oscillator
        over about 0.18 % near 20 MHz.

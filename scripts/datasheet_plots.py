@@ -86,11 +86,13 @@ def plot_trim(spec, out):
             axes.plot(temps, error, color=COLOURS[corner], alpha=0.6, lw=1,
                       label=corner if index == 0 else None)
     axes.axhline(0, color="black", lw=0.5)
-    for edge in (-10, 10, -2.5, 2.5):
-        axes.axhline(edge, color="grey", lw=0.5, ls="--")
+    for sign in (-1, 1):
+        axes.plot([-40, 30, 30, 125], [10 * sign, 10 * sign, 2.5 * sign, 2.5 * sign],
+                  color="grey", lw=0.8, ls="--")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("error after trim (C)")
-    axes.set_title("Error after the 30/110 C trim, mismatch samples (model)")
+    axes.set_ylim(-12, 12)
+    axes.set_title("Error after 30/110 C trim, 3.3 V (model)")
     axes.grid(alpha=0.3)
     axes.legend()
     fig.tight_layout()
