@@ -1,0 +1,2 @@
+.subckt inverter a y supply ground
+XMN y a ground ground sg13_hv_nmos w=1u l=0.6u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
