@@ -77,7 +77,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet_table.py "$(RUN)" doc/datasheet_rows.rst build/signoff
 
 # DESIGN RUNS OUTSIDE CI
-.PHONY: supply_split crossings
+.PHONY: supply_split crossings hv_gates
 SPLIT_OUT := build/supply_split
 
 # Sensing at 125 C, tt, with one block group at a time dropped to 3.0 V.
@@ -90,6 +90,16 @@ supply_split:
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:
 	scripts/crossings $(EXPLORE) build/crossings
+
+# Gate voltage of every sg13_hv device at ff, 3.6 V, 125 and -40 C, for the
+# datasheet's device listing.
+HV_OUT := build/hv_gates
+
+hv_gates:
+	mkdir -p $(HV_OUT)
+	$(SIGNOFF) sim $(EXPLORE) hv_gates --corner ff_hot --schematic --out $(HV_OUT)/run > $(HV_OUT)/figures.txt; \
+	status=$$?; cat $(HV_OUT)/figures.txt; exit $$status
+	cat $(HV_OUT)/hv_gates.rst
 
 clean:
 	rm -rf build
