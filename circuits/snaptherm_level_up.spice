@@ -7,10 +7,10 @@ XMI1 test_force_b test_force dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad
 XMI2 test_force_b test_force vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * LATCH
-* gate at dvdd only, short and wide to beat the pull-ups at 1.08 V
-XMN1 set_n test_force vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
-* gate at dvdd only, short and wide to beat the pull-ups at 1.08 V
-XMN2 reset_n test_force_b vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
+* drain swings to avdd, so the rated 0.6 um; wide to beat the pull-ups at 1.08 V
+XMN1 set_n test_force vss vss sg13_hv_nmos w=13.4u l=0.6u ng=2 as=4.02p ad=4.02p ps=27.4u pd=27.4u
+* drain swings to avdd, so the rated 0.6 um; wide to beat the pull-ups at 1.08 V
+XMN2 reset_n test_force_b vss vss sg13_hv_nmos w=13.4u l=0.6u ng=2 as=4.02p ad=4.02p ps=27.4u pd=27.4u
 * weak cross-coupled pull-up, gate sees avdd
 XMP1 set_n reset_n avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * weak cross-coupled pull-up, gate sees avdd
