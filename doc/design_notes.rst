@@ -547,3 +547,25 @@ Counter
   bench accepts 0 or exactly the model's count at 3 MHz and requires 0 at
   1.5 MHz, which agrees with ``snaptherm/counts.py`` (every phase valid
   above 3.64 MHz, none below 1.82 MHz). No torn count was seen.
+
+High-voltage gates
+------------------
+
+- The gate-voltage listing (``make hv_gates``, ff at 3.6 V, 125 and -40 C,
+  every block on its schematic) found the level-up shifter's input devices
+  XMN1 and XMN2 drawn at 0.45 um for drive at 1.08 V of dvdd. Their gates see
+  only dvdd, but their drains swing to avdd, so each saw 3.6 V from gate to
+  drain below the rated 0.6 um. They are now 13.4/0.6 um, the same W/L, and
+  ``sequencing`` at ss_cold and ff_hot met every row afterwards
+  (``force_hv_dvdd_first`` 0.016 V at ss_cold).
+- On a test_force edge the node of the shifter's latch that is released
+  (reset_n on entering force mode, set_n on leaving it) is kicked about
+  0.3 V below ground for under a nanosecond before the weak pull-up takes
+  it, so the pull-ups and output drivers see up to 3.98 V (ff, -40 C). The
+  kick is read from the waveforms as coupling from the input devices' falling
+  gates and was not tested on its own. It stays, and the datasheet lists it.
+- After a 1 us supply ramp at ff and -40 C, vh overshoots to 1.45 V and
+  vreg follows it to 3.58 V, above 3.3 V from 1.07 to 1.77 us, so the core's
+  drivers see up to 3.84 V once at power-up. ``startup`` reads vreg only
+  from 6 to 8 us, so no row sees this. A clamp on vreg or a slower vh would
+  remove it. Neither was tried, and the datasheet lists it.

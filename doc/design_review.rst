@@ -68,7 +68,11 @@ and stands in ``signoff/pending``.
      - serious
      - Rated lengths (NMOS 0.6 um, PMOS 0.5 um) on every gate that sees avdd.
        The 0.3 V excess at the top of the supply range stays and is stated.
-     - device listing in the datasheet (not built yet)
+     - ``make hv_gates`` (outside CI): every sg13_hv device above 3.3 V at
+       ff, 3.6 V, 125 and -40 C, in both modes and on a supply ramp, with
+       its length, listed in the datasheet. It found the level-up shifter's
+       input devices at 0.45 um with 3.6 V from gate to drain, now drawn at
+       0.6 um, and transient excesses that the design notes record
    * - DR7
      - Nothing exercised supply order; a cross-coupled shifter with both
        inputs low can connect the force pin.
