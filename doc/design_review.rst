@@ -36,7 +36,8 @@ and stands in ``signoff/pending``.
      - ``force_drift`` (stretch row printed); the model's rows
        ``trim_error_hot`` and ``trim_error_cold`` at every corner with eight
        mismatch samples, which print the cold error split into its drift,
-       delay, TC2 and delta-VBE terms
+       delay, TC2 and delta-VBE terms; the datasheet plots the error after
+       trim of every sample against temperature
    * - DR3
      - A plain two-stage comparator needs about 2.5 ns, which puts ss at
        14.6 MHz and resolution at 0.286 C per count.

@@ -57,7 +57,9 @@ Miller capacitor drawn 2.6 um on a side (`tests/faults/miller_cap_slip.patch`)
 by vi_phase_margin, a vptat resistor drawn 234.2 um long instead of 384.2 um
 (`tests/faults/vptat_resistor_slip.patch`) by the model's resolution row, and
 a missing via in the drawn latch (`tests/faults/latch_via_missing.patch`) by
-LVS. The 3-sigma repeatability, a stretch row, is missed at ss_cold and
+LVS, and a restart on a change of test_force that leaves the conversion's
+discard flag clear (`tests/faults/restart_without_discard.patch`) by
+counter_bench. The 3-sigma repeatability, a stretch row, is missed at ss_cold and
 stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -235,7 +237,9 @@ and Icarus (`benches/cosim/`), with WINDOW = 100 for 5 us conversions.
 The project needs these tools on PATH: `signoff` (the sign-off command, which
 is a required tool of this project), ngspice 45 with the IHP SG13G2 PDK under
 `$PDK_ROOT`, Icarus Verilog, KLayout's Python module (in `$PYTHON_EXE`), GNU make and time,
-and Python 3 with numpy, scipy and pytest.
+Python 3 with numpy, scipy and pytest, and Yosys, OpenROAD and KLayout with the
+OpenROAD flow scripts in `$FLOW_HOME` for the counter's flow. `make datasheet`
+also needs matplotlib.
 `.ci/run` installs the Debian packages and runs the same commands on a fresh
 machine.
 
@@ -244,6 +248,10 @@ machine.
 | `make sim` | builds the counter for d_cosim and runs the typical conversion (explore configuration); prints its count |
 | `make layout` | draws the oscillator core into build/layout/snaptherm_osc.gds |
 | `make test` | draws the core, runs the Python tests (`python3 -m pytest -q tests`) and both sign-off configurations, `signoff/snaptherm_osc.toml` and `signoff/snaptherm.toml` |
+| `make counter_tb` | the counter's self-checking Icarus testbench and reset test (bench `counter_tb`) |
+| `make counter_flow` | the counter through the kit's stock OpenROAD flow (bench `counter_flow`) |
+| `make datasheet RUN="..."` | the datasheet's plots and row table from the last `signoff run` (doc/datasheet.rst) |
+| `make hv_gates` | gate voltage of every sg13_hv device at ff, 3.6 V, 125 and -40 C, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make supply_split` | sensing at 125 C with one block group at a time on 3.0 V, outside CI |
 | `make pending` | prints the open items |
@@ -287,6 +295,7 @@ time, startup stops at 8 us, and the conversions run at reltol = 1e-3.
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet: pins, operation, test modes, trim, every row with its source and run, plots and the high-voltage gate listing.
 - `doc/design_review.rst` holds the review of the plan and the test that
   covers each finding.
 - `doc/crossings.rst` records the crossing runs.
