@@ -295,7 +295,8 @@ time, startup stops at 8 us, and the conversions run at reltol = 1e-3.
 
 ## Documents
 
-- `doc/datasheet.rst` is the datasheet: pins, operation, test modes, trim, every row with its source and run, plots and the high-voltage gate listing.
+- `doc/datasheet.rst` is the datasheet: pins, operation, test modes, trim,
+  every row with its source and run, plots and the high-voltage gate listing.
 - `doc/design_review.rst` holds the review of the plan and the test that
   covers each finding.
 - `doc/crossings.rst` records the crossing runs.
