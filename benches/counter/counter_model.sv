@@ -338,6 +338,16 @@ module counter_model #(
     -> converted;
   endtask
 
+  // first frame after a reset or restart, whose conversion was discarded
+  task automatic first_frame();
+    mode = RUNNING;
+    frame_start = edge_index;
+    discard = 1'b0;
+    frame_begin_ps = ref_edges[edge_index];
+    -> frame_begin;
+    finish_conversion(1'b1);
+  endtask
+
   always @(negedge clk_ref) begin
     if (mode != NEVER_RESET) cycle_checks++;
     case (mode)
@@ -371,12 +381,7 @@ module counter_model #(
           if (count !== 12'd0)
             fail($sformatf("count %0d from the first conversion after a %s, which must read 0",
                            count, align_cause));
-          mode = RUNNING;
-          frame_start = edge_index;
-          discard = 1'b0;
-          frame_begin_ps = ref_edges[edge_index];
-          -> frame_begin;
-          finish_conversion(1'b1);
+          first_frame();
         end else begin
           if (done !== 1'b0)
             fail($sformatf("done is %b %0d cycles before the first conversion after a %s could end",
@@ -385,12 +390,7 @@ module counter_model #(
           if (edge_index >= align_high) begin
             fail($sformatf("no done within %0d cycles of a whole frame after a %s",
                            RESET_LATE, align_cause));
-            mode = RUNNING;
-            frame_start = edge_index;
-            discard = 1'b0;
-            frame_begin_ps = ref_edges[edge_index];
-            -> frame_begin;
-            finish_conversion(1'b1);
+            first_frame();
           end
         end
 
