@@ -1,0 +1,303 @@
+snaptherm datasheet
+===================
+
+snaptherm is a temperature-to-frequency sensor macro on IHP SG13G2 for the
+power stage of a motor-drive chip. A stacked-VBE bandgap on npn13G2 gives a
+PTAT voltage and two thresholds. A V-to-I converter turns the PTAT voltage
+into a current that charges and discharges a MIM capacitor between the
+thresholds, so the oscillator's frequency is proportional to absolute
+temperature. The lower threshold carries a slope, and the comparators'
+delay scales with the same current, so that the resistor, the capacitor,
+the window and the delay together hold the frequency constant over
+temperature in force mode. A counter counts the oscillator for 100 us of a
+20 MHz reference and reports the count. A production tester trims each part
+at two insertions, 30 and 110 C.
+
+Block diagram
+-------------
+
+::
+
+   avdd ─┬─> [bandgap + start-up] ──vptat──┐
+         │         │ vh vl  ibias         [TG]──> [V-to-I: Miller op-amp,    ich, idis,
+         │         │                 force─[TG]    hv follower, rppd R,      icmp_h, icmp_l
+         │         │                        ▲      cascoded mirrors] ─────────┐
+         │         │                 force_hv, force_hv_n                     │
+         │         v                        │                                 v
+         │   [regulator, vreg 2.72 V] ─> [oscillator core: steering switches,
+         │                                cap_cmim + Rs, 2 comparators, SR latch] ─osc_hv─>
+         │                                  │                               [level down]
+   dvdd ─┴──── test_force ─> [level up] ────┘                                     │ osc
+               clk_ref, rst_n, test_clkout ─────> [conversion counter, RTL] <──────┘
+                                                    │ count[11:0], done, clk_test
+
+The oscillator core runs from its own low-dropout regulator (vreg, 2.72 V
+from vh), which keeps the sensing frequency within 0.1 % over the supply
+range. The core is drawn in KLayout with common-centroid comparator inputs.
+
+.. image:: layout_osc.png
+   :alt: drawn oscillator core
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - avdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply
+   * - vss
+     - ground
+     - 0 V
+     - ground of both supplies
+   * - clk_ref
+     - input
+     - 1.2 V
+     - 20 MHz reference clock
+   * - rst_n
+     - input
+     - 1.2 V
+     - asynchronous reset, active low
+   * - test_force
+     - input
+     - 1.2 V
+     - 1 = V-to-I input taken from the force pin
+   * - test_clkout
+     - input
+     - 1.2 V
+     - 1 = oscillator divided by four on clk_test
+   * - force
+     - analog input
+     - 0.7 to 1.4 V
+     - force voltage, disconnected while test_force = 0
+   * - count[11:0]
+     - output
+     - 1.2 V
+     - last conversion, 0 when it was not valid
+   * - done
+     - output
+     - 1.2 V
+     - one clk_ref cycle high at the end of every conversion
+   * - clk_test
+     - output
+     - 1.2 V
+     - oscillator / 4 while test_clkout = 1, else low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Junction temperature
+     - -40
+     -
+     - 125
+     - C
+   * - avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - clk_ref frequency
+     -
+     - 20
+     -
+     - MHz
+   * - Force voltage
+     - 0.7
+     -
+     - 1.4
+     - V
+
+Either supply may come up first. While dvdd is absent the force pin stays
+disconnected (rows ``force_hv_without_dvdd`` and ``force_hv_dvdd_first``).
+
+Normal operation
+----------------
+
+After rst_n is released the counter runs conversions back to back. A cycle
+is 2016 clk_ref cycles (100.8 us at 20 MHz). The gate is high for 2000
+cycles and low for 16. The gate crosses two flip-flops into the oscillator
+domain, where a 12-bit counter clears on its rising edge, counts rising
+edges of osc while it is high and saturates at 4095. The synchronised gate
+returns through two flip-flops as an acknowledge. A conversion is valid only
+if the acknowledge rose within 12 clk_ref cycles of the gate rising and fell
+within 12 cycles of the gate falling. The count is copied when the
+acknowledge falls and is published with done at the end of the cycle.
+
+- count is 0 for a conversion that was not valid, for example when the
+  oscillator stops or starts inside the window. Normal operation never
+  gives 0, because the least count is about 1100.
+- The first conversion after reset is discarded and reads 0.
+- The count of a steady oscillator is floor(f Tw - phase) for a phase in
+  [0, 1), so its mean is f Tw - 1 with Tw = 100 us. Every phase is valid
+  above 3.64 MHz and none below 1.82 MHz (``snaptherm/counts.py``).
+- done is high for one clk_ref cycle at the end of every cycle, valid or
+  not, and count changes only with done.
+
+The count rises with temperature at every corner, about 6.6 counts per C at
+typical. One count is at most RESOLUTION C at the worst corner.
+
+Test modes
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - test_force
+     - test_clkout
+     - Mode
+   * - 0
+     - 0
+     - sensing, clk_test low
+   * - 1
+     - x
+     - force mode: the V-to-I input is the force pin
+   * - x
+     - 1
+     - clk_test is osc divided by four
+
+In force mode the oscillator follows the force pin, so a tester sees the
+oscillator's own gain and drift without the bandgap. A change of test_force
+restarts the cycle. The cycle in progress ends without done, and the next
+done comes one full cycle after the change with count 0, so no conversion
+mixes the two modes. clk_test is held low while the synchronised
+test_clkout is low, and falls within three oscillator cycles of
+test_clkout falling.
+
+Trim procedure
+--------------
+
+The tester reads one 100 us conversion at 30 C and one at 110 C, both at
+3.3 V, and fits the line through them:
+
+::
+
+   python3 -m snaptherm.trim fit insertions.txt -o part.trim
+   python3 -m snaptherm.trim read part.trim 2012 2530
+
+The insertion file holds ``insertion_1_temp_c``, ``insertion_1_count``,
+``insertion_2_temp_c`` and ``insertion_2_count`` as ``key = value`` lines.
+The trim file holds ``format_version``, ``gain_counts_per_c`` and
+``offset_counts``. A reading is T = (count - offset) / gain. The model's
+error after this trim, read at 3.0, 3.3 and 3.6 V, is the figure of rows
+``trim_error_hot`` and ``trim_error_cold``.
+
+Performance
+-----------
+
+The table holds every row of the specification and of the project, with its
+limit and its least, typical and greatest figure over the corners (tt at
+3.3 V and 27 C, ss_cold at 3.0 V and -40 C with slow passives, ff_hot at
+3.6 V and 125 C with fast passives) and, where the row has them, eight
+fixed-seed mismatch samples a corner. Typ is the tt figure, or the median of
+the tt samples or temperatures where the row has no single tt figure. The
+source column says what was simulated:
+
+- schematic, extracted core: the whole sensor in ngspice with the schematics
+  of the bandgap, V-to-I converter, regulator and level shifters and the
+  drawn oscillator core from its extracted netlist, and the counter as RTL
+  through d_cosim where the bench needs it.
+- schematic: a block bench on schematics.
+- extracted core: the drawn core alone, extracted (``signoff/snaptherm_osc.toml``).
+- model: the Python model (``snaptherm/model.py``), whose parameters come
+  from block runs and runs of the extracted core at the same corner and
+  sample. The repeatability is an estimate from .noise.
+- RTL, Icarus and routed counter: the counter's testbench and its run
+  through the kit's stock OpenROAD flow.
+
+Every figure comes from RUN_LABEL.
+
+.. include:: datasheet_rows.rst
+
+Count against temperature at each corner, the model at 3.3 V:
+
+.. image:: datasheet_count.png
+   :alt: count against temperature
+
+Error after the trim against temperature for every mismatch sample, the
+model at 3.3 V. The rows take the worst of 3.0, 3.3 and 3.6 V.
+
+.. image:: datasheet_trim_error.png
+   :alt: error after trim against temperature
+
+Force-mode frequency against the force voltage, each corner at its own
+supply and temperature (bench ``force_lin``):
+
+.. image:: datasheet_force.png
+   :alt: force-mode frequency against force voltage
+
+Conversion counter
+------------------
+
+The counter (``rtl/snaptherm_counter.sv``) goes through the kit's stock
+OpenROAD flow on sg13g2_stdcell (``scripts/counter_flow``). clk_ref is
+constrained at 20 MHz and osc at 40 MHz, asynchronous to each other. The
+clock crossings and the asynchronous inputs are bounded by one destination
+period without hold checks. The slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners are timed with a 5 % derate.
+
+COUNTER_FLOW
+
+High-voltage gates
+------------------
+
+The kit rates sg13_hv at a gate voltage of 3.3 V for L of at least 0.6 um
+(NMOS) or 0.5 um (PMOS). At the top of the supply range, 3.6 V, every device
+whose gate sees all of avdd is 0.3 V over that rating. The list below comes
+from a simulation of the whole sensor at ff and 3.6 V.
+
+HV_GATES
+
+Limitations
+-----------
+
+We list here what the figures above do not show or leave open.
+
+- Only the oscillator core is drawn. The bandgap, V-to-I converter,
+  regulator and level shifters are simulated on their schematics with
+  estimated wire loads, and the macro's top level is not drawn. Its layout
+  must keep the analog and digital ground wiring apart inside the macro and
+  join them at one point, to avoid injection pulling by the 20 MHz
+  reference (PULL_SWEEP).
+- The 3-sigma repeatability of one conversion, a stretch row, is an
+  estimate from .noise and quantisation. It misses 0.3 C at ss_cold
+  (REPEATABILITY). Quantisation of 0.5 count rms alone gives 0.27 C there.
+  Counting both edges of osc would halve it but needs a 13-bit count.
+- At 3.6 V every device in the table of high-voltage gates is up to 0.3 V
+  over the kit's 3.3 V rating. Two transients go further. On a test_force
+  edge the level-up shifter's latch node is kicked about 0.3 V below ground
+  for under a nanosecond (up to 3.98 V on its pull-ups at ff, -40 C). After
+  a 1 us supply ramp at ff and -40 C, vh overshoots and vreg reaches 3.58 V
+  for about 0.7 us, so the core's drivers see up to 3.84 V once at power-up.
+- The model's supply ends are linear in the supply around 3.3 V, and the
+  error before trim uses fixed coefficients of a typical part from the
+  model at tt.
+- The stepped supply points of ``supply_sense`` and ``force_drift`` read
+  about 0.04 % above points started from their own operating point, because
+  the step kicks the bandgap's start-up node.
+- A 3 MHz oscillator reads 0 or its exact count, depending on the phase of
+  its first edge. A torn count is never published.
+- The routed counter has no metal fill. The flow's KLayout DRC reports only
+  density rules on the block, which the fill of the chip must meet.
