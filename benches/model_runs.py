@@ -150,7 +150,9 @@ def block_runs(runner):
         if temp in BLOCK_NEIGHBOUR:
             guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
         else:
-            guess = [".include benches/settled_blocks.inc"]
+            # The latch of the level-up shifter needs its own guess: without it
+            # Newton's method failed at ss and -20 C.
+            guess = [".include benches/settled_blocks.inc", ".include benches/settled_level_up.inc"]
         folders[temp], log = runner.run(f"model_blocks_{model.temp_label(temp)}",
                                         "benches/model/blocks_dc.sp", [flags, *guess], temp)
         logs.append(log)
