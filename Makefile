@@ -91,6 +91,10 @@ supply_split:
 crossings:
 	scripts/crossings $(EXPLORE) build/crossings
 
+# Force stepped across 20 MHz at tt with the reference and the counter running.
+pull_sweep: rtl layout
+	scripts/pull_sweep $(EXPLORE) build/pull_sweep tt
+
 # Gate voltage of every sg13_hv device at ff, 3.6 V, 125 and -40 C, for the
 # datasheet's device listing.
 HV_OUT := build/hv_gates

@@ -268,7 +268,7 @@ The kit rates sg13_hv at a gate voltage of 3.3 V for L of at least 0.6 um
 whose gate sees all of avdd is 0.3 V over that rating. The list below comes
 from a simulation of the whole sensor at ff and 3.6 V.
 
-HV_GATES
+.. include:: datasheet_hv_gates.rst
 
 Limitations
 -----------
