@@ -569,3 +569,29 @@ High-voltage gates
   drivers see up to 3.84 V once at power-up. ``startup`` reads vreg only
   from 6 to 8 us, so no row sees this. A clamp on vreg or a slower vh would
   remove it. Neither was tried, and the datasheet lists it.
+
+Injection pulling by the reference
+----------------------------------
+
+``make pull_sweep`` (run once at tt on commit fb809b0 with this deck and
+script, before the level-up shifter's resizing, 91.6 CPU-minutes) steps force
+across the 20 MHz point (1032.9 mV) with the reference and the counter
+running, and the ground wiring of the deck: analog and digital returns apart
+inside the macro and joined at the ground pad. Four cases ran:
+
+- product: the counter's clock-edge current through that wiring. No step of
+  0.1 mV (about 96 ppm) locked. The fitted phase-dependent part spans
+  162 ppm (0.05 K), which is near the 96 ppm that the null run gives alone
+  from the transient's own timing error, and vh carries 0.150 mV at 20 MHz.
+- control: a 1 mV sine at 20 MHz on the analog return. The sensor refers
+  vh, vl and its current to that return, so it sees almost nothing (11 ppm,
+  no lock in the fine steps).
+- threshold: a 20 MHz current into vh that gives it 1.0 mV. The lock range
+  is 4770 ppm (5.0 mV of force, 1.45 K), larger than the plan's estimate of
+  0.18 % for 1 mV on a shared ground.
+- null: no coupling, the reference for the others.
+
+The sweep therefore sees pulling where a disturbance reaches the
+thresholds, and the separate returns keep the product case below the
+sweep's resolution. The macro's top level is not drawn, so the wiring is the
+deck's model and stays a requirement of that layout.

@@ -135,8 +135,9 @@ and stands in ``signoff/pending``.
        over about 0.18 % near 20 MHz.
      - minor
      - Separate ground wiring inside the macro, joined at one point.
-     - make target sweeping force across 20 MHz with the reference running
-       (not built yet)
+     - ``make pull_sweep`` (outside CI), its run recorded in the design
+       notes: no lock at 0.1 mV steps with the separate returns, and a
+       lock range of 0.48 % when 1 mV at 20 MHz reaches vh
    * - DR17
      - The longest run is force_drift, 15 operating points.
      - minor
