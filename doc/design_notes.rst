@@ -595,3 +595,24 @@ The sweep therefore sees pulling where a disturbance reaches the
 thresholds, and the separate returns keep the product case below the
 sweep's resolution. The macro's top level is not drawn, so the wiring is the
 deck's model and stays a requirement of that layout.
+
+Repeatability
+-------------
+
+- The 3-sigma repeatability of one conversion, a stretch row, read 0.31 C at
+  ss_cold (CI run of commit 38e3d00, model), against 0.3 C. Quantisation of
+  0.5 count rms gives 0.27 C there alone; the V-to-I input's noise over
+  10 Hz to 10 kHz gave 0.26 to 0.30 count rms more. A .noise run of the
+  block deck at tt and -40 C, listing each device's part, gave 99.5 uV rms
+  on the V-to-I feedback node, nearly all flicker noise of the bandgap's
+  mirrors: the PMOS reference and vptat units XMP3 and XMPP (65 and 52 uV)
+  and the NMOS emitter sinks XMS2 and XMS4 (31 uV each). The V-to-I input
+  pair gave about 15 uV.
+- Cause: the mirror units were 16/2 um (PMOS, two fingers) and 4/2 um (NMOS),
+  sized for matching, not for 1/f noise.
+- Fix: every mirror unit of the bandgap doubles W and L (same W/L, so the
+  same VGS and headroom, four times the area). The same .noise run gives
+  54.8 uV; vptat, vh and vl move by under 0.3 mV. The model at ss_cold
+  (signoff sim, eight samples) then gives 0.285 C (0.269 to 0.300 over the
+  samples), and at ff_hot 0.225 C. The quantisation floor stays: counting
+  both edges of osc would halve it but needs a 13-bit count.

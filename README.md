@@ -251,6 +251,7 @@ machine.
 | `make counter_tb` | the counter's self-checking Icarus testbench and reset test (bench `counter_tb`) |
 | `make counter_flow` | the counter through the kit's stock OpenROAD flow (bench `counter_flow`) |
 | `make datasheet RUN="..."` | the datasheet's plots and row table from the last `signoff run` (doc/datasheet.rst) |
+| `make pull_sweep` | steps force finely across the 20 MHz point with the reference running, at tt, outside CI (about 90 CPU-minutes; design notes) |
 | `make hv_gates` | gate voltage of every sg13_hv device at ff, 3.6 V, 125 and -40 C, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make supply_split` | sensing at 125 C with one block group at a time on 3.0 V, outside CI |
