@@ -25,9 +25,9 @@ XCB vb vss cap_cmim w=26u l=26u $ 1 pF, dominant pole of the core loop
 * NMOS MIRROR
 XMPN sn pa avdd avdd sg13_hv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ one 5 uA unit
 XMPCN vgn pb sn avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ cascode
-XMNR vgn vgn vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ one 5 uA unit; 32 um2 for flicker noise, L for mirror accuracy
-XMS2 b1 vgn vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ Q2 emitter sink, one unit
-XMS4 b3 vgn vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ Q4 emitter sink, one unit
+XMNR vgn vgn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ one 5 uA unit, L for mirror accuracy; at 8/4 um Newton failed at ss, -40 C
+XMS2 b1 vgn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ Q2 emitter sink, one unit
+XMS4 b3 vgn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ Q4 emitter sink, one unit
 
 * CASCODE BIAS
 * vcas sits one replica VGS above a copy of vh, about 2.3 to 2.5 V. It has a
@@ -64,9 +64,9 @@ XRA vl vss vss rppd w=1u l=860.2u b=0 $ Ra
 XCL vl vss cap_cmim w=73u l=73u $ 8 pF against the lower comparator's kick, vl source resistance is about 110 kOhm
 
 * BIAS CURRENT SINKS
-XMSO xo vgn vss vss sg13_hv_nmos w=16u l=4u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ two units, 10 uA
+XMSO xo vgn vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ two units, 10 uA
 XMCO ibias_op vcas xo vss sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode, low W/L drops xo near the reference VGS
-XMSC xc vgn vss vss sg13_hv_nmos w=32u l=4u ng=4 as=9.6p ad=9.6p ps=64.6u pd=64.6u $ four units, 20 uA
+XMSC xc vgn vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ four units, 20 uA
 XMCC ibias_cmp vcas xc vss sg13_hv_nmos w=2u l=2u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ cascode, as XMCO at twice the current
 
 * START-UP

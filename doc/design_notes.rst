@@ -522,6 +522,11 @@ CPU time
   against 0.031 %, at tt 0.114 % against 0.116 %, and the run took 265 and
   307 CPU-seconds against about 394 on average before.
 
+The clean-clone CI run of commit f60bf33 ended SIGNOFF FAIL on one error:
+``supply_sense``, which now steps avdd through 3.0, 3.3 and 3.6 V within its
+run, no longer uses {vdd}, so signoff could not tell that each corner's
+figure was its own. Row ``sense_supply_shift`` now says so in its reason.
+
 Counter
 -------
 
@@ -610,9 +615,22 @@ Repeatability
   pair gave about 15 uV.
 - Cause: the mirror units were 16/2 um (PMOS, two fingers) and 4/2 um (NMOS),
   sized for matching, not for 1/f noise.
-- Fix: every mirror unit of the bandgap doubles W and L (same W/L, so the
-  same VGS and headroom, four times the area). The same .noise run gives
-  54.8 uV; vptat, vh and vl move by under 0.3 mV. The model at ss_cold
-  (signoff sim, eight samples) then gives 0.285 C (0.269 to 0.300 over the
-  samples), and at ff_hot 0.225 C. The quantisation floor stays: counting
-  both edges of osc would halve it but needs a 13-bit count.
+- A first fix doubled W and L of every mirror unit of the bandgap, PMOS and
+  NMOS (same W/L, so the same VGS and headroom, four times the area). The
+  .noise run gave 54.8 uV and the model at ss_cold 0.285 C, but in the
+  clean-clone CI run of commit a8b2e22 Newton's method failed at ss and
+  -40 C in every whole-sensor deck that starts settled. Their fallback, a
+  6 us transient from the supply ramp, left the bandgap unsettled: the
+  sweep's 5 us conversion at -40 C read 65 counts against the model's 61
+  (model_match 4.0 counts) and force_lin's crossing window moved by 0.20 %
+  (both over their limits). Operating points of copies of those decks
+  (conversion, supply_sense and force_drift at -40 C, force_lin) converged
+  with the old bandgap and with the PMOS units enlarged alone, and fell
+  back with the NMOS units enlarged, with or without their starting guesses
+  moved to the new levels.
+- Fix: the PMOS mirror units alone double W and L (32/4 um, two fingers, and
+  16/4 um); the NMOS sinks stay 4/2 um. The .noise run gives 67.0 uV. The
+  model at ss_cold (signoff sim, eight samples) gives 0.290 C, and 0.274 to
+  0.306 C over the mismatch samples, which the row does not judge. The
+  quantisation floor stays: counting both edges of osc would halve it but
+  needs a 13-bit count.

@@ -64,53 +64,57 @@ def force_curve(log):
     return [p[0] for p in points], [p[1] for p in points]
 
 
-def plot_count(spec, out):
-    fig, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for corner in CORNERS:
-        temps, count = curve(figures(spec / "model" / corner / "command.log"), "count")
-        axes.plot(temps, count, color=COLOURS[corner], label=corner)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("count in 100 us")
-    axes.set_title("Count against temperature at 3.3 V (model)")
+def new_plot():
+    return plt.subplots(figsize=(5.0, 3.4), dpi=100)
+
+
+def finish(fig, axes, labels, path):
+    """Axis labels and title, grid and legend, and the PNG."""
+    xlabel, ylabel, title = labels
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend()
     fig.tight_layout()
-    fig.savefig(out / "datasheet_count.png")
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_count(spec, out):
+    fig, axes = new_plot()
+    for corner in CORNERS:
+        temps, count = curve(figures(spec / "model" / corner / "command.log"), "count")
+        axes.plot(temps, count, color=COLOURS[corner], label=corner)
+    finish(fig, axes, ("temperature (C)", "count in 100 us", "Count against temperature at 3.3 V (model)"),
+           out / "datasheet_count.png")
 
 
 def plot_trim(spec, out):
-    fig, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    fig, axes = new_plot()
     for corner in CORNERS:
         for index, log in enumerate(sample_logs(spec, corner)):
             temps, error = curve(figures(log), "error")
             axes.plot(temps, error, color=COLOURS[corner], alpha=0.6, lw=1,
                       label=corner if index == 0 else None)
     axes.axhline(0, color="black", lw=0.5)
+    # the limits of rows trim_error_cold (-40 to 30 C) and trim_error_hot (30 to 125 C)
     for sign in (-1, 1):
         axes.plot([-40, 30, 30, 125], [10 * sign, 10 * sign, 2.5 * sign, 2.5 * sign],
                   color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("error after trim (C)")
     axes.set_ylim(-12, 12)
-    axes.set_title("Error after 30/110 C trim, 3.3 V (model)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    fig.tight_layout()
-    fig.savefig(out / "datasheet_trim_error.png")
+    finish(fig, axes, ("temperature (C)", "error after trim (C)", "Error after 30/110 C trim, 3.3 V (model)"),
+           out / "datasheet_trim_error.png")
 
 
 def plot_force(spec, out):
-    fig, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    fig, axes = new_plot()
     for corner in CORNERS:
         volts, freq = force_curve(spec / "force_lin" / corner / "run.log")
         axes.plot(volts, freq, marker="o", ms=3, color=COLOURS[corner], label=LABELS[corner])
-    axes.set_xlabel("force voltage (V)")
-    axes.set_ylabel("oscillator frequency (MHz)")
-    axes.set_title("Force mode at each corner (schematic, extracted core)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    fig.tight_layout()
-    fig.savefig(out / "datasheet_force.png")
+    finish(fig, axes, ("force voltage (V)", "oscillator frequency (MHz)",
+                       "Force mode at each corner (schematic, extracted core)"),
+           out / "datasheet_force.png")
 
 
 def main(argv):
