@@ -27,7 +27,8 @@ own gain and drift.
 
 The table below is the one that `signoff run signoff/snaptherm.toml` wrote
 (`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit f6f1fda on the 8-core machine. Every whole-sensor bench (sweep, sense,
+commit 4b2c4ca on the 8-core machine, which ended SIGNOFF PASS for both
+configurations. Every whole-sensor bench (sweep, sense,
 supply_sense, force_drift, force_lin, startup, supply) and the model's core
 runs simulate the drawn oscillator core from its extracted netlist, with the
 schematics of the bandgap, V-to-I converter, regulator and level shifters and
@@ -44,14 +45,17 @@ repeatability is an estimate from .noise. The core's own configuration
 on the extracted netlist.
 
 The core runs from its own regulated supply (vreg, 2.72 V), which took the
-sensing frequency's supply shift from -0.84 % to at most 0.16 %, at ss and
--40 C (row sense_supply_shift). The regulator's pass device is 120 um wide,
+sensing frequency's supply shift from -0.84 % at ss and -40 C to at most
+0.069 % (row sense_supply_shift, ff_hot at 125 C, with the supply stepped
+within one run). The regulator's pass device is 120 um wide,
 so its line change stays under 3 mV with the bandgap's mismatch on vh (row
 reg_line_mismatch). The sensing benches, force_lin and the conversions start
 from the settled operating point, with a starting guess for every node in
 `benches/settled_start.inc`; startup simulates the supply ramp. Where Newton's
-method fails (ss at -40 C) the decks find the operating point with a 6 us
-transient from a supply ramp, which signoff reports in a note. Mismatch rows
+method fails the decks find the operating point with a 6 us transient from a
+supply ramp, which signoff reports in a note; in the run of 4b2c4ca no
+whole-sensor deck needed it, and only the block bench reg_loop used
+ngspice's own fallback. Mismatch rows
 run eight fixed-seed samples at each corner. The planted faults are caught: a
 Miller capacitor drawn 2.6 um on a side (`tests/faults/miller_cap_slip.patch`)
 by vi_phase_margin, a vptat resistor drawn 234.2 um long instead of 384.2 um
@@ -59,51 +63,56 @@ by vi_phase_margin, a vptat resistor drawn 234.2 um long instead of 384.2 um
 a missing via in the drawn latch (`tests/faults/latch_via_missing.patch`) by
 LVS, and a restart on a change of test_force that leaves the conversion's
 discard flag clear (`tests/faults/restart_without_discard.patch`) by
-counter_bench. The 3-sigma repeatability, a stretch row, is missed at ss_cold and
-stands in `signoff/pending`.
+counter_bench. The 3-sigma repeatability, a stretch row, is met at every corner
+(0.290 C at ss_cold); over the ss_cold mismatch samples, which the row does
+not judge, the model gives 0.274 to 0.306 C. The counter rows come from the
+Icarus testbench and from the routed counter (344 cells, a die of
+27996 um2, worst setup slack 18.65 ns and hold slack 0.095 ns at the slow and
+fast corners with a 5 % derate, no routing or DRC violations).
+`signoff/pending` lists no open item.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 96 | counts | tt | 96 | 96 | met on the schematic |
 | whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 20 | counts | ss_cold | 20 | 27 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.264 | MHz | ss_cold temp=27 | 16.264 | 23.441 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.8896 | % | ff_hot | 0.6583 | 0.8896 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 0.8896 | % | ff_hot | 0.6583 | 0.8896 | met on the schematic (stretch) |
-| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.5978 | % of span | ss_cold | 0.1164 | 0.5978 | met on the schematic |
-| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.5023 | us | ss_cold | 1.5341 | 3.5023 | met on the schematic |
-| analog supply current, running, at 27 C | at most 1.1 | 0.68044 | mA | tt temp=27 | 0.68044 | 0.68044 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.264 | MHz | ss_cold temp=27 | 16.264 | 23.438 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.9244 | % | ff_hot | 0.6916 | 0.9244 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 0.9244 | % | ff_hot | 0.6916 | 0.9244 | met on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.6004 | % of span | ss_cold | 0.1127 | 0.6004 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.6325 | us | ss_cold | 2.4213 | 3.6325 | met on the schematic |
+| analog supply current, running, at 27 C | at most 1.1 | 0.68042 | mA | tt temp=27 | 0.68042 | 0.68042 | met on the schematic |
 | V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 75.649 | deg | ff_hot temp=125 | 75.649 | 85.727 | met on the schematic |
 | bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met on the schematic |
-| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.878 | counts | tt | 0.672 | 0.878 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1.1225 | C | ff_hot sample 2 | 0.42373 | 1.1225 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 5.3159 | C | ff_hot sample 2 | 0.67833 | 5.3159 | met on the schematic |
-| error before trim, reported, with mismatch | no limit | 4.3802 | C | tt sample 1 | 4.3802 | 124.96 | measured on the schematic (stretch) |
-| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18303 | C/count | ss_cold | 0.14084 | 0.18303 | met on the schematic |
-| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.30948 | C | ss_cold | 0.25556 | 0.30948 | missed on the schematic (stretch) |
-| self-checking counter bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs that stay unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.15647 | % | ss_cold temp=-40 | 0.022906 | 0.15647 | met on the schematic |
+| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.887 | counts | tt | 0.674 | 0.887 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1.1471 | C | ff_hot sample 2 | 0.45011 | 1.1471 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 5.2988 | C | ff_hot sample 2 | 0.49774 | 5.2988 | met on the schematic |
+| error before trim, reported, with mismatch | no limit | 4.5741 | C | tt sample 1 | 4.5741 | 120.05 | measured on the schematic (stretch) |
+| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18266 | C/count | ss_cold | 0.14096 | 0.18266 | met on the schematic |
+| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.2899 | C | ss_cold | 0.23161 | 0.2899 | met on the schematic (stretch) |
+| self-checking counter bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs that stay unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 18.652 | ns | tt | 18.652 | 18.652 | met |
+| worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.0954 | ns | tt | 0.0954 | 0.0954 | met |
+| routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.068991 | % | ff_hot temp=125 | 0.054036 | 0.068991 | met on the schematic |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
-| force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0599e-05 | V | ff_hot | 1.1183e-05 | 2.0599e-05 | met on the schematic |
-| force_hv with dvdd up first and test_force low | at most 0.3 | 0.015899 | V | ss_cold | 0.0090429 | 0.015899 | met on the schematic |
-| force_hv_n with test_force high, 3.6 V of avdd and the corner's dvdd: the vptat switch stays off in force mode | at most 0.3 | 4.8627e-07 | V | ff_hot temp=125 | 3.8294e-12 | 4.8627e-07 | met on the schematic |
-| duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.405 | % | ss_cold | 51.049 | 51.405 | met on the schematic |
+| force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0603e-05 | V | ff_hot | 1.1184e-05 | 2.0603e-05 | met on the schematic |
+| force_hv with dvdd up first and test_force low | at most 0.3 | 0.016008 | V | ss_cold | 0.0091273 | 0.016008 | met on the schematic |
+| force_hv_n with test_force high, 3.6 V of avdd and the corner's dvdd: the vptat switch stays off in force mode | at most 0.3 | 4.8594e-07 | V | ff_hot temp=125 | 3.8309e-12 | 4.8594e-07 | met on the schematic |
+| duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.402 | % | ss_cold | 51.049 | 51.402 | met on the schematic |
 | V-to-I loop phase margin at 1.55 V input, above the 1.51 V that vptat reaches at 125 C with mismatch | at least 55 | 75.572 | deg | ff_hot | 75.572 | 85.574 | met on the schematic |
 | slope of the charge current from 1.4 to 1.55 V input against 1.0 to 1.4 V, at 0.3 V below nominal supply and 125 C, where vptat ends with mismatch | at least -5 | -3.4127 | % | ff_hot temp=125 | -3.4127 | -2.2984 | met on the schematic |
 | change of the charge current for a 0.3 V drop of avdd | at least -1000, at most 1000 | -180.61 | ppm | ss_cold | -180.61 | -160.3 | met on the schematic |
-| PTAT output at 27 C | at least 0.95, at most 1.05 | 1.0009 | V | tt temp=27 | 1.0005 | 1.0009 | met on the schematic |
+| PTAT output at 27 C | at least 0.95, at most 1.05 | 1.0009 | V | tt temp=27 | 1.0004 | 1.0009 | met on the schematic |
 | span of vh over -40 to 125 C | at most 5 | 3.1 | mV | ss_cold | 1.6 | 3.1 | met on the schematic |
 | least VCE of any core npn13G2 | at least 0.3 | 0.44813 | V | ss_cold | 0.44813 | 0.58569 | met on the schematic |
-| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0025 | V | ss_cold | 0.84739 | 1.0025 | met on the schematic |
+| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0025 | V | ss_cold | 0.84738 | 1.0025 | met on the schematic |
 | highest collector of the core | at most 1.5 | 1.458 | V | ff_hot | 1.294 | 1.458 | met on the schematic |
-| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0307 | % | ss_cold | 0.0212 | 0.0307 | met on the schematic |
-| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 67.938 | deg | ff_hot temp=125 | 67.938 | 74.822 | met on the schematic |
-| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.07798 | mV | tt | 0.030252 | 0.07798 | met on the schematic |
-| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.7108 | V | ff_hot | 2.7108 | 2.7267 | met on the schematic |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0259 | % | ss_cold | 0.0189 | 0.0259 | met on the schematic |
+| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 67.939 | deg | ff_hot temp=125 | 67.939 | 74.822 | met on the schematic |
+| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.083375 | mV | tt | 0.034947 | 0.083375 | met on the schematic |
+| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.7107 | V | ff_hot | 2.7107 | 2.7267 | met on the schematic |
 | VGS difference of two 1/1 um sg13_hv_nmos at 10 uA, about 9 mV sigma with the kit's mismatch | at least 2 | 9.0663 | mV | tt, sigma of 8 samples | 9.0663 | 9.0663 | met |
 | VSG difference of two 1/1 um sg13_hv_pmos at 10 uA, about 8.5 mV sigma with the kit's mismatch | at least 1.5 | 8.4923 | mV | tt, sigma of 8 samples | 8.4923 | 8.4923 | met |
 | ratio of two 1/10 um rppd in a divider, about 1 % sigma with the kit's mismatch | at least 0.2 | 0.97755 | % | tt, sigma of 8 samples | 0.97755 | 0.97755 | met |
@@ -112,12 +121,12 @@ stands in `signoff/pending`.
 | upper comparator's input offset: a static offset moves the 464 mV window by at most 3 %, a gain error that the trim takes out; about 4 mV sigma, so a pair or load of the wrong size fails | at least -15, at most 15 | -7.8258 | mV | tt sample 2 | -7.8258 | 4.9278 | met on the schematic |
 | lower comparator's input offset, held as the upper one | at least -15, at most 15 | -5.7743 | mV | tt sample 8 | -5.7743 | 3.1836 | met on the schematic |
 | temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.065093 | C | tt sample 8 | 0.0046197 | 0.065093 | met on the schematic |
-| PTAT output at 27 C: its spread (about 7 % sigma from two delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 1.1374 | V | tt temp=27 sample 2 | 0.93654 | 1.1374 | met on the schematic |
-| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0873 | V | tt temp=27 sample 2 | 1.0236 | 1.0873 | met on the schematic |
+| PTAT output at 27 C: its spread (about 7 % sigma from two delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 1.1267 | V | tt temp=27 sample 2 | 0.93596 | 1.1267 | met on the schematic |
+| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0867 | V | tt temp=27 sample 2 | 1.0249 | 1.0867 | met on the schematic |
 | charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 1.0071 |  | tt sample 8 | 0.99418 | 1.0071 | met on the schematic |
-| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.28074 | mV | tt sample 2 | 0.0026856 | 0.28074 | met on the schematic |
-| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6904 | V | ff_hot | 2.6904 | 2.7097 | met on the schematic |
-| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7463 | V | ss_cold | 2.7344 | 2.7463 | met on the schematic |
+| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.26764 | mV | tt sample 2 | 0.0082112 | 0.26764 | met on the schematic |
+| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6903 | V | ff_hot | 2.6903 | 2.7097 | met on the schematic |
+| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7463 | V | ss_cold | 2.7343 | 2.7463 | met on the schematic |
 
 The core's own configuration, `signoff/snaptherm_osc.toml`, wrote this table in the same run, on the extracted core:
 
@@ -262,28 +271,32 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 23 min 39 s of `make test` and 152.4 CPU-minutes (user and system
+CI took 18 min 26 s of `make test` and 129.1 CPU-minutes (user and system
 time of every process that make waited for) in the `.ci/run` on a clean clone
-of commit f6f1fda, with an empty HOME, on this project's 8-core machine, while
-nothing else ran on it. Both figures move with the machine's load: the runs of
-commits e89f099 and 35460a5 just before, with the same simulations, took
-24 min 6 s and 152.0 CPU-minutes, and 26 min 4 s and 164.0; before the
-changes below the run of commit ad908f9 took 38 min 30 s and 231.8
-CPU-minutes at a load of up to 24; and the review of commit 40f81e0 measured
-30 min 35 s and 201.7 CPU-minutes at a load of 18, where an earlier quiet run
-had given 22 min and 141.9. The run is over the 150 CPU-minutes that a 2-core
-machine allows within CI's 120 minutes, and stands in `signoff/pending`.
+of commit 4b2c4ca, with an empty HOME, on this project's 8-core machine, while
+nothing else ran on it; the whole `.ci/run`, with its package checks, took
+about 18 min 30 s. Both figures move with the machine's load and with
+ngspice's fallbacks: the clean-clone run of commit f60bf33 just before, with
+the same benches, took 19 min 19 s and 132.3 CPU-minutes; that of a8b2e22,
+whose enlarged bandgap NMOS sent every settled deck at ss and -40 C through
+the 6 us fallback, 22 min 9 s and 149.5; and that of f6f1fda, before the
+supply steps and the shorter force_lin, 23 min 39 s and 152.4. On a 2-core
+machine 129 CPU-minutes would need at least about 65 minutes (an estimate; no
+2-core run was made), inside CI's 120.
 
-The five costliest benches of the run of f6f1fda, as the summed wall time of
-their ngspice runs (each had one core, so this is close to their CPU time):
+The five costliest benches of the run of 4b2c4ca, as the summed wall time of
+their ngspice runs and commands (each had one core, so this is close to their
+CPU time; read from the run folders' file times):
 
 | Bench | Minutes |
 |---|---|
-| sweep (nine conversions and three model runs) | 36.3 |
-| force_drift | 27.6 |
-| force_lin | 19.7 |
-| model (27 runs) | 17.4 |
-| supply_sense | 15.5 |
+| sweep (nine conversions and three model runs) | 34.4 |
+| force_drift | 20.8 |
+| model (27 runs) | 16.3 |
+| force_lin | 14.7 |
+| startup | 11.3 |
+
+counter_flow took 82 s and counter_tb a few seconds of that run.
 
 Every bench runs on one core: `sweep` and `force_drift` simulate their
 temperatures one after another, and the model its decks, because side by side
