@@ -15,7 +15,7 @@ XMN2 avdd vcas c2 vss sg13_hv_nmos w=2.5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd
 XMN4 avdd vcas c4 vss sg13_hv_nmos w=2.5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ matches XMN2
 
 * core PMOS mirror, self-biased cascode
-XMP3 s3 pa avdd avdd sg13_hv_pmos w=32u l=4u ng=2 as=9.6p ad=9.6p ps=64.6u pd=64.6u $ two 5 uA units; 128 um2 a unit for flicker noise, L for mirror accuracy
+XMP3 s3 pa avdd avdd sg13_hv_pmos w=32u l=4u ng=2 as=9.6p ad=9.6p ps=64.6u pd=64.6u $ two 5 uA units; 64 um2 a unit (16/4 um) for flicker noise, L for mirror accuracy
 XMPC3 pa pb s3 avdd sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ cascode, two units
 XRSB pa pb vss rppd w=1u l=155u b=0 $ 40 kOhm, 0.4 V across the mirror device
 XMP1 s1 pa avdd avdd sg13_hv_pmos w=32u l=4u ng=2 as=9.6p ad=9.6p ps=64.6u pd=64.6u $ two units into Q1

@@ -605,7 +605,7 @@ Repeatability
 -------------
 
 - The 3-sigma repeatability of one conversion, a stretch row, read 0.31 C at
-  ss_cold (CI run of commit 38e3d00, model), against 0.3 C. Quantisation of
+  ss_cold (CI run of commit f60bf33, model), against 0.3 C. Quantisation of
   0.5 count rms gives 0.27 C there alone; the V-to-I input's noise over
   10 Hz to 10 kHz gave 0.26 to 0.30 count rms more. A .noise run of the
   block deck at tt and -40 C, listing each device's part, gave 99.5 uV rms
@@ -613,7 +613,7 @@ Repeatability
   mirrors: the PMOS reference and vptat units XMP3 and XMPP (65 and 52 uV)
   and the NMOS emitter sinks XMS2 and XMS4 (31 uV each). The V-to-I input
   pair gave about 15 uV.
-- Cause: the mirror units were 16/2 um (PMOS, two fingers) and 4/2 um (NMOS),
+- Cause: the mirror units were 8/2 um a finger (PMOS) and 4/2 um (NMOS),
   sized for matching, not for 1/f noise.
 - A first fix doubled W and L of every mirror unit of the bandgap, PMOS and
   NMOS (same W/L, so the same VGS and headroom, four times the area). The
