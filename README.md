@@ -275,7 +275,10 @@ CI took 18 min 26 s of `make test` and 129.1 CPU-minutes (user and system
 time of every process that make waited for) in the `.ci/run` on a clean clone
 of commit 4b2c4ca, with an empty HOME, on this project's 8-core machine, while
 nothing else ran on it; the whole `.ci/run`, with its package checks, took
-about 18 min 30 s. Both figures move with the machine's load and with
+about 18 min 30 s. The clean-clone run of commit a4cad07, which changed only
+comments, documents and a script outside CI after it, wrote the same two tables
+and ended SIGNOFF PASS for both configurations in 20 min 16 s of `make test`
+(20 min 19 s in all) and 140.7 CPU-minutes. Both figures move with the machine's load and with
 ngspice's fallbacks: the clean-clone run of commit f60bf33 just before, with
 the same benches, took 19 min 19 s and 132.3 CPU-minutes; that of a8b2e22,
 whose enlarged bandgap NMOS sent every settled deck at ss and -40 C through
