@@ -1,6 +1,5 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/snaptherm.toml
-OSC_CONFIG := signoff/snaptherm_osc.toml
 EXPLORE := benches/explore/explore.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
@@ -34,15 +33,20 @@ sim: rtl
 	$(SIGNOFF) sim $(EXPLORE) conversion --corner tt | tee build/conversion_tt.txt
 	@grep -q "count=" build/conversion_tt.txt
 
-# DRAWN OSCILLATOR CORE
+# DRAWN CELLS
 .PHONY: layout layout_png
 PYTHON_EXE ?= $(PYTHON)
+DRAWN := osc ptat refs vi
 
 layout:
-	$(PYTHON_EXE) layout/snaptherm_osc.py build/layout/snaptherm_osc.gds
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/snaptherm_$$cell.py build/layout/snaptherm_$$cell.gds || exit 1; \
+	done
 
 layout_png: layout
-	$(PYTHON_EXE) layout/plot_osc.py build/layout/snaptherm_osc.gds doc/layout_osc.png
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/plot_osc.py build/layout/snaptherm_$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 # TESTS AND WHOLE SIGN-OFF
 test: rtl layout pytest signoff
@@ -50,10 +54,10 @@ test: rtl layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first one fails.
+# Every configuration runs even when one before it fails.
 signoff: rtl layout
 	status=0; \
-	$(SIGNOFF) run $(OSC_CONFIG) || status=1; \
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/snaptherm_$$cell.toml || status=1; done; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 

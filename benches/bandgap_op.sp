@@ -2,6 +2,7 @@ bandgap operating point and temperature sweep
 
 * SUPPLY AND BLOCK
 Vdd avdd 0 pwl(0 0 1u {vdd})
+.include circuits/snaptherm_bandgap.spice
 XBG avdd 0 out_ptat out_h out_l bias_op bias_cmp snaptherm_bandgap
 
 * LOADS
@@ -18,7 +19,7 @@ XDCMP dcmp dcmp avdd avdd sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd
 Vcmp dcmp bias_cmp 0
 
 .save v(out_ptat) v(out_h) v(out_l) i(vdd) i(vop) i(vcmp)
-.save v(xbg.c1) v(xbg.b1) v(xbg.c2) v(xbg.c3) v(xbg.e3) v(xbg.b3) v(xbg.c4) v(xbg.nh) v(xbg.nl) v(xbg.nq)
+.save v(xbg.xptat.c1) v(xbg.xptat.b1) v(xbg.xptat.c2) v(xbg.xptat.c3) v(xbg.xptat.e3) v(xbg.xptat.b3) v(xbg.xptat.c4) v(xbg.xrefs.nh) v(xbg.xrefs.nl) v(xbg.xptat.nq)
 * A 20 ns step lost the time step during the core's turn-on in one mismatch
 * sample at ss, 3.6 V and -15 C. At 10 ns every sample runs through.
 .tran 10n 21u
@@ -28,7 +29,7 @@ Vcmp dcmp bias_cmp 0
 * Results are read from a linearized record (10 ns points) rather than
 * with meas, which would print every intermediate value.
 run
-linearize v(out_ptat) v(out_h) v(out_l) i(vdd) i(vop) i(vcmp) v(xbg.c1) v(xbg.b1) v(xbg.c2) v(xbg.c3) v(xbg.e3) v(xbg.b3) v(xbg.c4) v(xbg.nh) v(xbg.nl) v(xbg.nq)
+linearize v(out_ptat) v(out_h) v(out_l) i(vdd) i(vop) i(vcmp) v(xbg.xptat.c1) v(xbg.xptat.b1) v(xbg.xptat.c2) v(xbg.xptat.c3) v(xbg.xptat.e3) v(xbg.xptat.b3) v(xbg.xptat.c4) v(xbg.xrefs.nh) v(xbg.xrefs.nl) v(xbg.xptat.nq)
 let last = length(time) - 1
 let first = last - 500
 let vptat = v(out_ptat)[last]
@@ -45,16 +46,16 @@ let ibias_cmp_ua = mean(i(vcmp)[first,last])*1e6
 let iavdd_ua = -mean(i(vdd)[first,last])*1e6
 
 * collector and VCE of every npn
-let vc1 = v(xbg.c1)[last]
-let vb1 = v(xbg.b1)[last]
-let vc2 = v(xbg.c2)[last]
-let vc3 = v(xbg.c3)[last]
-let ve3 = v(xbg.e3)[last]
-let vb3 = v(xbg.b3)[last]
-let vc4 = v(xbg.c4)[last]
-let vch = v(xbg.nh)[last]
-let vcl = v(xbg.nl)[last]
-let vcq = v(xbg.nq)[last]
+let vc1 = v(xbg.xptat.c1)[last]
+let vb1 = v(xbg.xptat.b1)[last]
+let vc2 = v(xbg.xptat.c2)[last]
+let vc3 = v(xbg.xptat.c3)[last]
+let ve3 = v(xbg.xptat.e3)[last]
+let vb3 = v(xbg.xptat.b3)[last]
+let vc4 = v(xbg.xptat.c4)[last]
+let vch = v(xbg.xrefs.nh)[last]
+let vcl = v(xbg.xrefs.nl)[last]
+let vcq = v(xbg.xptat.nq)[last]
 let vce = vector(7)
 let vce[0] = vc1
 let vce[1] = vc2 - vb1

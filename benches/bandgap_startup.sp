@@ -2,6 +2,7 @@ bandgap start-up with 1 us and 1 ms supply ramps
 
 * SUPPLY AND BLOCK
 Vdd avdd 0 pwl(0 0 1u {vdd})
+.include circuits/snaptherm_bandgap.spice
 XBG avdd 0 out_ptat out_h out_l bias_op bias_cmp snaptherm_bandgap
 
 * LOADS

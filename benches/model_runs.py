@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError, pick, read_figures  # noqa: E402
-from temperature_runs import Runner  # noqa: E402
+from deck_runner import Runner  # noqa: E402
 from snaptherm import model  # noqa: E402
 
 CORE_TEMPS_C = (-40, 27, 125)

@@ -8,13 +8,20 @@ Vavdd avdd 0 {supply}
 * BANDGAP
 * vh and the bias sink come from the bandgap itself, so the regulator sees
 * vh through its output resistance and with the sample's mismatch.
+.include circuits/snaptherm_bandgap.spice
 Xbandgap avdd 0 vptat vh vl ibias_op ibias_cmp snaptherm_bandgap
 
 * The bandgap is self-biased and also has a zero-current operating point,
 * so every node gets the settled guess of benches/settled_start.inc.
-.nodeset v(xbandgap.c1)=0.986 v(xbandgap.b1)=0.7776 v(xbandgap.c2)=1.312 v(xbandgap.vb)=1.54 v(xbandgap.c3)=0.9926 v(xbandgap.b3)=0.8237 v(xbandgap.e3)=0.09252 v(xbandgap.c4)=1.312
-.nodeset v(xbandgap.vcas)=2.393 v(xbandgap.pb)={supply-1.283} v(xbandgap.pa)={supply-0.945} v(xbandgap.s3)={supply-0.301} v(xbandgap.s1)={supply-0.302} v(xbandgap.sn)={supply-0.303} v(xbandgap.sb)={supply-0.301} v(xbandgap.sh)={supply-0.302} v(xbandgap.sp)={supply-0.303} v(xbandgap.sl)={supply-0.302}
-.nodeset v(xbandgap.vgn)=0.8241 v(xbandgap.nc)=1.028 v(xbandgap.nq)=0.7621 v(vh)=1.044 v(xbandgap.nh)=0.7775 v(vptat)=0.8384 v(xbandgap.tl)=1.008 v(xbandgap.nl)=0.7696 v(vl)=0.5728 v(xbandgap.xo)=0.9939 v(ibias_op)={supply-0.945} v(xbandgap.xc)=0.9896 v(ibias_cmp)=1.725 v(xbandgap.st)=0.0005347
+.nodeset v(xbandgap.xptat.c1)=0.986 v(xbandgap.xptat.b1)=0.7776 v(xbandgap.xptat.c2)=1.312 v(xbandgap.xptat.vb)=1.54
+.nodeset v(xbandgap.xptat.c3)=0.9926 v(xbandgap.xptat.b3)=0.8237 v(xbandgap.xptat.e3)=0.09252 v(xbandgap.xptat.c4)=1.312
+.nodeset v(xbandgap.vcas)=2.393 v(xbandgap.pb)={supply-1.283} v(xbandgap.pa)={supply-0.945} v(xbandgap.xptat.s3)={supply-0.301}
+.nodeset v(xbandgap.xptat.s1)={supply-0.302} v(xbandgap.xptat.sn)={supply-0.303} v(xbandgap.xptat.sb)={supply-0.301} v(xbandgap.xrefs.sh)={supply-0.302}
+.nodeset v(xbandgap.xptat.sp)={supply-0.303} v(xbandgap.xrefs.sl)={supply-0.302}
+.nodeset v(xbandgap.vgn)=0.8241 v(xbandgap.xptat.nc)=1.028 v(xbandgap.xptat.nq)=0.7621 v(vh)=1.044
+.nodeset v(xbandgap.xrefs.nh)=0.7775 v(vptat)=0.8384 v(xbandgap.xrefs.tl)=1.008 v(xbandgap.xrefs.nl)=0.7696
+.nodeset v(vl)=0.5728 v(xbandgap.xrefs.xo)=0.9939 v(ibias_op)={supply-0.945} v(xbandgap.xrefs.xc)=0.9896
+.nodeset v(ibias_cmp)=1.725 v(xbandgap.xptat.st)=0.0005347
 .nodeset v(xreg.vref)=1.044 v(xreg.nbias)=0.8023 v(xreg.tail)=0.269 v(xreg.d1)={supply-1.180} v(xreg.fb)=1.044 v(xreg.gate)={supply-0.980} v(vreg)=2.722 v(sense)=2.722
 
 * BANDGAP LOADS

@@ -1,3 +1,5 @@
+.include snaptherm_bandgap.spice
+
 .subckt snaptherm avdd dvdd vss force test_force osc
 
 * BIAS AND THRESHOLDS

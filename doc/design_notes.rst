@@ -634,3 +634,27 @@ Repeatability
   0.306 C over the mismatch samples, which the row does not judge. The
   quantisation floor stays: counting both edges of osc would halve it but
   needs a 13-bit count.
+
+Spread of vptat
+---------------
+
+- vptat at 27 C spanned 0.936 to 1.127 V over the eight tt samples, about
+  7 % sigma (CI run of commit 4500146, schematic). The unit npn13G2 has a
+  VBE sigma of 4 to 6 mV against 109.5 mV of delta-VBE, and the trim takes
+  the gain error out, but the sensing frequency follows it. With the corner
+  ratios of 0.838 (ss) and 1.207 (ff) a 3-sigma part left 14 to 26 MHz,
+  which ``sense`` could not see because it runs without mismatch.
+- Fix: each delta-VBE pair is built from repeated unit devices, 4 : 32, at
+  the same density ratio (72 units in the core). ``bandgap_op`` at tt with
+  eight samples (``signoff sim``, schematic) gives vptat from 0.974 to
+  1.026 V, a sigma of 19.5 mV (2.0 %).
+- R1 and R_P became 2 and 18 interleaved rppd segments of 1 um width. R_P's
+  segment (20.82 um against R1's 21.05 um) re-centres the sensing frequency
+  from 19.21 to 19.00 MHz at tt (``sense``, schematic PTAT cell, thresholds
+  and converter, extracted core), which gives 15.90 MHz at ss_cold and
+  22.98 MHz at ff_hot, 13.6 % and 11.6 % inside 14 and 26 MHz.
+- The split into the PTAT cell and the thresholds cell moved the bandgap's
+  inner nets one level down (``xbandgap.xptat.c1``). The subcircuit ports
+  pa, pb, vgn and vcas keep the wrapper's names (``xbandgap.pa``), and a
+  ``.nodeset`` on a name that does not exist stops ngspice with a syntax
+  error, so the starting guesses follow that rule.

@@ -341,3 +341,122 @@ RD1 to RD5 are its findings.
        says that both move with the machine's load.
      - README
 
+
+Review of the finished release
+------------------------------
+
+Release 1 (commit 4500146, every row met) was run from a clean clone and read
+as a designer reads it, with extra sensing runs outside CI at temperatures
+and corners that no bench uses. They agreed with the model within 0.04 % in
+frequency and 0.08 C in the error after trim. RE1 to RE4 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RE1
+     - vptat at 27 C spanned 0.936 to 1.127 V over the eight tt samples,
+       about 7 % sigma, from the unit npn13G2's VBE sigma of 4 to 6 mV
+       against 109.5 mV of delta-VBE. The model gave 25.91 MHz at 27 C for
+       ff_hot sample 2, and with the corner ratios of 0.838 (ss) and 1.207
+       (ff) a 3-sigma part left 14 to 26 MHz. ``sense`` runs without
+       mismatch and could not see it.
+     - serious
+     - Each delta-VBE pair is built from repeated unit devices, 4 : 32
+       instead of 1 : 8, at the same density ratio. R1 and R_P are
+       interleaved segments of one width, and R_P's segment length
+       re-centres the sensing frequency at 19.0 MHz at tt, where ss and ff
+       have about the same margin to 14 and 26 MHz.
+     - project rows ``bandgap_vptat_sigma`` (sigma of vptat over eight
+       samples at 27 C, every corner, at most 44.5 mV, 4.5 % of 0.99 V) and
+       ``model_sample_frequency`` (the model's 27 C frequency of every sample
+       at every corner within 14 to 26 MHz)
+   * - RE2
+     - ``tests/faults/vptat_resistor_slip.patch`` applied only with fuzz 2,
+       because its context still showed the mirror units before their
+       resizing.
+     - minor
+     - The patch is written anew against the PTAT cell that it changes, and
+       every fault patch is checked to apply without offset or fuzz.
+     - the ``[[fault]]`` run of the resolution row
+   * - RE3
+     - ``benches/model_runs.py`` took ``Runner`` from
+       ``benches/temperature_runs.py``, which took ``characterise`` back.
+     - minor
+     - The deck runner lives in ``benches/deck_runner.py``, which both use.
+     - pytest (``tests/test_measure.py`` imports both)
+   * - RE4
+     - The untrimmed error's row has no limit, so its Worst column showed the
+       least figure (4.57 C) while the greatest was 120 C.
+     - minor
+     - The README and the datasheet state the untrimmed error at each corner
+       and what sets it.
+     - README and datasheet
+
+Review of the plan of release 2
+-------------------------------
+
+A reviewer who had no part in the plan got the specification and the whole
+plan of release 2 (the drawn signal path and the second sensing site) and
+worked concrete cases through it by hand and in Python, without simulation.
+Each finding was checked against the plan's own figures before the plan was
+changed. RP2 and RP3 are covered with the second site and RP1 with the site's
+model; until then their parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RP1
+     - A uniform two-point trim hides the shape of the force-mode gain g.
+       With the site 40 C hotter than the macro the reading errs by
+       g(T_macro) / g(T_site) - 1. ``force_drift`` of 4500146 gives g at tt
+       of -0.62, -0.10, 0, -0.18 and -0.50 % at -40, 0, 27, 85 and 125 C,
+       so the 40 C step reaches 0.52 % at the cold end and 0.33 % at the
+       hot end, about 1.3 C with the site at 125 C and the macro at 85 C.
+       A ratio of site and local counts leaves delta-VBE's own slope
+       between the two temperatures (about 2 C).
+     - serious
+     - The site is read through its own trim. The bow of g is cut by a
+       curvature term in vl until g(T + 40 C) / g(T) stays within 0.3 %
+       over -40 to 125 C, with the local rows kept met. The vl network's
+       segment lengths are constants of ``layout/snaptherm_refs.py``.
+     - not built: a project row on g's 40 C step from the model, checked
+       against ``force_drift``, and the site's gradient rows
+   * - RP2
+     - In alternate mode, site_sel changing on the edge that ends the local
+       window with a grounded vptat_site drops vin within about 60 ns; ack
+       never falls and the local conversion reads 0 as well.
+     - serious
+     - The counter changes site_sel only after the local ack has fallen, or
+       at WINDOW + ACK_LIMIT, and GAP grows to 32 cycles.
+     - not built: ``counter_tb`` with the oscillator stopping whenever the
+       site is selected, and one whole-sensor alternate-mode run with the
+       site line grounded
+   * - RP3
+     - An open site line holds its last voltage on the 2 pF at the macro
+       for minutes, so the site repeats a valid-looking reading, and in
+       alternate mode charge sharing walks it towards the local value.
+     - serious
+     - A bleed of a few nA, copied from the PTAT bias, pulls vptat_site
+       towards avdd, so an open line reads outside every in-range count.
+     - not built: the open-line case of the site's bench
+   * - RP4
+     - Two PTAT cores of 72 npn13G2 units add about 1,300 nodes to every
+       whole-sensor deck; one such core made ``sense`` 22 % slower at tt
+       (49 to 60 CPU-s), and two cores with three more analog
+       configurations would not fit 150 CPU-minutes.
+     - minor
+     - The site is folded into short decks, CI aims at 30 minutes of wall
+       time on 8 cores, and its CPU time stays under 200 CPU-minutes.
+     - CI's wall and CPU time in the README, with the run that gave them

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, rising_edges  # noqa: E402
-from temperature_runs import Runner  # noqa: E402
+from deck_runner import Runner  # noqa: E402
 
 RATED_GATE_V = 3.3
 NEAR_MISS_V = 3.0
@@ -345,7 +345,7 @@ def main(out_file):
     supply = float(os.environ["SIGNOFF_VDD"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
 
-    deck_text = "\n".join(Path(ROOT / name).read_text() for name in ("circuits/snaptherm.spice", MODE_DECK))
+    deck_text = "\n".join(Path(ROOT / name).read_text() for name in ("circuits/snaptherm_bandgap.spice", "circuits/snaptherm.spice", MODE_DECK))
     cells, top = read_netlist(netlist.read_text() + "\n" + deck_text)
     devices, nets = flatten(cells, [instance for instance in top if instance.model == "snaptherm"])
     saves = save_lines(["osc", *nets])

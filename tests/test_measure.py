@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import deck_runner  # noqa: E402
 import measure  # noqa: E402
 import temperature_runs as runs  # noqa: E402
 
@@ -82,7 +83,7 @@ def test_temperature_labels():
 def test_sweep_deck_replaces_temperature_and_inlines_counter(tmp_path):
     header = ".lib x mos_tt\n.temp 27\n.param vdd=3.3\n"
     body = "Xsensor a b c snaptherm\n.include benches/cosim/counter.inc\n.end\n"
-    deck = runs.build_deck(header, tmp_path / "cells.spice", body, -40)
+    deck = deck_runner.build_deck(header, tmp_path / "cells.spice", body, -40)
     assert ".temp -40" in deck and ".temp 27" not in deck
     assert "d_cosim" in deck and "$ROOT" not in deck
 

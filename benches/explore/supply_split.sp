@@ -11,6 +11,7 @@ Vavdd_vi avdd_vi 0 pwl(0 0 1u {vvi})
 Vdvdd dvdd 0 {dvdd}
 
 * BLOCKS
+.include circuits/snaptherm_bandgap.spice
 Xbandgap avdd_bg 0 vptat vh vl ibias_op ibias_cmp_bg snaptherm_bandgap
 Xvi avdd_vi 0 vptat force_pin force_hv force_hv_n ibias_op fgate fgate ich_vi idis_vi icmp_h icmp_l snaptherm_vi
 Xlevel_up test_force_pin force_hv force_hv_n avdd_vi dvdd 0 snaptherm_level_up

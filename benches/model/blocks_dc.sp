@@ -11,6 +11,7 @@ bandgap, V-to-I converter and regulator at one temperature, for the model
 * same order draws the same mismatch in each block as in the core runs, the
 * sensor's starting guesses serve here, and the operating points written
 * here serve the core runs.
+.include circuits/snaptherm_bandgap.spice
 .subckt model_chain avdd dvdd vss force test_force
 Xbandgap avdd vss vptat vh vl ibias_op ibias_cmp snaptherm_bandgap
 Xvi avdd vss vptat force force_hv force_hv_n ibias_op follower_gate follower_gate ich idis icmp_h icmp_l snaptherm_vi
