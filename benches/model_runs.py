@@ -24,7 +24,7 @@ BLOCK_POINT = re.compile(r"^block_point\s+(.*)$")
 TRANSFER_POINT = re.compile(r"^transfer_point\s+(.*)$")
 SUPPLY_SLOPE = re.compile(r"^supply_slope\s+(.*)$")
 NOISE_POINT = re.compile(r"^noise_point\s+(\S+)\s+(\S+)")
-OP_NODE = re.compile(r"^(xsensor\.[a-z0-9_]+(?:\.[a-z0-9_]+)?) = (\S+)$")
+OP_NODE = re.compile(r"^(xsensor(?:\.[a-z0-9_]+){1,3}) = (\S+)$")
 MIN_VPTAT_V = 0.3
 RS_TEST_A = 100e-6
 

@@ -47,8 +47,13 @@ XRZ opout opout_c vss rppd w=1u l=20u b=0
 * FOLLOWER AND RESISTOR
 * W/L 75, gate near 2.5 V at 1.4 V input, ss -40 C
 XMF fdrain fgate vfb vss sg13_hv_nmos w=45u l=0.6u ng=4 as=13.5p ad=13.5p ps=92.4u pd=92.4u
-* 20.0 kOhm, w=2u
-XR1 vfb vss vss rppd w=2u l=154.5u b=0
+* 20.0 kOhm, w=2u, in the six segments that are drawn
+XR1A vfb r1 vss rppd w=2u l=25.75u b=0
+XR1B r1 r2 vss rppd w=2u l=25.75u b=0
+XR1C r2 r3 vss rppd w=2u l=25.75u b=0
+XR1D r3 r4 vss rppd w=2u l=25.75u b=0
+XR1E r4 r5 vss rppd w=2u l=25.75u b=0
+XR1F r5 vss vss rppd w=2u l=25.75u b=0
 
 * MIRRORS
 * follower load diode, unit size, about 0.15 V overdrive at 50 uA
