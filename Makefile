@@ -38,9 +38,25 @@ sim: rtl
 PYTHON_EXE ?= $(PYTHON)
 DRAWN := osc ptat refs vi
 
+# The whole-sensor decks simulate the drawn cells from shorter netlists
+# (scripts/reduce_extracted.py): each device's fingers merged back into one
+# instance, dummies left out and, in the PTAT and thresholds cells, whose inner
+# nets stay at DC, coupling capacitors moved to ground. Magic's netlists as they
+# are made every whole-sensor deck about twice as slow. The extraction runs
+# LVS, so it is kept out of the layout target that the layout faults rebuild.
+.PHONY: netlists
+
 layout:
 	for cell in $(DRAWN); do \
 	  $(PYTHON_EXE) layout/snaptherm_$$cell.py build/layout/snaptherm_$$cell.gds || exit 1; \
+	done
+
+netlists: layout
+	for cell in $(DRAWN); do \
+	  case $$cell in ptat|refs) ground="--ground vss --supply avdd";; *) ground="";; esac; \
+	  $(SIGNOFF) extract signoff/snaptherm_$$cell.toml && \
+	  $(PYTHON) scripts/reduce_extracted.py build/extracted/snaptherm_$$cell.spice \
+	    build/extracted/snaptherm_$${cell}_reduced.spice $$ground || exit 1; \
 	done
 
 layout_png: layout
@@ -55,7 +71,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one before it fails.
-signoff: rtl layout
+signoff: rtl netlists
 	status=0; \
 	for cell in $(DRAWN); do $(SIGNOFF) run signoff/snaptherm_$$cell.toml || status=1; done; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

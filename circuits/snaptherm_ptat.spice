@@ -115,24 +115,24 @@ XQC nq nq vss vss npn13G2 Nx=1 selft=0 $ VBE of the replica
 * macro's ground through a line that carries only this branch.
 XMPP sp pa avdd avdd sg13_hv_pmos w=32u l=4u ng=2 as=9.6p ad=9.6p ps=64.6u pd=64.6u $ two units
 XMPCP vptat pb sp avdd sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ cascode
-XRP01 vptat rp1 vss rppd w=1u l=20.82u b=0 $ 18 segments of R1's width; their length centres the sensing frequency at 19.0 MHz
-XRP02 rp1 rp2 vss rppd w=1u l=20.82u b=0
-XRP03 rp2 rp3 vss rppd w=1u l=20.82u b=0
-XRP04 rp3 rp4 vss rppd w=1u l=20.82u b=0
-XRP05 rp4 rp5 vss rppd w=1u l=20.82u b=0
-XRP06 rp5 rp6 vss rppd w=1u l=20.82u b=0
-XRP07 rp6 rp7 vss rppd w=1u l=20.82u b=0
-XRP08 rp7 rp8 vss rppd w=1u l=20.82u b=0
-XRP09 rp8 rp9 vss rppd w=1u l=20.82u b=0
-XRP10 rp9 rp10 vss rppd w=1u l=20.82u b=0
-XRP11 rp10 rp11 vss rppd w=1u l=20.82u b=0
-XRP12 rp11 rp12 vss rppd w=1u l=20.82u b=0
-XRP13 rp12 rp13 vss rppd w=1u l=20.82u b=0
-XRP14 rp13 rp14 vss rppd w=1u l=20.82u b=0
-XRP15 rp14 rp15 vss rppd w=1u l=20.82u b=0
-XRP16 rp15 rp16 vss rppd w=1u l=20.82u b=0
-XRP17 rp16 rp17 vss rppd w=1u l=20.82u b=0
-XRP18 rp17 rp_return vss rppd w=1u l=20.82u b=0
+XRP01 vptat rp1 vss rppd w=1u l=21.05u b=0 $ 18 segments, the same as R1's, so vptat = 9 x 109.5 mV at 27 C
+XRP02 rp1 rp2 vss rppd w=1u l=21.05u b=0
+XRP03 rp2 rp3 vss rppd w=1u l=21.05u b=0
+XRP04 rp3 rp4 vss rppd w=1u l=21.05u b=0
+XRP05 rp4 rp5 vss rppd w=1u l=21.05u b=0
+XRP06 rp5 rp6 vss rppd w=1u l=21.05u b=0
+XRP07 rp6 rp7 vss rppd w=1u l=21.05u b=0
+XRP08 rp7 rp8 vss rppd w=1u l=21.05u b=0
+XRP09 rp8 rp9 vss rppd w=1u l=21.05u b=0
+XRP10 rp9 rp10 vss rppd w=1u l=21.05u b=0
+XRP11 rp10 rp11 vss rppd w=1u l=21.05u b=0
+XRP12 rp11 rp12 vss rppd w=1u l=21.05u b=0
+XRP13 rp12 rp13 vss rppd w=1u l=21.05u b=0
+XRP14 rp13 rp14 vss rppd w=1u l=21.05u b=0
+XRP15 rp14 rp15 vss rppd w=1u l=21.05u b=0
+XRP16 rp15 rp16 vss rppd w=1u l=21.05u b=0
+XRP17 rp16 rp17 vss rppd w=1u l=21.05u b=0
+XRP18 rp17 rp_return vss rppd w=1u l=21.05u b=0
 
 * START-UP
 * st stays high, and XMSI pulls the mirror down, while the copy of the

@@ -648,13 +648,49 @@ Spread of vptat
   the same density ratio (72 units in the core). ``bandgap_op`` at tt with
   eight samples (``signoff sim``, schematic) gives vptat from 0.974 to
   1.026 V, a sigma of 19.5 mV (2.0 %).
-- R1 and R_P became 2 and 18 interleaved rppd segments of 1 um width. R_P's
-  segment (20.82 um against R1's 21.05 um) re-centres the sensing frequency
-  from 19.21 to 19.00 MHz at tt (``sense``, schematic PTAT cell, thresholds
-  and converter, extracted core), which gives 15.90 MHz at ss_cold and
-  22.98 MHz at ff_hot, 13.6 % and 11.6 % inside 14 and 26 MHz.
+- R1 and R_P became 2 and 18 interleaved rppd segments of 1 um width and
+  21.05 um length, so vptat is nine times the delta-VBE across R1. With the
+  schematic PTAT cell, thresholds and converter and the extracted core,
+  ``sense`` gave 19.21 MHz at tt. A shorter R_P segment of 20.82 um gave
+  19.00 MHz (15.90 at ss_cold and 22.98 at ff_hot), but with every drawn cell
+  extracted the converter's six R segments read 0.9 % high through their end
+  resistances and the frequency fell to 18.87 MHz. Equal segments of
+  21.05 um then give 19.07 MHz at tt (``signoff sim``, every drawn cell
+  extracted), and the ratio of R_P to R1 is exactly that of their segment
+  counts.
 - The split into the PTAT cell and the thresholds cell moved the bandgap's
   inner nets one level down (``xbandgap.xptat.c1``). The subcircuit ports
   pa, pb, vgn and vcas keep the wrapper's names (``xbandgap.pa``), and a
   ``.nodeset`` on a name that does not exist stops ngspice with a syntax
   error, so the starting guesses follow that rule.
+
+Cost of the drawn cells in the whole sensor
+-------------------------------------------
+
+- With the PTAT cell, the thresholds and the converter simulated from
+  Magic's netlists, ``sense`` at tt took 235 CPU-s against 63 CPU-s with
+  their schematics and the same extracted core (runs of copies of the deck
+  on an idle machine). The whole CI run would have gone well over
+  200 CPU-minutes.
+- Cause, from copies of that deck with one part of the netlist changed at a
+  time: Magic lists every MOS finger as a device of its own (90 in the
+  converter against 34 instances in its schematic, 97 in the core against
+  40), the PTAT cell has 40 dummy npn13G2 units, and the PTAT and thresholds
+  cells have 693 coupling capacitors between their inner nets, most under
+  1 fF. Dropping the PTAT cell's coupling capacitors alone took the run from
+  249 to 147 CPU-s, and its dummies 26 CPU-s more, although they carry no
+  current.
+- Fix: ``make layout`` writes a shorter netlist of each drawn cell from its
+  extraction (``scripts/reduce_extracted.py``), and the whole-sensor
+  configuration simulates that one. Each device's fingers are merged back into
+  one instance with ng set, dummies whose terminals sit on one net are left
+  out, as LVS leaves them out, and in the PTAT and thresholds cells, whose
+  inner nets stay at DC, each coupling capacitor becomes a capacitor of the
+  same value from each of its nets to vss. ``sense`` at tt then takes 64 to
+  71 CPU-s and reads 18.865 MHz against 18.873 MHz with Magic's netlists
+  (0.04 %). The cells' own configurations still judge Magic's netlists as
+  they are.
+- Magic's netlist of an npn13G2 has no selft parameter, so the extracted
+  units run with the kit's self-heating on, where the schematic turns it off.
+  At 0.3 to 2.5 uA a unit the heating is far below a millikelvin, so this was
+  left as it is.

@@ -24,7 +24,7 @@ NMOS = [  # name, w, l, drain, gate, source
     ("XMN4", 2.5, 1, "avdd", "vcas", "c4"),
 ]
 XMSP = (0.5, 80)
-R_P = 20.82
+R_P = 21.05
 R_1 = 21.05
 R_SB = [155 / 8] * 8  # XRSB in series segments
 R_C = [20.32] * 4 + [20.34] * 8  # XRC, 244 um in all

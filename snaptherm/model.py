@@ -39,9 +39,9 @@ TRIM_PHASE = 0.5
 QUANTISATION_RMS = 0.5
 
 # Coefficients of a typical part, from the model at tt without mismatch
-# (model bench, schematic blocks and extracted core), used for the error
-# before trim.
-TYPICAL_TRIM = trim.Trim(gain_counts_per_c=6.575, offset_counts=1763.8)
+# (model bench with every drawn cell extracted), used for the error before
+# trim.
+TYPICAL_TRIM = trim.Trim(gain_counts_per_c=6.4875, offset_counts=1731.4)
 
 
 class ModelError(ValueError):

@@ -1,0 +1,3 @@
+.subckt cell avdd vss in out
+C0 in out
+.ends
