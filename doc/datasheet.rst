@@ -18,7 +18,7 @@ Block diagram
 
 ::
 
-   avdd ─┬─> [bandgap + start-up] ──vptat──┐
+   avdd ─┬─> [PTAT core + refs] ──vptat────┐
          │         │ vh vl  ibias         [TG]──> [V-to-I: Miller op-amp,    ich, idis,
          │         │                 force─[TG]    hv follower, rppd R,      icmp_h, icmp_l
          │         │                        ▲      cascoded mirrors] ─────────┐
@@ -33,9 +33,16 @@ Block diagram
 
 The oscillator core runs from its own low-dropout regulator (vreg, 2.72 V
 from vh), which keeps the sensing frequency within 0.1 % over the supply
-range. The core is drawn in KLayout with common-centroid comparator inputs.
+range. The PTAT core builds each delta-VBE pair from repeated npn13G2 units,
+4 : 32, so that the spread of vptat stays near 2 % sigma. Four cells are drawn
+in KLayout: the PTAT core (its npn13G2 array common-centroid with a ring of
+dummies, R1 and R_P interleaved), the thresholds, the V-to-I converter and the
+oscillator core (common-centroid comparator inputs).
 
 .. image:: layout_osc.png
+.. image:: layout_ptat.png
+.. image:: layout_refs.png
+.. image:: layout_vi.png
    :alt: drawn oscillator core
 
 Pins
@@ -216,15 +223,21 @@ fixed-seed mismatch samples a corner. Typ is the tt figure, or the median of
 the tt samples or temperatures where the row has no single tt figure. The
 source column says what was simulated:
 
-- schematic, extracted core: the whole sensor in ngspice with the schematics
-  of the bandgap, V-to-I converter, regulator and level shifters and the
-  drawn oscillator core from its extracted netlist, and the counter as RTL
+- drawn cells extracted: the whole sensor in ngspice with the four drawn
+  cells (PTAT core, thresholds, V-to-I converter and oscillator core) from
+  their extracted netlists, shortened as the README describes, the
+  schematics of the regulator and level shifters, and the counter as RTL
   through d_cosim where the bench needs it.
+- extracted PTAT core and thresholds, extracted converter: a block bench
+  with those cells from the same netlists and the rest on schematics.
 - schematic: a block bench on schematics.
-- extracted core: the drawn core alone, extracted (``signoff/snaptherm_osc.toml``).
+- extracted core, extracted PTAT core, extracted thresholds, extracted
+  converter: one drawn cell alone, from Magic's netlist as it is, in its own
+  configuration (``signoff/snaptherm_osc.toml``, ``_ptat``, ``_refs``,
+  ``_vi``).
 - model: the Python model (``snaptherm/model.py``), whose parameters come
-  from block runs and runs of the extracted core at the same corner and
-  sample. The repeatability is an estimate from .noise.
+  from block runs and core runs with the drawn cells extracted, at the same
+  corner and sample. The repeatability is an estimate from .noise.
 - RTL, Icarus and routed counter: the counter's testbench and its run
   through the kit's stock OpenROAD flow.
 
@@ -286,9 +299,9 @@ Limitations
 
 We list here what the figures above do not show or leave open.
 
-- Only the oscillator core is drawn. The bandgap, V-to-I converter,
-  regulator and level shifters are simulated on their schematics with
-  estimated wire loads, and the macro's top level is not drawn. Its layout
+- The regulator and the level shifters are not drawn and are simulated on
+  their schematics, with the wires between blocks as estimated loads, and
+  the macro's top level is not drawn. Its layout
   must keep the analog and digital ground wiring apart inside the macro and
   join them at one point, to avoid injection pulling by the 20 MHz
   reference. ``make pull_sweep`` (schematic with the extracted core, tt,

@@ -158,3 +158,12 @@ def well_ring(canvas, x1, y1, x2, y2, width=1.0):
     canvas.box("Metal1", x2 + inner, y1 - outer, x2 + outer, y2 + outer)
     edge = width + 0.24
     canvas.box("NWell", x1 - edge, y1 - edge, x2 + edge, y2 + edge)
+
+
+def write_gds(top_cell, path):
+    """Draw the cell that top_cell builds into a new layout and write it as GDS."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top_cell(layout)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)

@@ -1,7 +1,7 @@
 import os
 import sys
 
-from primitives import Canvas, db, ring, well_ring
+from primitives import Canvas, db, ring, well_ring, write_gds
 
 OUTPUT = "build/layout/snaptherm_refs.gds"
 KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
@@ -452,11 +452,7 @@ def top_cell(layout):
 
 
 def main(path=OUTPUT):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top_cell(layout)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
+    write_gds(top_cell, path)
 
 
 if __name__ == "__main__":

@@ -7,15 +7,26 @@ import tomllib
 from pathlib import Path
 
 USAGE = "usage: datasheet_table.py RUN_LABEL OUT.rst SIGNOFF_DIR"
-CONFIGS = ("snaptherm", "snaptherm_osc")
+CONFIGS = ("snaptherm", "snaptherm_osc", "snaptherm_ptat", "snaptherm_refs", "snaptherm_vi")
 
 # SOURCE OF EACH BENCH'S FIGURES
 WHOLE_SENSOR = {"sweep", "sense", "supply_sense", "force_drift", "force_lin", "startup", "supply"}
+DRAWN_CELLS = "drawn cells extracted"
 SOURCE_BY_BENCH = {
     "model": "model",
     "counter_tb": "RTL, Icarus",
     "counter_flow": "routed counter",
-    "osc_core": "extracted core",
+    "bandgap_op": "extracted PTAT core and thresholds",
+    "bandgap_startup": "extracted PTAT core and thresholds",
+    "vi_loop": "extracted converter",
+    "reg_loop": "schematic, extracted PTAT core and thresholds",
+}
+# Each drawn cell's own configuration simulates that cell alone.
+SOURCE_BY_CONFIG = {
+    "snaptherm_osc": "extracted core",
+    "snaptherm_ptat": "extracted PTAT core",
+    "snaptherm_refs": "extracted thresholds",
+    "snaptherm_vi": "extracted converter",
 }
 
 
@@ -23,11 +34,13 @@ class TableError(Exception):
     pass
 
 
-def source(name, bench):
+def source(config, name, bench):
+    if config in SOURCE_BY_CONFIG:
+        return SOURCE_BY_CONFIG[config]
     if name == "model_match":
-        return "schematic, extracted core, against the model"
+        return f"{DRAWN_CELLS}, against the model"
     if bench in WHOLE_SENSOR:
-        return "schematic, extracted core"
+        return DRAWN_CELLS
     return SOURCE_BY_BENCH.get(bench, "schematic")
 
 
@@ -85,7 +98,7 @@ def table(signoff_dir):
             high = max(figures) if figures else None
             kind = "stretch" if spec.get("stretch") else ""
             lines.append([name, limit_text(spec), number(low), number(typical(entries)), number(high),
-                          spec.get("unit", ""), source(name, bench) if figures else "not measured",
+                          spec.get("unit", ""), source(config, name, bench) if figures else "not measured",
                           kind])
     return lines
 

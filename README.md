@@ -10,7 +10,7 @@ takes its input from the force pin instead, so a tester sees the oscillator's
 own gain and drift.
 
 ```
- avdd ─┬─> [bandgap + start-up] ──vptat──┐
+ avdd ─┬─> [PTAT core + refs] ──vptat────┐
        │         │ vh vl  ibias         [TG]──> [V-to-I: Miller op-amp,    ich, idis,
        │         │                 force─[TG]    hv follower, rppd R,      icmp_h, icmp_l
        │         │                        ▲      cascoded mirrors] ─────────┐
@@ -210,7 +210,9 @@ message.
 
 | Cell | File | Job |
 |---|---|---|
-| snaptherm_bandgap | circuits/snaptherm_bandgap.spice | stacked-VBE core, start-up, vptat, vh, vl, bias sinks |
+| snaptherm_ptat | circuits/snaptherm_ptat.spice | stacked delta-VBE core of 4 : 32 npn13G2 units, its mirror, cascode bias, start-up, vptat branch (R_P returns on rp_return) |
+| snaptherm_refs | circuits/snaptherm_refs.spice | vh and vl branches and the bias sinks, mirrored from the PTAT core |
+| snaptherm_bandgap | circuits/snaptherm_bandgap.spice | wrapper of the two above, included by the decks |
 | snaptherm_vi | circuits/snaptherm_vi.spice | force select, Miller op-amp, follower, 20 kOhm rppd, cascoded mirrors |
 | snaptherm_reg | circuits/snaptherm_reg.spice | low-dropout regulator, vreg = 2.72 V from vh, supply of the oscillator core |
 | snaptherm_osc | circuits/snaptherm_osc.spice | steering switches, ramp capacitor with Rs, two comparators, SR latch, runs from vreg |
@@ -228,15 +230,33 @@ model:
 | snaptherm/trim.py | the tester's two-point trim, its file formats and command line |
 | snaptherm/model.py | the model of the count against temperature and supply, the trim, resolution and repeatability |
 
-The oscillator core is drawn by `layout/snaptherm_osc.py`, a KLayout script
-that places the kit's PCells by hand (common-centroid input pairs with
-dummies, interdigitated loads and mirrors, guard rings, the comparators placed
-symmetrically about the ramp node). `make layout` writes
-`build/layout/snaptherm_osc.gds`, and `signoff/snaptherm_osc.toml` signs it off
-on its own: DRC, LVS and the osc_core bench on the extracted netlist. The
-picture `doc/layout_osc.png` is made by `make layout_png`.
+Four cells are drawn, each by a short KLayout script that places the kit's
+PCells and fixed cells by hand, with the shared primitives in
+`layout/primitives.py`. `make layout` writes `build/layout/CELL.gds`, and each
+cell has its own configuration that signs it off alone: DRC, LVS and a row on
+its extracted netlist.
+
+| Cell | Script | Matching | Configuration and row | Size |
+|---|---|---|---|---|
+| snaptherm_osc | layout/snaptherm_osc.py | common-centroid comparator pairs with dummies, interdigitated loads and mirrors, comparators placed symmetrically about the ramp node | signoff/snaptherm_osc.toml, osc_core | 6647 um2 |
+| snaptherm_ptat | layout/snaptherm_ptat.py | 14 x 8 array of npn13G2 units with a ring of dummies, Q1:Q3 and Q2:Q4 each common-centroid; R1 and R_P as 20 interleaved segments with end dummies; the PMOS mirror units in one interdigitated row with dummies | signoff/snaptherm_ptat.toml, ptat_startup | 12714 um2 |
+| snaptherm_refs | layout/snaptherm_refs.py | vh and vl mirror units interdigitated with dummies; Rs, Rb, Ra and R_H as one interleaved block of segments whose counts and lengths are constants of the script; NMOS sinks interdigitated | signoff/snaptherm_refs.toml, refs_vh | 9617 um2 |
+| snaptherm_vi | layout/snaptherm_vi.py | input pair common-centroid with dummies, load mirror interdigitated, ich, idis and icmp units common-centroid about the follower's diode, R in six segments; room for a second input select | signoff/snaptherm_vi.toml, vi_phase_margin_drawn | 4485 um2 |
+
+`make layout_png` draws the pictures below. The whole-sensor configuration
+simulates every drawn cell from a shorter netlist that `make netlists` writes
+from its extraction (`scripts/reduce_extracted.py`): the fingers of each device
+merged back into one instance with ng set, dummies left out as LVS leaves them
+out, and in the PTAT and thresholds cells, whose inner nets stay at DC, every
+coupling capacitor moved to ground at both of its nets. Magic's netlists as
+they are made the whole-sensor decks about twice as slow, and read the
+sensing frequency within 0.04 % of the shorter ones (design notes, Cost of the
+drawn cells in the whole sensor).
 
 ![Drawn oscillator core](doc/layout_osc.png)
+![Drawn PTAT core](doc/layout_ptat.png)
+![Drawn thresholds](doc/layout_refs.png)
+![Drawn V-to-I converter](doc/layout_vi.png)
 
 The whole-sensor benches run the counter RTL inside ngspice through d_cosim
 and Icarus (`benches/cosim/`), with WINDOW = 100 for 5 us conversions.
@@ -255,8 +275,9 @@ machine.
 | Command | What it does |
 |---|---|
 | `make sim` | builds the counter for d_cosim and runs the typical conversion (explore configuration); prints its count |
-| `make layout` | draws the oscillator core into build/layout/snaptherm_osc.gds |
-| `make test` | draws the core, runs the Python tests (`python3 -m pytest -q tests`) and both sign-off configurations, `signoff/snaptherm_osc.toml` and `signoff/snaptherm.toml` |
+| `make layout` | draws the four drawn cells into build/layout/ |
+| `make netlists` | extracts the drawn cells and writes the shorter netlists that the whole sensor simulates |
+| `make test` | draws the cells, runs the Python tests (`python3 -m pytest -q tests`) and every sign-off configuration: the four drawn cells' (`signoff/snaptherm_osc.toml`, `_ptat`, `_refs`, `_vi`) and then `signoff/snaptherm.toml` |
 | `make counter_tb` | the counter's self-checking Icarus testbench and reset test (bench `counter_tb`) |
 | `make counter_flow` | the counter through the kit's stock OpenROAD flow (bench `counter_flow`) |
 | `make datasheet RUN="..."` | the datasheet's plots and row table from the last `signoff run` (doc/datasheet.rst) |
