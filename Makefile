@@ -70,11 +70,23 @@ test: rtl layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one before it fails.
+# Every configuration runs, side by side, even when another fails. Each writes
+# its own log, printed in order once all have ended.
+CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN),signoff/snaptherm_$(cell).toml)
+
 signoff: rtl netlists
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait
 	status=0; \
-	for cell in $(DRAWN); do $(SIGNOFF) run signoff/snaptherm_$$cell.toml || status=1; done; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
 	exit $$status
 
 pending:

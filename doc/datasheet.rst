@@ -212,6 +212,15 @@ The trim file holds ``format_version``, ``gain_counts_per_c`` and
 error after this trim, read at 3.0, 3.3 and 3.6 V, is the figure of rows
 ``trim_error_hot`` and ``trim_error_cold``.
 
+Without a trim the count cannot be read as a temperature. Read through the
+fixed coefficients of a typical part (the model at tt without mismatch), the
+error over -40 to 125 C is 2.5 to 18 C over the eight tt samples, 46 to 72 C
+at ss_cold and 61 to 97 C at ff_hot (row ``untrimmed_error``, model). At tt
+it is the spread of vptat, whose 2 % sigma is about 6 C at 300 K. At ss and
+ff the corner's rppd and cap_cmim move the frequency by about -16 and +21 %,
+which reads as 50 to 60 C, and the samples' spread adds to that. Both are
+gain and offset errors, which the two-point trim takes out.
+
 Performance
 -----------
 
