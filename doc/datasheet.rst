@@ -155,7 +155,7 @@ acknowledge falls and is published with done at the end of the cycle.
 
 - count is 0 for a conversion that was not valid, for example when the
   oscillator stops or starts inside the window. Normal operation never
-  gives 0, because the least count is about 1150 (the model at -40 C over
+  gives 0, because the least count is about 1170 (the model at -40 C over
   the ss_cold mismatch samples).
 - The first conversion after reset is discarded and reads 0.
 - The count of a steady oscillator is floor(f Tw - phase) for a phase in
@@ -164,8 +164,8 @@ acknowledge falls and is published with done at the end of the cycle.
 - done is high for one clk_ref cycle at the end of every cycle, valid or
   not, and count changes only with done.
 
-The count rises with temperature at every corner, about 6.6 counts per C at
-typical. One count is at most 0.183 C at the worst corner (ss_cold, model).
+The count rises with temperature at every corner, about 6.5 counts per C at
+typical. One count is at most 0.184 C at the worst corner (ss_cold, model).
 
 Test modes
 ----------
@@ -250,7 +250,7 @@ source column says what was simulated:
 - RTL, Icarus and routed counter: the counter's testbench and its run
   through the kit's stock OpenROAD flow.
 
-Every figure comes from the .ci/run on a clean clone of commit 4b2c4ca (both sign-off configurations ended SIGNOFF PASS).
+Every figure comes from the .ci/run on a clean clone of commit bd75a9d (all five sign-off configurations ended SIGNOFF PASS).
 
 .. include:: datasheet_rows.rst
 
@@ -299,7 +299,9 @@ The kit rates sg13_hv at a gate voltage of 3.3 V for L of at least 0.6 um
 (NMOS) or 0.5 um (PMOS). At the top of the supply range, 3.6 V, every device
 whose gate sees all of avdd is 0.3 V over that rating. The list below comes
 from a simulation of the whole sensor at ff and 3.6 V (``make hv_gates``
-on commit 4b2c4ca, schematics, 6.3 CPU-minutes).
+on commit 4b2c4ca, schematics, 6.3 CPU-minutes). It was not run again
+after the PTAT core's 4 : 32 units and the drawn cells, which left every
+sg13_hv device's size as it was.
 
 .. include:: datasheet_hv_gates.rst
 
@@ -320,8 +322,9 @@ We list here what the figures above do not show or leave open.
   the design notes, section Injection pulling by the reference, hold the
   cases.
 - The 3-sigma repeatability of one conversion, a stretch row, is an
-  estimate from .noise and quantisation: 0.290 C at ss_cold, and 0.274 to
-  0.306 C over its mismatch samples, which the row does not judge. Quantisation of
+  estimate from .noise and quantisation: 0.292 C at ss_cold in the run of
+  bd75a9d. Over the ss_cold mismatch samples, which the row does not judge,
+  it was 0.274 to 0.306 C in the run of 4b2c4ca, before the drawn cells. Quantisation of
   0.5 count rms alone gives 0.27 C at ss_cold, so little margin is left.
   Counting both edges of osc would halve it but needs a 13-bit count.
 - At 3.6 V every device in the table of high-voltage gates is up to 0.3 V

@@ -25,94 +25,108 @@ own gain and drift.
 
 ## Results
 
-The table below is the one that `signoff run signoff/snaptherm.toml` wrote
-(`build/signoff/snaptherm/spec/table.md`) in the `.ci/run` on a clean clone of
-commit 4b2c4ca on the 8-core machine, which ended SIGNOFF PASS for both
-configurations. Every whole-sensor bench (sweep, sense,
-supply_sense, force_drift, force_lin, startup, supply) and the model's core
-runs simulate the drawn oscillator core from its extracted netlist, with the
-schematics of the bandgap, V-to-I converter, regulator and level shifters and
-kit models. So sense_frequency, force_drift, sense_supply_shift and
-crossing_window are judged on the extracted core, although the table says "on
-the schematic" because the other blocks are not drawn. The block benches
-simulate schematics: the comparator rows use the comparator, its bias and
-latch gate as cells of their own, taken from the core's schematic. The rows
-model_match, trim_error_hot, trim_error_cold, untrimmed_error, resolution and
-repeatability are figures of the Python model (below), whose parameters come
-from block runs and runs of the extracted core at the same corner and sample;
-repeatability is an estimate from .noise. The core's own configuration
-(`signoff/snaptherm_osc.toml`, same run) passes DRC and LVS and runs osc_core
-on the extracted netlist.
+The tables below are the ones that `signoff run` wrote
+(`build/signoff/NAME/spec/table.md`) in the `.ci/run` on a clean clone of
+commit bd75a9d on the 8-core machine, which ended SIGNOFF PASS for all five
+configurations. What each row simulated:
 
-The core runs from its own regulated supply (vreg, 2.72 V), which took the
-sensing frequency's supply shift from -0.84 % at ss and -40 C to at most
-0.069 % (row sense_supply_shift, ff_hot at 125 C, with the supply stepped
-within one run). The regulator's pass device is 120 um wide,
-so its line change stays under 3 mV with the bandgap's mismatch on vh (row
-reg_line_mismatch). The sensing benches, force_lin and the conversions start
-from the settled operating point, with a starting guess for every node in
-`benches/settled_start.inc`; startup simulates the supply ramp. Where Newton's
-method fails the decks find the operating point with a 6 us transient from a
-supply ramp, which signoff reports in a note; in the run of 4b2c4ca no
-whole-sensor deck needed it, and only the block bench reg_loop used
-ngspice's own fallback. Mismatch rows
-run eight fixed-seed samples at each corner. The planted faults are caught: a
-Miller capacitor drawn 2.6 um on a side (`tests/faults/miller_cap_slip.patch`)
-by vi_phase_margin, a vptat resistor drawn 234.2 um long instead of 384.2 um
-(`tests/faults/vptat_resistor_slip.patch`) by the model's resolution row, and
-a missing via in the drawn latch (`tests/faults/latch_via_missing.patch`) by
-LVS, and a restart on a change of test_force that leaves the conversion's
-discard flag clear (`tests/faults/restart_without_discard.patch`) by
-counter_bench. The 3-sigma repeatability, a stretch row, is met at every corner
-(0.290 C at ss_cold); over the ss_cold mismatch samples, which the row does
-not judge, the model gives 0.274 to 0.306 C. The counter rows come from the
-Icarus testbench and from the routed counter (344 cells, a die of
-27996 um2, worst setup slack 18.65 ns and hold slack 0.095 ns at the slow and
-fast corners with a 5 % derate, no routing or DRC violations).
-`signoff/pending` lists no open item.
+- The whole-sensor benches (sweep, sense, supply_sense, force_drift,
+  force_lin, startup, supply), the model's block and core runs and the block
+  benches bandgap_op, bandgap_startup, vi_loop and reg_loop simulate the four
+  drawn cells (PTAT core, thresholds, V-to-I converter and oscillator core)
+  from their extracted netlists, shortened as described under Blocks. The
+  regulator and the level shifters are schematics, so signoff's Status column
+  says "on the schematic" for every row whose bench holds one of them, and
+  "met" alone where every block is drawn.
+- The comparator rows use the comparator, its bias and latch gate as cells of
+  their own, taken from the core's schematic. sequencing,
+  comparator_offset and mismatch_devices simulate schematics.
+- The four cells' own configurations simulate each cell alone from Magic's
+  netlist as it is, after DRC and LVS.
+- The rows model_match, trim_error_hot, trim_error_cold, untrimmed_error,
+  model_sample_frequency, resolution and repeatability are figures of the
+  Python model (below), whose parameters come from block runs and core runs
+  at the same corner and sample; repeatability is an estimate from .noise.
+
+The delta-VBE pairs are built from 4 : 32 repeated npn13G2 units, so vptat at
+27 C spreads by 19.3 mV sigma (2.0 %) over the eight samples at each corner
+(row bandgap_vptat_sigma), and the model's 27 C frequency of
+every sample stays within 15.45 to 24.08 MHz over the three corners (row
+model_sample_frequency). Without a trim the count reads 2.5 to 18 C off over
+the tt samples, 46 to 72 C at ss_cold and 61 to 97 C at ff_hot (row
+untrimmed_error, whose Worst column shows its least figure because the row
+has no limit). At tt that is the spread of vptat; at ss and ff the corner's
+rppd and cap_cmim move the frequency by about -16 and +21 %, which reads as
+50 to 60 C. The two-point trim takes both out.
+
+The core runs from its own regulated supply (vreg, 2.72 V), which keeps the
+sensing frequency's supply shift at most 0.148 % (row sense_supply_shift,
+ff_hot at 125 C, with the supply stepped within one run). The regulator's
+pass device is 120 um wide, so its line change stays under 3 mV with the
+bandgap's mismatch on vh (row reg_line_mismatch). The sensing benches,
+force_lin and the conversions start from the settled operating point, with a
+starting guess for every node in `benches/settled_start.inc`; startup
+simulates the supply ramp. Where Newton's method fails the decks find the
+operating point with a 6 us transient from a supply ramp, which signoff
+reports in a note. Mismatch rows run eight fixed-seed samples. The planted
+faults are caught: a Miller capacitor written and drawn 2.6 um on a side
+(`tests/faults/miller_cap_slip.patch`) by vi_phase_margin_drawn in the
+converter's own configuration, an R_P segment written and drawn 12.05 um
+long instead of 21.05 um (`tests/faults/vptat_resistor_slip.patch`) by the
+model's resolution row, a missing via in the drawn latch
+(`tests/faults/latch_via_missing.patch`) by LVS, and a restart on a change of
+test_force that leaves the conversion's discard flag clear
+(`tests/faults/restart_without_discard.patch`) by counter_bench. A pytest
+case checks that every fault patch applies exactly, without offset or fuzz.
+The 3-sigma repeatability, a stretch row, is met at every corner (0.292 C at
+ss_cold). The counter rows come from the Icarus testbench and from the routed
+counter (344 cells, a die of 27996 um2, worst setup slack 18.65 ns and hold
+slack 0.095 ns at the slow and fast corners with a 5 % derate, no routing or
+DRC violations). `signoff/pending` lists only the parts of the second sensing
+site, which are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 96 | counts | tt | 96 | 96 | met on the schematic |
-| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 20 | counts | ss_cold | 20 | 27 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 16.264 | MHz | ss_cold temp=27 | 16.264 | 23.438 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.9244 | % | ff_hot | 0.6916 | 0.9244 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 0.9244 | % | ff_hot | 0.6916 | 0.9244 | met on the schematic (stretch) |
-| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.6004 | % of span | ss_cold | 0.1127 | 0.6004 | met on the schematic |
-| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.6325 | us | ss_cold | 2.4213 | 3.6325 | met on the schematic |
-| analog supply current, running, at 27 C | at most 1.1 | 0.68042 | mA | tt temp=27 | 0.68042 | 0.68042 | met on the schematic |
-| V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 75.649 | deg | ff_hot temp=125 | 75.649 | 85.727 | met on the schematic |
-| bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met on the schematic |
-| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.887 | counts | tt | 0.674 | 0.887 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1.1471 | C | ff_hot sample 2 | 0.45011 | 1.1471 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 5.2988 | C | ff_hot sample 2 | 0.49774 | 5.2988 | met on the schematic |
-| error before trim, reported, with mismatch | no limit | 4.5741 | C | tt sample 1 | 4.5741 | 120.05 | measured on the schematic (stretch) |
-| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18266 | C/count | ss_cold | 0.14096 | 0.18266 | met on the schematic |
-| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.2899 | C | ss_cold | 0.23161 | 0.2899 | met on the schematic (stretch) |
+| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 95 | counts | tt | 95 | 95 | met on the schematic |
+| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 20 | counts | ss_cold | 20 | 26 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 15.967 | MHz | ss_cold temp=27 | 15.967 | 23.034 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.9833 | % | ss_cold | 0.8218 | 0.9833 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 0.9833 | % | ss_cold | 0.8218 | 0.9833 | met on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.5979 | % of span | ss_cold | 0.1211 | 0.5979 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.5891 | us | ss_cold | 1.9237 | 3.5891 | met on the schematic |
+| analog supply current, running, at 27 C | at most 1.1 | 0.66944 | mA | tt temp=27 | 0.66944 | 0.66944 | met on the schematic |
+| V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.417 | deg | ff_hot temp=125 | 72.417 | 83.017 | met |
+| bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met |
+| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.802 | counts | ss_cold | 0.476 | 0.802 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1.0686 | C | ff_hot sample 5 | 0.37554 | 1.0686 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 4.6484 | C | ff_hot sample 5 | 0.51073 | 4.6484 | met on the schematic |
+| error before trim, reported, with mismatch | no limit | 2.7967 | C | tt sample 1 | 2.4509 | 97.095 | measured on the schematic (stretch) |
+| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18415 | C/count | ss_cold | 0.14149 | 0.18415 | met on the schematic |
+| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.29174 | C | ss_cold | 0.23194 | 0.29174 | met on the schematic (stretch) |
 | self-checking counter bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that stay unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 18.652 | ns | tt | 18.652 | 18.652 | met |
 | worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.0954 | ns | tt | 0.0954 | 0.0954 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.068991 | % | ff_hot temp=125 | 0.054036 | 0.068991 | met on the schematic |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.14809 | % | ff_hot temp=125 | 0.096886 | 0.14809 | met on the schematic |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
 | force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0603e-05 | V | ff_hot | 1.1184e-05 | 2.0603e-05 | met on the schematic |
 | force_hv with dvdd up first and test_force low | at most 0.3 | 0.016008 | V | ss_cold | 0.0091273 | 0.016008 | met on the schematic |
 | force_hv_n with test_force high, 3.6 V of avdd and the corner's dvdd: the vptat switch stays off in force mode | at most 0.3 | 4.8594e-07 | V | ff_hot temp=125 | 3.8309e-12 | 4.8594e-07 | met on the schematic |
 | duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.402 | % | ss_cold | 51.049 | 51.402 | met on the schematic |
-| V-to-I loop phase margin at 1.55 V input, above the 1.51 V that vptat reaches at 125 C with mismatch | at least 55 | 75.572 | deg | ff_hot | 75.572 | 85.574 | met on the schematic |
-| slope of the charge current from 1.4 to 1.55 V input against 1.0 to 1.4 V, at 0.3 V below nominal supply and 125 C, where vptat ends with mismatch | at least -5 | -3.4127 | % | ff_hot temp=125 | -3.4127 | -2.2984 | met on the schematic |
-| change of the charge current for a 0.3 V drop of avdd | at least -1000, at most 1000 | -180.61 | ppm | ss_cold | -180.61 | -160.3 | met on the schematic |
-| PTAT output at 27 C | at least 0.95, at most 1.05 | 1.0009 | V | tt temp=27 | 1.0004 | 1.0009 | met on the schematic |
-| span of vh over -40 to 125 C | at most 5 | 3.1 | mV | ss_cold | 1.6 | 3.1 | met on the schematic |
-| least VCE of any core npn13G2 | at least 0.3 | 0.44813 | V | ss_cold | 0.44813 | 0.58569 | met on the schematic |
-| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0025 | V | ss_cold | 0.84738 | 1.0025 | met on the schematic |
-| highest collector of the core | at most 1.5 | 1.458 | V | ff_hot | 1.294 | 1.458 | met on the schematic |
-| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0259 | % | ss_cold | 0.0189 | 0.0259 | met on the schematic |
-| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 67.939 | deg | ff_hot temp=125 | 67.939 | 74.822 | met on the schematic |
-| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.083375 | mV | tt | 0.034947 | 0.083375 | met on the schematic |
-| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.7107 | V | ff_hot | 2.7107 | 2.7267 | met on the schematic |
+| V-to-I loop phase margin at 1.55 V input, above the 1.51 V that vptat reaches at 125 C with mismatch | at least 55 | 72.364 | deg | ff_hot | 72.364 | 82.92 | met |
+| slope of the charge current from 1.4 to 1.55 V input against 1.0 to 1.4 V, at 0.3 V below nominal supply and 125 C, where vptat ends with mismatch | at least -5 | -3.2911 | % | ff_hot temp=125 | -3.2911 | -2.226 | met |
+| change of the charge current for a 0.3 V drop of avdd | at least -1000, at most 1000 | -179.24 | ppm | ss_cold | -179.24 | -157.77 | met |
+| PTAT output at 27 C | at least 0.95, at most 1.05 | 0.98735 | V | ss_cold temp=27 | 0.98735 | 0.98941 | met |
+| span of vh over -40 to 125 C | at most 5 | 2.93 | mV | ff_hot | 1.9 | 2.93 | met |
+| least VCE of any core npn13G2 | at least 0.3 | 0.47588 | V | ss_cold | 0.47588 | 0.60556 | met |
+| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0015 | V | ss_cold | 0.89639 | 1.0015 | met |
+| highest collector of the core | at most 1.5 | 1.4568 | V | ff_hot | 1.2929 | 1.4568 | met |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0288 | % | ss_cold | 0.0152 | 0.0288 | met on the schematic |
+| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 68.039 | deg | ff_hot temp=125 | 68.039 | 74.898 | met on the schematic |
+| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.089048 | mV | ff_hot | 0.04074 | 0.089048 | met on the schematic |
+| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.6964 | V | ff_hot | 2.6964 | 2.7166 | met on the schematic |
 | VGS difference of two 1/1 um sg13_hv_nmos at 10 uA, about 9 mV sigma with the kit's mismatch | at least 2 | 9.0663 | mV | tt, sigma of 8 samples | 9.0663 | 9.0663 | met |
 | VSG difference of two 1/1 um sg13_hv_pmos at 10 uA, about 8.5 mV sigma with the kit's mismatch | at least 1.5 | 8.4923 | mV | tt, sigma of 8 samples | 8.4923 | 8.4923 | met |
 | ratio of two 1/10 um rppd in a divider, about 1 % sigma with the kit's mismatch | at least 0.2 | 0.97755 | % | tt, sigma of 8 samples | 0.97755 | 0.97755 | met |
@@ -121,19 +135,41 @@ fast corners with a 5 % derate, no routing or DRC violations).
 | upper comparator's input offset: a static offset moves the 464 mV window by at most 3 %, a gain error that the trim takes out; about 4 mV sigma, so a pair or load of the wrong size fails | at least -15, at most 15 | -7.8258 | mV | tt sample 2 | -7.8258 | 4.9278 | met on the schematic |
 | lower comparator's input offset, held as the upper one | at least -15, at most 15 | -5.7743 | mV | tt sample 8 | -5.7743 | 3.1836 | met on the schematic |
 | temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.065093 | C | tt sample 8 | 0.0046197 | 0.065093 | met on the schematic |
-| PTAT output at 27 C: its spread (about 7 % sigma from two delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 1.1267 | V | tt temp=27 sample 2 | 0.93596 | 1.1267 | met on the schematic |
-| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0867 | V | tt temp=27 sample 2 | 1.0249 | 1.0867 | met on the schematic |
-| charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 1.0071 |  | tt sample 8 | 0.99418 | 1.0071 | met on the schematic |
-| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.26764 | mV | tt sample 2 | 0.0082112 | 0.26764 | met on the schematic |
-| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6903 | V | ff_hot | 2.6903 | 2.7097 | met on the schematic |
-| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7463 | V | ss_cold | 2.7343 | 2.7463 | met on the schematic |
+| PTAT output at 27 C: its spread (about 2 % sigma from the 4 : 32 delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 0.9459 | V | tt temp=27 sample 7 | 0.9459 | 1.0009 | met |
+| sigma of vptat at 27 C over the samples, at most 4.5 % of 0.99 V, so that a 3-sigma part keeps the sensing frequency inside 14 to 26 MHz at ss and ff | at most 0.0445 | 0.01934 | V | ff_hot temp=27, sigma of 8 samples | 0.019321 | 0.01934 | met |
+| the model's sensing frequency at 27 C and 3.3 V for every mismatch sample at every corner | at least 14, at most 26 | 15.447 | MHz | ss_cold sample 2 | 15.447 | 24.078 | met on the schematic |
+| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0265 | V | tt temp=27 sample 7 | 1.0265 | 1.0514 | met |
+| charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 0.98992 |  | tt sample 2 | 0.98992 | 1.0061 | met |
+| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.039761 | mV | tt sample 4 | 0.0013226 | 0.039761 | met on the schematic |
+| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6761 | V | ff_hot | 2.6761 | 2.6997 | met on the schematic |
+| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7362 | V | ss_cold | 2.7201 | 2.7362 | met on the schematic |
 
-The core's own configuration, `signoff/snaptherm_osc.toml`, wrote this table in the same run, on the extracted core:
+The drawn cells' own configurations wrote these tables in the same run, each on its cell alone, from Magic's netlist, after DRC and LVS:
+
+`signoff/snaptherm_osc.toml`, the oscillator core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | oscillator core alone, extracted, fed 50 uA charge and discharge currents and 100 uA comparator tails (V = 1.0 V on 20 kOhm) between nominal thresholds: the sensing-frequency range | at least 14, at most 26 | 18.256 | MHz | ss_cold | 18.256 | 20.074 | met |
 | oscillator core alone, extracted, currents for 0.7 to 1.4 V: leaves 0.3 % of the force-linearity limit to the V-to-I converter | at most 0.7 | 0.44365 | % of span | ff_hot | 0.03155 | 0.44365 | met |
+
+`signoff/snaptherm_ptat.toml`, the PTAT core:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| extracted PTAT core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met |
+
+`signoff/snaptherm_refs.toml`, the thresholds:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| thresholds alone, extracted, fed 10 uA PTAT through a copy of the core mirror: the upper threshold at its flat point | at least 0.97, at most 1.09 | 1.0714 | V | ss_cold | 0.99001 | 1.0714 | met |
+
+`signoff/snaptherm_vi.toml`, the V-to-I converter:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| extracted V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.276 | deg | ff_hot temp=125 | 72.276 | 82.883 | met |
 
 ## The model
 
@@ -151,13 +187,13 @@ whose mean over a random phase is f Tw - 1 (`snaptherm/counts.py`).
 The model bench (`benches/model_runs.py`, bench `model`) runs its own decks at
 the corner and mismatch sample that it is given, one at a time:
 
-- `benches/model/blocks_dc.sp`: the bandgap, V-to-I converter, level-up shifter
-  and regulator at eleven temperatures at 3.3 V and at 3.0 and 3.6 V at -40,
+- `benches/model/blocks_dc.sp`: the PTAT core and thresholds, V-to-I
+  converter, level-up shifter and regulator at eleven temperatures at 3.3 V and at 3.0 and 3.6 V at -40,
   30 and 125 C, the V-to-I transfer in force mode, the kit's ramp capacitor and
   Rs, and .noise of the V-to-I input over 10 Hz to 10 kHz. The instances come
   in the order of `circuits/snaptherm.spice`, so that they draw the same
   mismatch as in the core runs.
-- `benches/model/core_point.sp`: the extracted core fed by those blocks, at
+- `benches/model/core_point.sp`: the whole sensor with the core fed by those blocks, at
   -40, 27 and 125 C in sensing mode and at 27 C with 1.4 V on the force pin,
   started from the block runs' own operating point. Each gives the second
   period and the thresholds at the ramp's crossings, which fix t0, q(T) and
@@ -168,7 +204,8 @@ the corner and mismatch sample that it is given, one at a time:
 The tester's trim (`snaptherm/trim.py`) is applied to the model's integer
 counts: a trim at 30 and 110 C at 3.3 V, read over -40 to 125 C at 3.0, 3.3
 and 3.6 V. The bench prints the worst error from 30 to 125 C and from -40 to
-30 C, the error before trim against a typical part's coefficients, the
+30 C, the error before trim against a typical part's coefficients (the
+model at tt without mismatch, `TYPICAL_TRIM` in `snaptherm/model.py`), the
 temperature step of one count, the 3-sigma repeatability (an estimate from
 .noise: quantisation of 0.5 count rms, comparator noise over the ramp slope,
 and the V-to-I input's noise), and the cold error at -40 C split into its
@@ -292,35 +329,30 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 18 min 26 s of `make test` and 129.1 CPU-minutes (user and system
+CI took 23 min 20 s of `make test` and 175.7 CPU-minutes (user and system
 time of every process that make waited for) in the `.ci/run` on a clean clone
-of commit 4b2c4ca, with an empty HOME, on this project's 8-core machine, while
+of commit bd75a9d, with an empty HOME, on this project's 8-core machine, while
 nothing else ran on it; the whole `.ci/run`, with its package checks, took
-about 18 min 30 s. The clean-clone run of commit a4cad07, which changed only
-comments, documents and a script outside CI after it, wrote the same two tables
-and ended SIGNOFF PASS for both configurations in 20 min 16 s of `make test`
-(20 min 19 s in all) and 140.7 CPU-minutes. Both figures move with the machine's load and with
-ngspice's fallbacks: the clean-clone run of commit f60bf33 just before, with
-the same benches, took 19 min 19 s and 132.3 CPU-minutes; that of a8b2e22,
-whose enlarged bandgap NMOS sent every settled deck at ss and -40 C through
-the 6 us fallback, 22 min 9 s and 149.5; and that of f6f1fda, before the
-supply steps and the shorter force_lin, 23 min 39 s and 152.4. On a 2-core
-machine 129 CPU-minutes would need at least about 65 minutes (an estimate; no
-2-core run was made), inside CI's 120.
+23 min 28 s. The five configurations run side by side: the four drawn cells'
+take 1 to 4 minutes each and the whole sensor's sets the wall time. The
+figures move with the machine's load and with ngspice's fallbacks. The last
+run with only the oscillator core drawn (commit a4cad07) took 20 min 16 s and
+140.7 CPU-minutes. On a 2-core machine 176 CPU-minutes would need at least
+about 90 minutes (an estimate; no 2-core run was made), inside CI's 120.
 
-The five costliest benches of the run of 4b2c4ca, as the summed wall time of
-their ngspice runs and commands (each had one core, so this is close to their
-CPU time; read from the run folders' file times):
+The costliest benches of the run of bd75a9d, as the summed wall time of their
+ngspice runs (each had one core, so this is close to their CPU time; read
+from the run folders' file times):
 
 | Bench | Minutes |
 |---|---|
-| sweep (nine conversions and three model runs) | 34.4 |
-| force_drift | 20.8 |
-| model (27 runs) | 16.3 |
-| force_lin | 14.7 |
-| startup | 11.3 |
-
-counter_flow took 82 s and counter_tb a few seconds of that run.
+| sweep (nine conversions and three model runs) | 46.6 |
+| force_drift | 28.4 |
+| model (27 runs) | 21.6 |
+| force_lin | 17.5 |
+| startup | 16.8 |
+| supply_sense | 13.1 |
+| bandgap_op (30 runs, eight samples at each corner) | 12.7 |
 
 Every bench runs on one core: `sweep` and `force_drift` simulate their
 temperatures one after another, and the model its decks, because side by side
