@@ -286,3 +286,20 @@ above. The rows at the crossing and at the sign-off corners:
    row bandgap_collector, met on the schematic: 1.45804 V (at most 1.5) at ff_hot
    row bandgap_vptat_spread, met on the schematic: 1.1364 V (at least 0.8, at most 1.2) at ff_hot temp=27 sample 2; 8 values from 0.93636 to 1.1364
    row bandgap_vh_spread, met on the schematic: 1.08371 V (at least 0.98, at most 1.12) at ff_hot temp=27 sample 2; 8 values from 1.0203 to 1.0837
+
+After the drawn signal path
+---------------------------
+
+The PTAT core's 4 : 32 units and the drawn PTAT core, thresholds and V-to-I
+converter change the two block benches that lean on them, so bandgap_op and
+vi_loop were run again at the seven crossings above (``signoff sim`` with
+``benches/explore/explore.toml`` on commit a900434, every drawn cell from the
+netlist that the whole sensor simulates). No run failed and all 91 rows that
+they print were met. The tightest figures:
+
+- vi_phase_margin: 71.5 deg at ss_fast_passives, 125 C (limit 55).
+- bandgap_collector: 1.449 V at ff_hot_low (limit 1.5).
+- bandgap_vce_min: 0.476 V at ss_cold (limit 0.3).
+- bandgap_vptat_sigma: 19.3 to 19.4 mV at every crossing (limit 44.5 mV).
+
+The other benches of the table above were not run again.
