@@ -333,7 +333,10 @@ CI took 23 min 20 s of `make test` and 175.7 CPU-minutes (user and system
 time of every process that make waited for) in the `.ci/run` on a clean clone
 of commit bd75a9d, with an empty HOME, on this project's 8-core machine, while
 nothing else ran on it; the whole `.ci/run`, with its package checks, took
-23 min 28 s. The five configurations run side by side: the four drawn cells'
+23 min 28 s. The clean-clone run of commit c4ee99d, which changed only
+documents and a configuration outside CI after it, wrote the same five tables
+and ended SIGNOFF PASS for all five in 21 min 29 s of `make test` and
+164.2 CPU-minutes. The five configurations run side by side: the four drawn cells'
 take 1 to 4 minutes each and the whole sensor's sets the wall time. The
 figures move with the machine's load and with ngspice's fallbacks. The last
 run with only the oscillator core drawn (commit a4cad07) took 20 min 16 s and
