@@ -694,3 +694,23 @@ Cost of the drawn cells in the whole sensor
   units run with the kit's self-heating on, where the schematic turns it off.
   At 0.3 to 2.5 uA a unit the heating is far below a millikelvin, so this was
   left as it is.
+
+Benches after the split
+-----------------------
+
+- The model bench stopped at every corner with "op_sensing.txt holds no
+  operating point". Cause: the pattern that reads the block runs' node
+  voltages took names of at most two levels (``xsensor.xbandgap.c1``), and
+  the bandgap's inner nets are now three levels deep
+  (``xsensor.xbandgap.xptat.c1``). Fix: the pattern takes up to three levels.
+- The latch-via fault in the core's configuration read "the fault's build
+  failed, which is no catch". Cause: ``make layout`` also ran the extraction,
+  which runs LVS and so refused the planted open before the row could.
+  Fix: the extraction and the shorter netlists moved to ``make netlists``;
+  the layout faults rebuild with ``make layout`` alone, and the R_P fault,
+  which must reach the whole sensor, with ``make netlists``.
+- A ``signoff run`` started without ``make rtl`` left every transistor
+  conversion of ``sweep`` waiting with no CPU time until it was stopped by
+  hand: d_cosim could not open the counter's program, and ngspice did not
+  exit. ``make test`` and ``make signoff`` build the counter first, so CI is
+  not exposed, but a hand-started run of the sweep needs ``make rtl``.
