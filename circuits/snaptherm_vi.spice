@@ -1,10 +1,20 @@
-.subckt snaptherm_vi avdd vss vptat force force_hv force_hv_n ibias_op opout fgate ich idis icmp_h icmp_l
+.subckt snaptherm_vi avdd vss vptat vptat_site force force_hv force_hv_n site_hv site_hv_n ibias_op opout fgate ich idis icmp_h icmp_l
 
-* INPUT SELECT
+* SITE SELECT
 * gate swings to avdd, rated length, no DC current to carry
-XMSV1 vin force_hv_n vptat vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMSL1 vsel site_hv_n vptat vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * gate swings to avdd, rated length, twice the NMOS width for the low PMOS drive
-XMSV2 vin force_hv vptat avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMSL2 vsel site_hv vptat avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* same as the local gate
+XMSR1 vsel site_hv vptat_site vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* same as the local gate
+XMSR2 vsel site_hv_n vptat_site avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* FORCE SELECT
+* gate swings to avdd, rated length, no DC current to carry
+XMSV1 vin force_hv_n vsel vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* gate swings to avdd, rated length, twice the NMOS width for the low PMOS drive
+XMSV2 vin force_hv vsel avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * same as the vptat gate
 XMSF1 vin force_hv force vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * same as the vptat gate
