@@ -1,17 +1,21 @@
 // Conversion counter: counts oscillator edges over a gate window of the reference clock.
 module snaptherm_counter #(
   parameter int WINDOW = 2000,   // gate-high cycles of clk_ref
-  parameter int GAP = 16,        // gate-low cycles between windows
+  parameter int GAP = 32,        // gate-low cycles between windows
   parameter int ACK_LIMIT = 12   // clk_ref cycles allowed for the gate's round trip
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic        test_force,
   input  logic        test_clkout,
+  input  logic        site,
+  input  logic        alternate,
   input  logic        osc,
   output logic [11:0] count,
   output logic        done,
-  output logic        clk_test
+  output logic        clk_test,
+  output logic        site_sel,     // 0 local PTAT core, 1 remote site
+  output logic        count_site
 );
 
   localparam int FRAME = WINDOW + GAP;
@@ -38,20 +42,34 @@ module snaptherm_counter #(
   logic [PHASE_BITS-1:0] phase;
   logic                  gate;
   logic [1:0]            force_sync;
+  logic [1:0]            site_sync;
+  logic [1:0]            alternate_sync;
   logic                  force_seen;
+  logic                  alternate_seen;
   logic                  restart;
   logic                  last;
+  logic                  turn;
+  logic                  turned;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      force_sync <= '0;
-      force_seen <= 1'b0;
+      force_sync     <= '0;
+      site_sync      <= '0;
+      alternate_sync <= '0;
+      force_seen     <= 1'b0;
+      alternate_seen <= 1'b0;
     end else begin
-      force_sync <= {force_sync[0], test_force};
-      force_seen <= force_sync[1];
+      force_sync     <= {force_sync[0], test_force};
+      site_sync      <= {site_sync[0], site};
+      alternate_sync <= {alternate_sync[0], alternate};
+      force_seen     <= force_sync[1];
+      alternate_seen <= alternate_sync[1];
     end
 
-  assign restart = force_sync[1] != force_seen;
+  // Outside alternate mode site_sel follows the synchronised site pin, so
+  // a difference between them is a change of site.
+  assign restart = force_sync[1] != force_seen || alternate_sync[1] != alternate_seen
+                   || (!alternate_sync[1] && site_sync[1] != site_sel);
   assign last = phase == PHASE_BITS'(FRAME - 1);
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
@@ -105,12 +123,13 @@ module snaptherm_counter #(
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      rise_ok  <= 1'b0;
-      fall_ok  <= 1'b0;
-      discard  <= 1'b1;
-      captured <= '0;
-      count    <= '0;
-      done     <= 1'b0;
+      rise_ok    <= 1'b0;
+      fall_ok    <= 1'b0;
+      discard    <= 1'b1;
+      captured   <= '0;
+      count      <= '0;
+      count_site <= 1'b0;
+      done       <= 1'b0;
     end else if (restart) begin
       rise_ok <= 1'b0;
       fall_ok <= 1'b0;
@@ -128,12 +147,37 @@ module snaptherm_counter #(
         captured <= edges;
       end
 
+      // In alternate mode site_sel has already turned to the next site.
       if (last) begin
-        count   <= (rise_ok && fall_ok && !discard) ? captured : '0;
-        rise_ok <= 1'b0;
-        fall_ok <= 1'b0;
-        discard <= 1'b0;
+        count      <= (rise_ok && fall_ok && !discard) ? captured : '0;
+        count_site <= site_sel ^ turned;
+        rise_ok    <= 1'b0;
+        fall_ok    <= 1'b0;
+        discard    <= 1'b0;
       end
+    end
+
+  // SITE SELECT
+  // In alternate mode the site turns on the clk_ref edge at which the
+  // synchronised ack falls, so that a site which stops the oscillator cannot
+  // hold the local window's ack high and void its count. Without an ack fall it
+  // turns at WINDOW + ACK_LIMIT, which leaves GAP - ACK_LIMIT cycles for the
+  // input to settle.
+  assign turn = alternate_sync[1] && !turned && phase >= PHASE_BITS'(WINDOW)
+                && ((ack_pipe[1] && !ack_pipe[0]) || phase == PHASE_BITS'(WINDOW + ACK_LIMIT - 1));
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      site_sel <= 1'b0;
+      turned   <= 1'b0;
+    end else if (restart) begin
+      site_sel <= !alternate_sync[1] && site_sync[1];
+      turned   <= 1'b0;
+    end else if (last) begin
+      turned <= 1'b0;
+    end else if (turn) begin
+      site_sel <= !site_sel;
+      turned   <= 1'b1;
     end
 
   // TEST CLOCK OUTPUT

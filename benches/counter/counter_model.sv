@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module counter_model #(
   parameter int WINDOW = 2000,
-  parameter int GAP = 16,
+  parameter int GAP = 32,
   parameter int ACK_LIMIT = 12,
   parameter int FULL_SCALE = 4095,
   parameter longint APERTURE_PS = 10,  // either outcome allowed this close to a sampling edge
@@ -12,10 +12,14 @@ module counter_model #(
   input logic        rst_n,
   input logic        test_force,
   input logic        test_clkout,
+  input logic        site,
+  input logic        alternate,
   input logic        osc,
   input logic [11:0] count,
   input logic        done,
-  input logic        clk_test
+  input logic        clk_test,
+  input logic        site_sel,
+  input logic        count_site
 );
 
   localparam int FRAME = WINDOW + GAP;
@@ -50,12 +54,16 @@ module counter_model #(
   int formula_checks = 0;
   int clk_test_toggles = 0;
   int cycle_checks = 0;
+  int turn_checks = 0;
+  int turn_earliest = -1;         // cycles from the gate's fall to the site's turn
+  int turn_latest = -1;
 
   event           converted;        // after every expected done
   event           frame_begin;      // when a window opens
   longint         frame_begin_ps;
   logic [11:0]    converted_count;
   bit             converted_discarded;
+  bit             converted_site;
 
   task automatic fail(input string message);
     failures++;
@@ -177,6 +185,16 @@ module counter_model #(
     allowed.push_back(value);
   endfunction
 
+  task automatic set_boundaries(int start);
+    boundary[0] = ref_edges[(start >= FRAME) ? start - FRAME : 0];
+    boundary[1] = ref_edges[(start >= GAP) ? start - GAP : 0];
+    boundary[2] = ref_edges[start];
+    boundary[3] = ref_edges[start + WINDOW];
+    boundary[4] = ref_edges[start + FRAME];
+    rise_limit = ref_edges[start + ACK_LIMIT - 1];
+    fall_limit = ref_edges[start + WINDOW + ACK_LIMIT - 1];
+  endtask
+
   task automatic predict(int start);
     int live = 0;
     int explored;
@@ -187,13 +205,7 @@ module counter_model #(
     int steady_first = -1;
     int steady_last = -1;
 
-    boundary[0] = ref_edges[(start >= FRAME) ? start - FRAME : 0];
-    boundary[1] = ref_edges[start - GAP];
-    boundary[2] = ref_edges[start];
-    boundary[3] = ref_edges[start + WINDOW];
-    boundary[4] = ref_edges[start + FRAME];
-    rise_limit = ref_edges[start + ACK_LIMIT - 1];
-    fall_limit = ref_edges[start + WINDOW + ACK_LIMIT - 1];
+    set_boundaries(start);
     allowed.delete();
 
     // Every choice at an edge inside the aperture is tried, until no new
@@ -242,6 +254,63 @@ module counter_model #(
       fail($sformatf("edge count %0d differs from floor(f Tw - phase) of %0d", allowed[0], formula));
   endtask
 
+  // PREDICTED TURN OF THE SITE IN ALTERNATE MODE
+  // site_sel turns on the clk_ref edge at which the synchronised ack falls,
+  // the one after the first edge to sample the synchronised gate low, or at
+  // WINDOW + ACK_LIMIT if that edge comes later or ack never falls.
+  int allowed_turns[$];
+
+  function automatic void add_turn(int edge_number);
+    foreach (allowed_turns[i])
+      if (allowed_turns[i] == edge_number) return;
+    allowed_turns.push_back(edge_number);
+  endfunction
+
+  task automatic frame_turn(input int start, input int mask);
+    int latest = start + WINDOW + ACK_LIMIT;
+    int count_edges = osc_edges.size();
+    int low_first;
+    int sample;
+    longint fall;
+
+    low_first = first_osc_at(boundary[3] - APERTURE_PS);
+    if (low_first < first_osc_edge) low_first = first_osc_edge;
+    while (low_first < count_edges && osc_edges[low_first] <= fall_limit + APERTURE_PS
+           && seen(osc_edges[low_first], mask))
+      low_first++;
+
+    // the synchronised gate must still be high before its fall
+    if (low_first + 1 >= count_edges || osc_edges[low_first + 1] > fall_limit + APERTURE_PS
+        || low_first - 1 < first_osc_edge || !seen(osc_edges[low_first - 1], mask)) begin
+      add_turn(latest);
+      return;
+    end
+
+    fall = osc_edges[low_first + 1];
+    sample = start + WINDOW;
+    while (ref_edges[sample] < fall - APERTURE_PS) sample++;
+    add_turn((sample + 1 < latest) ? sample + 1 : latest);
+    if (ref_edges[sample] <= fall + APERTURE_PS)
+      add_turn((sample + 2 < latest) ? sample + 2 : latest);
+  endtask
+
+  task automatic predict_turn(int start);
+    int live = 0;
+    int explored;
+
+    set_boundaries(start);
+    allowed_turns.delete();
+    do begin
+      explored = live;
+      for (int mask = 0; mask < (1 << (OLDER_BIT + 1)); mask++) begin
+        if ((mask & ~explored) != 0) continue;
+        consulted = 0;
+        frame_turn(start, mask);
+        live |= consulted;
+      end
+    end while (live != explored);
+  endtask
+
   function automatic string allowed_text();
     string text = "";
     foreach (allowed[i]) text = {text, (i == 0) ? "" : " or ", $sformatf("%0d", allowed[i])};
@@ -265,31 +334,58 @@ module counter_model #(
   int change_edge = 0;
   bit interrupted_discard;
 
+  // SITE SCHEDULE
+  // Every frame has one site. In alternate mode it turns once in each gap,
+  // local first after a reset or restart, and otherwise it is the site pin.
+  bit   alternate_mode = 1'b0;
+  bit   frame_site = 1'b0;
+  bit   restart_site = 1'b0;
+  bit   interrupted_site;
+  int   site_settled = 0;         // edge from which site_sel must show restart_site
+  int   site_changes = 0;
+  int   site_change_edge = -1;
+  logic site_last = 1'b0;
+  logic shown_site = 1'b0;
+
+  task automatic begin_alignment(input string cause);
+    alternate_mode = alternate === 1'b1;
+    restart_site = !alternate_mode && site === 1'b1;
+    align_cause = cause;
+    discard = 1'b1;
+  endtask
+
   always @(negedge rst_n) mode = IN_RESET;
 
   always @(posedge rst_n)
     if (mode == IN_RESET) begin
       mode = ALIGNING;
-      align_cause = "reset";
+      begin_alignment("reset");
       interrupted_end = -1;
       align_low = ref_edges.size() + FRAME - RESET_EARLY;
       align_high = ref_edges.size() + FRAME + RESET_LATE;
+      site_settled = ref_edges.size() + RESET_LATE + 1;
       first_osc_edge = osc_edges.size();
-      discard = 1'b1;
       shown = '0;
+      shown_site = 1'b0;
     end
 
-  always @(test_force)
+  task automatic restart_frame(input string cause);
     if (rst_n === 1'b1 && (mode == RUNNING || mode == ALIGNING)) begin
       interrupted_end = (mode == RUNNING) ? frame_start + FRAME : -1;
       interrupted_discard = discard;
+      interrupted_site = frame_site;
       change_edge = ref_edges.size();
       mode = ALIGNING;
-      align_cause = "test_force change";
+      begin_alignment(cause);
       align_low = change_edge + FRAME;
       align_high = change_edge + FRAME + RESTART_LATE;
-      discard = 1'b1;
+      site_settled = change_edge + RESTART_LATE;
     end
+  endtask
+
+  always @(test_force) restart_frame("change of test_force");
+  always @(alternate) restart_frame("change of alternate");
+  always @(site) if (alternate !== 1'b1) restart_frame("change of site");
 
   always @(posedge clk_ref) begin
     ref_edges.push_back($time);
@@ -303,6 +399,7 @@ module counter_model #(
       end else begin
         predict(frame_start);
       end
+      if (alternate_mode) predict_turn(frame_start);
       frame_start = edge_index;
       frame_begin_ps = $time;
       -> frame_begin;
@@ -323,26 +420,81 @@ module counter_model #(
 
   task automatic finish_conversion(input bit was_discarded);
     if (trace && was_discarded)
-      $display("%s %s %0.3f us: count %0d, discarded", NAME, section, $realtime / 1e6, count);
+      $display("%s %s %0.3f us: count %0d at site %b, discarded", NAME, section, $realtime / 1e6,
+               count, count_site);
     else if (trace)
-      $display("%s %s %0.3f us: count %0d, model %s", NAME, section, $realtime / 1e6, count,
-               allowed_text());
+      $display("%s %s %0.3f us: count %0d at site %b, model %s", NAME, section, $realtime / 1e6,
+               count, count_site, allowed_text());
     conversions++;
     converted_count = count;
     converted_discarded = was_discarded;
+    converted_site = count_site;
     if (was_discarded) discarded_conversions++;
     if (count === 12'd0) zero_conversions++;
     else if (count === 12'(FULL_SCALE)) saturated_conversions++;
     if (count !== 12'd0 && !$isunknown(count)) valid_conversions++;
     shown = count;
+    shown_site = count_site;
     -> converted;
+  endtask
+
+  task automatic check_count();
+    match = 1'b0;
+    foreach (allowed[i])
+      if (count === 12'(allowed[i])) match = 1'b1;
+    if (!match) fail($sformatf("count %0d where the model allows %s", count, allowed_text()));
+  endtask
+
+  task automatic check_count_site(input bit expected);
+    if (count_site !== expected)
+      fail($sformatf("count_site %b with a count of site %b", count_site, expected));
+  endtask
+
+  task automatic check_unchanged();
+    if (count !== shown) fail($sformatf("count moved from %0d to %0d without done", shown, count));
+    if (count_site !== shown_site)
+      fail($sformatf("count_site moved from %b to %b without done", shown_site, count_site));
+  endtask
+
+  // The frame that ends at this edge turned its site once, at an edge the
+  // model allows. The first frame after a restart may also have changed it
+  // at the restart, so only its last change is checked.
+  task automatic check_turn(input int start, input bit first);
+    string text = "";
+
+    if (!first && site_changes != 1) begin
+      fail($sformatf("site_sel changed %0d times in a frame of alternate mode", site_changes));
+      return;
+    end
+    turn_checks++;
+    foreach (allowed_turns[i]) begin
+      if (allowed_turns[i] == site_change_edge) begin
+        if (turn_earliest < 0 || site_change_edge - start - WINDOW < turn_earliest)
+          turn_earliest = site_change_edge - start - WINDOW;
+        if (site_change_edge - start - WINDOW > turn_latest)
+          turn_latest = site_change_edge - start - WINDOW;
+        return;
+      end
+      text = {text, (i == 0) ? "" : " or ", $sformatf("%0d", allowed_turns[i] - start - WINDOW)};
+    end
+    fail($sformatf("site_sel turned %0d cycles after the gate fell where the model allows %s",
+                   site_change_edge - start - WINDOW, text));
   endtask
 
   // first frame after a reset or restart, whose conversion was discarded
   task automatic first_frame();
+    check_count_site(restart_site);
+    if (alternate_mode) begin
+      predict_turn(edge_index - FRAME);
+      check_turn(edge_index - FRAME, 1'b1);
+    end
     mode = RUNNING;
     frame_start = edge_index;
     discard = 1'b0;
+    frame_site = restart_site ^ alternate_mode;
+    site_changes = 0;
+    if (site_sel !== frame_site)
+      fail($sformatf("site_sel %b where the frame after the first has site %b", site_sel, frame_site));
     frame_begin_ps = ref_edges[edge_index];
     -> frame_begin;
     finish_conversion(1'b1);
@@ -350,33 +502,47 @@ module counter_model #(
 
   always @(negedge clk_ref) begin
     if (mode != NEVER_RESET) cycle_checks++;
+
+    if (mode == ALIGNING || mode == RUNNING) begin
+      if ($isunknown(site_sel)) fail("site_sel is unknown");
+      if (site_sel !== site_last) begin
+        site_changes++;
+        site_change_edge = edge_index;
+      end
+    end
+    site_last = site_sel;
+
     case (mode)
       IN_RESET:
-        if (rst_n === 1'b0 && (done !== 1'b0 || count !== 12'd0))
-          fail($sformatf("done %b and count %0d while rst_n is low", done, count));
+        if (rst_n === 1'b0 && (done !== 1'b0 || count !== 12'd0 || site_sel !== 1'b0
+                               || count_site !== 1'b0))
+          fail($sformatf("done %b, count %0d, site_sel %b and count_site %b while rst_n is low",
+                         done, count, site_sel, count_site));
 
       RUNNING:
         if (done_due) begin
           if (done !== 1'b1) fail($sformatf("done is %b at the end of a conversion", done));
-          match = 1'b0;
-          foreach (allowed[i])
-            if (count === 12'(allowed[i])) match = 1'b1;
-          if (!match) fail($sformatf("count %0d where the model allows %s", count, allowed_text()));
+          check_count();
+          check_count_site(frame_site);
+          if (alternate_mode) check_turn(frame_start - FRAME, 1'b0);
           finish_conversion(discard);
+          frame_site ^= alternate_mode;
+          site_changes = 0;
         end else begin
           if (done !== 1'b0) fail($sformatf("done is %b inside a conversion", done));
-          if (count !== shown) fail($sformatf("count moved from %0d to %0d without done", shown, count));
+          check_unchanged();
+          if (!alternate_mode && site_sel !== frame_site)
+            fail($sformatf("site_sel %b in a frame of site %b outside alternate mode",
+                           site_sel, frame_site));
         end
 
       ALIGNING:
         if (done_due && done === 1'b1) begin
-          match = 1'b0;
-          foreach (allowed[i])
-            if (count === 12'(allowed[i])) match = 1'b1;
-          if (!match) fail($sformatf("count %0d where the model allows %s", count, allowed_text()));
+          check_count();
+          check_count_site(interrupted_site);
           finish_conversion(interrupted_discard);
         end else if (done_due && edge_index <= change_edge) begin
-          fail($sformatf("done is %b at the end of a conversion before test_force changed", done));
+          fail($sformatf("done is %b at the end of a conversion before the %s", done, align_cause));
         end else if (done === 1'b1 && edge_index >= align_low && edge_index <= align_high) begin
           if (count !== 12'd0)
             fail($sformatf("count %0d from the first conversion after a %s, which must read 0",
@@ -386,7 +552,14 @@ module counter_model #(
           if (done !== 1'b0)
             fail($sformatf("done is %b %0d cycles before the first conversion after a %s could end",
                            done, align_low - edge_index, align_cause));
-          if (count !== shown) fail($sformatf("count moved from %0d to %0d without done", shown, count));
+          check_unchanged();
+
+          // site_sel may turn from WINDOW cycles after the restart
+          if (edge_index >= site_settled && (!alternate_mode || edge_index < align_low - GAP)
+              && site_sel !== restart_site)
+            fail($sformatf("site_sel %b after a %s, expected %b", site_sel, align_cause,
+                           restart_site));
+
           if (edge_index >= align_high) begin
             fail($sformatf("no done within %0d cycles of a whole frame after a %s",
                            RESET_LATE, align_cause));

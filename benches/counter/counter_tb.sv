@@ -32,7 +32,9 @@ module reset_case #(
   parameter longint OSC_HALF_PS = 0,  // 0 leaves osc flat
   parameter bit     OSC_LEVEL = 1'b0,
   parameter bit     TEST_FORCE = 1'b0,
-  parameter bit     TEST_CLKOUT = 1'b0
+  parameter bit     TEST_CLKOUT = 1'b0,
+  parameter bit     SITE = 1'b0,
+  parameter bit     ALTERNATE = 1'b0
 ) (
   input logic clk_ref
 );
@@ -42,14 +44,18 @@ module reset_case #(
   logic [11:0] count;
   logic        done;
   logic        clk_test;
+  logic        site_sel;
+  logic        count_site;
   bit          running = 1'b0;
   int          unknown_in_reset = -1;
+  int          high_in_reset = -1;
   int          unknown_after_reset = -1;
   bit          finished = 1'b0;
 
   snaptherm_counter dut (
     .clk_ref(clk_ref), .rst_n(rst_n), .test_force(TEST_FORCE), .test_clkout(TEST_CLKOUT),
-    .osc(osc), .count(count), .done(done), .clk_test(clk_test)
+    .site(SITE), .alternate(ALTERNATE), .osc(osc), .count(count), .done(done),
+    .clk_test(clk_test), .site_sel(site_sel), .count_site(count_site)
   );
 
   always begin
@@ -63,6 +69,18 @@ module reset_case #(
     for (int i = 0; i < 12; i++) bits += $isunknown(count[i]);
     bits += $isunknown(done);
     bits += $isunknown(clk_test);
+    bits += $isunknown(site_sel);
+    bits += $isunknown(count_site);
+    return bits;
+  endfunction
+
+  function automatic int high_bits();
+    int bits = 0;
+    for (int i = 0; i < 12; i++) bits += count[i] === 1'b1;
+    bits += done === 1'b1;
+    bits += clk_test === 1'b1;
+    bits += site_sel === 1'b1;
+    bits += count_site === 1'b1;
     return bits;
   endfunction
 
@@ -72,6 +90,7 @@ module reset_case #(
     rst_n = 1'b0;
     #(230_000);
     unknown_in_reset = unknown_bits();
+    high_in_reset = high_bits();
     rst_n = 1'b1;
 
     // ten clk_ref cycles, and about ten osc cycles where it runs
@@ -89,8 +108,10 @@ module counter_tb;
   localparam longint REF_HALF_PS = 25_000;
   localparam longint REF_PERIOD_PS = 2 * REF_HALF_PS;
   localparam longint US = 1_000_000;
-  localparam longint TIME_LIMIT_PS = 12_000 * US;
+  localparam longint TIME_LIMIT_PS = 25_000 * US;
   localparam int     WINDOW = 2000;
+  localparam int     GAP = 32;
+  localparam int     FRAME = WINDOW + GAP;
   localparam int     SHORT_WINDOW = 100;
   localparam int     FULL_SCALE = 4095;
 
@@ -102,22 +123,41 @@ module counter_tb;
   logic        rst_n = 1'b1;
   logic        test_force = 1'b0;
   logic        test_clkout = 1'b0;
+  logic        site = 1'b0;
+  logic        alternate = 1'b0;
   logic        osc;
   logic [11:0] count;
   logic        done;
   logic        clk_test;
+  logic        site_sel;
+  logic        count_site;
 
   test_oscillator main_osc (.osc(osc));
 
-  snaptherm_counter #(.WINDOW(WINDOW)) dut (
+  snaptherm_counter #(.WINDOW(WINDOW), .GAP(GAP)) dut (
     .clk_ref(clk_ref), .rst_n(rst_n), .test_force(test_force), .test_clkout(test_clkout),
-    .osc(osc), .count(count), .done(done), .clk_test(clk_test)
+    .site(site), .alternate(alternate), .osc(osc), .count(count), .done(done),
+    .clk_test(clk_test), .site_sel(site_sel), .count_site(count_site)
   );
 
-  counter_model #(.WINDOW(WINDOW), .NAME("counter")) model (
+  counter_model #(.WINDOW(WINDOW), .GAP(GAP), .NAME("counter")) model (
     .clk_ref(clk_ref), .rst_n(rst_n), .test_force(test_force), .test_clkout(test_clkout),
-    .osc(osc), .count(count), .done(done), .clk_test(clk_test)
+    .site(site), .alternate(alternate), .osc(osc), .count(count), .done(done),
+    .clk_test(clk_test), .site_sel(site_sel), .count_site(count_site)
   );
+
+  // A site whose line is grounded stops the oscillator about 60 ns after
+  // site_sel rises, and the local core restarts it once site_sel falls.
+  bit stop_on_site = 1'b0;
+
+  always @(site_sel)
+    if (stop_on_site && site_sel === 1'b1) begin
+      #(60_000);
+      main_osc.running = 1'b0;
+    end else if (stop_on_site && site_sel === 1'b0) begin
+      #(150_000);
+      main_osc.running = 1'b1;
+    end
 
   // COUNTER WITH THE 5 US WINDOW OF THE TRANSISTOR BENCHES
   logic        short_rst_n = 1'b1;
@@ -125,23 +165,28 @@ module counter_tb;
   logic [11:0] short_count;
   logic        short_done;
   logic        short_clk_test;
+  logic        short_site_sel;
+  logic        short_count_site;
 
   test_oscillator short_source (.osc(short_osc));
 
-  snaptherm_counter #(.WINDOW(SHORT_WINDOW)) short_dut (
+  snaptherm_counter #(.WINDOW(SHORT_WINDOW), .GAP(GAP)) short_dut (
     .clk_ref(clk_ref), .rst_n(short_rst_n), .test_force(1'b0), .test_clkout(1'b0),
-    .osc(short_osc), .count(short_count), .done(short_done), .clk_test(short_clk_test)
+    .site(1'b0), .alternate(1'b0), .osc(short_osc), .count(short_count), .done(short_done),
+    .clk_test(short_clk_test), .site_sel(short_site_sel), .count_site(short_count_site)
   );
 
-  counter_model #(.WINDOW(SHORT_WINDOW), .NAME("short_window")) short_model (
+  counter_model #(.WINDOW(SHORT_WINDOW), .GAP(GAP), .NAME("short_window")) short_model (
     .clk_ref(clk_ref), .rst_n(short_rst_n), .test_force(1'b0), .test_clkout(1'b0),
-    .osc(short_osc), .count(short_count), .done(short_done), .clk_test(short_clk_test)
+    .site(1'b0), .alternate(1'b0), .osc(short_osc), .count(short_count), .done(short_done),
+    .clk_test(short_clk_test), .site_sel(short_site_sel), .count_site(short_count_site)
   );
 
   // RESET CASES
-  reset_case #(.OSC_HALF_PS(25_907), .TEST_CLKOUT(1'b1)) reset_running (.clk_ref(clk_ref));
-  reset_case #(.OSC_LEVEL(1'b0), .TEST_FORCE(1'b1), .TEST_CLKOUT(1'b1)) reset_osc_low (.clk_ref(clk_ref));
-  reset_case #(.OSC_LEVEL(1'b1)) reset_osc_high (.clk_ref(clk_ref));
+  reset_case #(.OSC_HALF_PS(25_907), .TEST_CLKOUT(1'b1), .SITE(1'b1)) reset_running (.clk_ref(clk_ref));
+  reset_case #(.OSC_LEVEL(1'b0), .TEST_FORCE(1'b1), .TEST_CLKOUT(1'b1), .SITE(1'b1), .ALTERNATE(1'b1))
+    reset_osc_low (.clk_ref(clk_ref));
+  reset_case #(.OSC_LEVEL(1'b1), .ALTERNATE(1'b1)) reset_osc_high (.clk_ref(clk_ref));
 
   // DIRECT CHECKS
   string section = "start";
@@ -166,9 +211,17 @@ module counter_tb;
           $sformatf("count %0d, expected a valid count (%s)", model.converted_count, why));
   endtask
 
-  // The frame cut by a test_force change may still end with its own done
-  // first, when the change comes in its last few cycles.
+  task automatic expect_site(input bit expected, input string why);
+    check(model.converted_site === expected,
+          $sformatf("count_site %b, expected %b (%s)", model.converted_site, expected, why));
+  endtask
+
+  // The frame cut by a change may still end with its own done first, when
+  // the change comes in its last few cycles.
+  int restarts = 0;
+
   task automatic expect_restart(input string why);
+    restarts++;
     @(model.converted);
     if (!model.converted_discarded) @(model.converted);
     check(model.converted_discarded, $sformatf("no conversion discarded (%s)", why));
@@ -195,11 +248,14 @@ module counter_tb;
 
   int resets = 0;
 
-  task automatic reset_counter();
+  task automatic reset_counter(input bit site_level = 1'b0, input bit alternate_level = 1'b0);
     resets++;
     #(7_013);
     rst_n = 1'b0;
-    #(4 * REF_PERIOD_PS + 1_000);
+    #(REF_PERIOD_PS);
+    site = site_level;
+    alternate = alternate_level;
+    #(3 * REF_PERIOD_PS + 1_000);
     rst_n = 1'b1;
   endtask
 
@@ -232,6 +288,7 @@ module counter_tb;
   int falls_while_high = 0;
 
   longint normal_half_ps[6] = '{41_667, 31_847, 25_907, 20_921, 17_483, 14_286};
+  longint stop_half_ps[3] = '{41_667, 25_907, 14_286};
 
   initial begin : main_sequence
     int formula_before;
@@ -354,17 +411,133 @@ module counter_tb;
     test_force = 1'b0;
     expect_restart("test_force fell 62 us into the window");
     expect_valid("after the restart");
-    at_window_time((WINDOW + 13) * REF_PERIOD_PS + REF_HALF_PS);
+    at_window_time((FRAME - 3) * REF_PERIOD_PS + REF_HALF_PS);
     test_force = 1'b1;
     expect_restart("test_force rose 2.5 cycles before the frame's end");
     expect_valid("after the restart");
-    at_window_time((WINDOW + 14) * REF_PERIOD_PS + REF_HALF_PS);
+    at_window_time((FRAME - 2) * REF_PERIOD_PS + REF_HALF_PS);
     test_force = 1'b0;
     expect_restart("test_force fell 1.5 cycles before the frame's end");
     expect_valid("after the restart");
     check(model.discarded_conversions - restarts_seen == 7,
           $sformatf("%0d discarded conversions, expected one after reset and six restarts",
                     model.discarded_conversions - restarts_seen));
+    end_section();
+
+    // SITE PIN OUTSIDE ALTERNATE MODE
+    begin_section("site_pin");
+    restarts_seen = model.discarded_conversions;
+    reset_counter();
+    conversions(1);
+    expect_valid("local");
+    expect_site(1'b0, "local");
+    at_window_time(41 * US + 17);
+    site = 1'b1;
+    expect_restart("site rose 41 us into the window");
+    expect_site(1'b1, "first conversion at the site");
+    repeat (2) begin
+      expect_valid("at the site");
+      expect_site(1'b1, "site");
+    end
+    at_window_time((WINDOW + 8) * REF_PERIOD_PS + 13_013);
+    site = 1'b0;
+    expect_restart("site fell 8 cycles into the gap");
+    expect_site(1'b0, "first conversion back at the local core");
+    expect_valid("local");
+    expect_site(1'b0, "local");
+    at_window_time((FRAME - 3) * REF_PERIOD_PS + REF_HALF_PS);
+    site = 1'b1;
+    expect_restart("site rose 2.5 cycles before the frame's end");
+    expect_valid("at the site");
+    expect_site(1'b1, "site");
+    at_window_time(250_009);
+    site = 1'b0;
+    expect_restart("site fell 0.25 us into the window");
+    expect_valid("local");
+    expect_site(1'b0, "local");
+    check(model.discarded_conversions - restarts_seen == 5,
+          $sformatf("%0d discarded conversions, expected one after reset and four restarts",
+                    model.discarded_conversions - restarts_seen));
+    end_section();
+
+    // ALTERNATE MODE
+    // The site pin is ignored, so its changes here restart nothing.
+    begin_section("alternate");
+    restarts_seen = model.discarded_conversions;
+    reset_counter(1'b1, 1'b1);
+    conversions(1);
+    expect_site(1'b0, "first conversion after reset");
+    for (int i = 0; i < 8; i++) begin
+      if (i == 2) at_window_time(33 * US + 5_011);
+      if (i == 2) site = 1'b0;
+      if (i == 4) at_window_time((WINDOW + 3) * REF_PERIOD_PS + 7_007);
+      if (i == 4) site = 1'b1;
+      if (i == 6) at_window_time((FRAME - 2) * REF_PERIOD_PS + REF_HALF_PS);
+      if (i == 6) site = 1'b0;
+      expect_valid("alternate mode");
+      expect_site(i % 2 == 0, "alternate mode, site after local");
+    end
+    check(model.discarded_conversions - restarts_seen == 1,
+          $sformatf("%0d discarded conversions, expected only the one after reset",
+                    model.discarded_conversions - restarts_seen));
+    end_section();
+
+    // ALTERNATE CHANGING
+    begin_section("alternate_on");
+    restarts_seen = model.discarded_conversions;
+    reset_counter(1'b1, 1'b0);
+    conversions(1);
+    expect_valid("at the site");
+    expect_site(1'b1, "site pin high");
+    at_window_time(52 * US + 3_003);
+    alternate = 1'b1;
+    expect_restart("alternate rose 52 us into the window");
+    expect_site(1'b0, "local first after alternate rose");
+    expect_valid("alternate mode");
+    expect_site(1'b1, "site after local");
+    expect_valid("alternate mode");
+    expect_site(1'b0, "local after site");
+    at_window_time((WINDOW + 20) * REF_PERIOD_PS + 3_001);
+    alternate = 1'b0;
+    expect_restart("alternate fell 20 cycles into the gap");
+    expect_site(1'b1, "site pin high after alternate fell");
+    expect_valid("at the site");
+    expect_site(1'b1, "site pin high");
+    at_window_time((WINDOW + 1) * REF_PERIOD_PS + 9_009);
+    alternate = 1'b1;
+    expect_restart("alternate rose a cycle into the gap");
+    expect_site(1'b0, "local first after alternate rose");
+    expect_valid("alternate mode");
+    expect_site(1'b1, "site after local");
+    at_window_time((FRAME - 2) * REF_PERIOD_PS + REF_HALF_PS);
+    alternate = 1'b0;
+    expect_restart("alternate fell 1.5 cycles before the frame's end");
+    expect_valid("at the site");
+    expect_site(1'b1, "site pin high");
+    check(model.discarded_conversions - restarts_seen == 5,
+          $sformatf("%0d discarded conversions, expected one after reset and four restarts",
+                    model.discarded_conversions - restarts_seen));
+    end_section();
+
+    // SITE STOPPING THE OSCILLATOR
+    // With the site line grounded every site conversion reads 0, and every
+    // local one must still be valid and exactly the model's count.
+    begin_section("site_stops");
+    stop_on_site = 1'b1;
+    foreach (stop_half_ps[i]) begin
+      main_osc.half_ps = stop_half_ps[i];
+      reset_counter(1'b0, 1'b1);
+      conversions(1);
+      expect_site(1'b0, "first conversion after reset");
+      repeat (3) begin
+        expect_zero("site conversion with the oscillator stopped");
+        expect_site(1'b1, "site after local");
+        expect_valid("local conversion after the site's");
+        expect_site(1'b0, "local after site");
+      end
+    end
+    stop_on_site = 1'b0;
+    main_osc.running = 1'b1;
     end_section();
 
     // TEST CLOCK OUTPUT
@@ -477,11 +650,11 @@ module counter_tb;
     // Every section began with a reset and every check above ran the model's
     // done and count checks on each clk_ref cycle.
     section = "after_reset";
-    check(model.discarded_conversions == resets + 6,
-          $sformatf("%0d discarded conversions for %0d resets and 6 restarts",
-                    model.discarded_conversions, resets));
-    $display("counter_tb: %-12s %3d resets and 6 restarts, %0d discarded conversions", section, resets,
-             model.discarded_conversions);
+    check(model.discarded_conversions == resets + restarts,
+          $sformatf("%0d discarded conversions for %0d resets and %0d restarts",
+                    model.discarded_conversions, resets, restarts));
+    $display("counter_tb: %-12s %3d resets and %0d restarts, %0d discarded conversions", section, resets,
+             restarts, model.discarded_conversions);
     $display("counter_tb: %-12s %0d clk_ref cycles checked, %0d conversions", "done",
              model.cycle_checks, model.conversions);
 
@@ -545,6 +718,9 @@ module counter_tb;
     check(reset_running.unknown_in_reset == 0, "outputs unknown in reset, osc running");
     check(reset_osc_low.unknown_in_reset == 0, "outputs unknown in reset, osc flat low");
     check(reset_osc_high.unknown_in_reset == 0, "outputs unknown in reset, osc flat high");
+    check(reset_running.high_in_reset == 0, "outputs high in reset, osc running");
+    check(reset_osc_low.high_in_reset == 0, "outputs high in reset, osc flat low");
+    check(reset_osc_high.high_in_reset == 0, "outputs high in reset, osc flat high");
     unknown_outputs = reset_running.unknown_after_reset + reset_osc_low.unknown_after_reset
                       + reset_osc_high.unknown_after_reset;
     $display("counter_tb: reset        unknown output bits after release %0d (osc running), %0d (osc flat low), %0d (osc flat high)",
@@ -553,6 +729,8 @@ module counter_tb;
 
     $display("counter_tb: 3 MHz gave %0d valid and %0d zero conversions, 3.12 MHz with the short window %0d and %0d",
              slow_valid, slow_zero, short_slow_valid, short_slow_zero);
+    $display("counter_tb: site_sel turned %0d to %0d cycles after the gate fell in %0d frames of alternate mode",
+             model.turn_earliest, model.turn_latest, model.turn_checks);
     $display("counter_tb: clk_test low for good from osc edge %0d at the latest after test_clkout fell, then held low for 200",
              clear_edges_worst);
     $display("counter_tb: %0d conversions with an osc edge inside the %0d ps aperture, %0d held against floor(f Tw - phase)",

@@ -10,6 +10,8 @@ module ideal_osc_tb;
   logic [11:0] count;
   logic        done;
   logic        clk_test;
+  logic        site_sel;
+  logic        count_site;
 
   int      half_ps;
   int      start_ps;
@@ -22,7 +24,8 @@ module ideal_osc_tb;
 
   snaptherm_counter #(.WINDOW(100)) dut (
     .clk_ref(clk_ref), .rst_n(rst_n), .test_force(1'b0), .test_clkout(1'b0),
-    .osc(osc), .count(count), .done(done), .clk_test(clk_test)
+    .site(1'b0), .alternate(1'b0), .osc(osc), .count(count), .done(done),
+    .clk_test(clk_test), .site_sel(site_sel), .count_site(count_site)
   );
 
   // STIMULUS
