@@ -18,9 +18,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# RESULT OUTPUTS
-set_output_delay -clock clk_ref -max [expr {0.2 * $ref_period}] [get_ports {count[*] done}]
-set_output_delay -clock clk_ref -min 0.0 [get_ports {count[*] done}]
+# REFERENCE DOMAIN OUTPUTS
+set_output_delay -clock clk_ref -max [expr {0.2 * $ref_period}] [get_ports {count[*] done count_site site_sel}]
+set_output_delay -clock clk_ref -min 0.0 [get_ports {count[*] done count_site site_sel}]
 
 # TEST CLOCK OUTPUT
 # clk_test is divider[1] of the osc domain, and a tester only counts its
@@ -29,15 +29,15 @@ set_output_delay -clock osc -max [expr {0.2 * $osc_period}] [get_ports clk_test]
 set_output_delay -clock osc -min 0.0 [get_ports clk_test]
 
 # ASYNCHRONOUS INPUTS
-# rst_n, test_force and test_clkout may change at any time and each enters
-# through a two-register synchroniser (rst_n into both domains). Each is
-# clocked by its destination, bounded by one period of it and has no hold
-# check.
+# rst_n, test_force, site, alternate and test_clkout may change at any time
+# and each enters through a two-register synchroniser (rst_n into both
+# domains). Each is clocked by its destination, bounded by one period of it
+# and has no hold check.
 set_input_delay -clock osc 0.0 [get_ports {rst_n test_clkout}]
-set_input_delay -clock clk_ref 0.0 [get_ports test_force]
+set_input_delay -clock clk_ref 0.0 [get_ports {test_force site alternate}]
 set_max_delay $osc_period -ignore_clock_latency -from [get_ports {rst_n test_clkout}]
-set_max_delay $ref_period -ignore_clock_latency -from [get_ports test_force]
-set_false_path -hold -from [get_ports {rst_n test_force test_clkout}]
+set_max_delay $ref_period -ignore_clock_latency -from [get_ports {test_force site alternate}]
+set_false_path -hold -from [get_ports {rst_n test_force site alternate test_clkout}]
 
 # CLOCK DOMAIN CROSSINGS
 # gate into the oscillator domain, synchronised by gate_pipe
