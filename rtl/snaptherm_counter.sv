@@ -161,8 +161,9 @@ module snaptherm_counter #(
   // In alternate mode the site turns on the clk_ref edge at which the
   // synchronised ack falls, so that a site which stops the oscillator cannot
   // hold the local window's ack high and void its count. Without an ack fall it
-  // turns at WINDOW + ACK_LIMIT, which leaves GAP - ACK_LIMIT cycles for the
-  // input to settle.
+  // turns on the edge that starts phase WINDOW + ACK_LIMIT, which leaves
+  // GAP - ACK_LIMIT cycles for the input to settle. Both terms of turn look
+  // one edge ahead, because site_sel is a register.
   assign turn = alternate_sync[1] && !turned && phase >= PHASE_BITS'(WINDOW)
                 && ((ack_pipe[1] && !ack_pipe[0]) || phase == PHASE_BITS'(WINDOW + ACK_LIMIT - 1));
 
