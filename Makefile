@@ -6,6 +6,9 @@ IVERILOG ?= iverilog
 
 RTL := rtl/snaptherm_counter.sv
 COSIM_SHELL := benches/cosim/snaptherm_counter_cosim.sv
+DRAWN := osc ptat refs vi
+GDS := $(DRAWN:%=build/layout/snaptherm_%.gds)
+REDUCED := $(DRAWN:%=build/extracted/snaptherm_%_reduced.spice)
 
 .PHONY: all rtl sim test pytest signoff pending clean counter_tb
 
@@ -29,43 +32,45 @@ counter_tb:
 	@vvp -n build/counter_tb/counter_tb.vvp
 
 # TYPICAL CONVERSION
-sim: rtl
+sim: rtl $(REDUCED)
 	$(SIGNOFF) sim $(EXPLORE) conversion --corner tt | tee build/conversion_tt.txt
 	@grep -q "count=" build/conversion_tt.txt
 
 # DRAWN CELLS
-.PHONY: layout layout_png
+.PHONY: layout layout_png netlists
 PYTHON_EXE ?= $(PYTHON)
-DRAWN := osc ptat refs vi
+
+build/layout/snaptherm_%.gds: layout/snaptherm_%.py layout/primitives.py
+	$(PYTHON_EXE) $< $@
 
 # The whole-sensor decks simulate the drawn cells from shorter netlists
 # (scripts/reduce_extracted.py): each device's fingers merged back into one
-# instance, dummies left out and, in the PTAT and thresholds cells, whose inner
-# nets stay at DC, coupling capacitors moved to ground. Magic's netlists as they
-# are made every whole-sensor deck about twice as slow. The extraction runs
-# LVS, so it is kept out of the layout target that the layout faults rebuild.
-.PHONY: netlists
+# instance, dummies left out, npn13G2 self-heating off and, in the PTAT and
+# thresholds cells, whose inner nets stay at DC, coupling capacitors moved to
+# ground. Magic's netlists as they are made every whole-sensor deck about
+# twice as slow. The extraction runs LVS.
+REDUCE_ptat := --ground vss --supply avdd
+REDUCE_refs := --ground vss --supply avdd
 
+build/extracted/snaptherm_%_reduced.spice: build/layout/snaptherm_%.gds circuits/snaptherm_%.spice signoff/snaptherm_%.toml scripts/reduce_extracted.py
+	$(SIGNOFF) extract signoff/snaptherm_$*.toml
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/snaptherm_$*.spice $@ $(REDUCE_$*)
+
+# Both redraw and re-extract every cell, so that a patched copy of a script
+# or schematic is never judged through an older file.
 layout:
-	for cell in $(DRAWN); do \
-	  $(PYTHON_EXE) layout/snaptherm_$$cell.py build/layout/snaptherm_$$cell.gds || exit 1; \
-	done
+	$(MAKE) -B $(GDS)
 
-netlists: layout
-	for cell in $(DRAWN); do \
-	  case $$cell in ptat|refs) ground="--ground vss --supply avdd";; *) ground="";; esac; \
-	  $(SIGNOFF) extract signoff/snaptherm_$$cell.toml && \
-	  $(PYTHON) scripts/reduce_extracted.py build/extracted/snaptherm_$$cell.spice \
-	    build/extracted/snaptherm_$${cell}_reduced.spice $$ground || exit 1; \
-	done
+netlists:
+	$(MAKE) -B $(REDUCED)
 
-layout_png: layout
+layout_png: $(GDS)
 	for cell in $(DRAWN); do \
-	  $(PYTHON_EXE) layout/plot_osc.py build/layout/snaptherm_$$cell.gds doc/layout_$$cell.png || exit 1; \
+	  $(PYTHON_EXE) layout/plot_layout.py build/layout/snaptherm_$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
 # TESTS AND WHOLE SIGN-OFF
-test: rtl layout pytest signoff
+test: rtl $(REDUCED) pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -74,7 +79,7 @@ pytest:
 # its own log, printed in order once all have ended.
 CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN),signoff/snaptherm_$(cell).toml)
 
-signoff: rtl netlists
+signoff: rtl $(REDUCED)
 	mkdir -p build/logs
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -109,22 +114,38 @@ datasheet:
 	$(PYTHON) scripts/datasheet_table.py "$(RUN)" doc/datasheet_rows.rst build/signoff
 
 # DESIGN RUNS OUTSIDE CI
-.PHONY: supply_split crossings hv_gates
+.PHONY: supply_split crossings hv_gates netlist_check pull_sweep
 SPLIT_OUT := build/supply_split
 
 # Sensing at 125 C, tt, with one block group at a time dropped to 3.0 V.
-supply_split:
+supply_split: $(REDUCED)
 	mkdir -p $(SPLIT_OUT)
 	$(SIGNOFF) sim $(EXPLORE) supply_split --corner tt --at temp=125 --out $(SPLIT_OUT)/nominal | tee $(SPLIT_OUT)/nominal.txt
 	$(SIGNOFF) sim $(EXPLORE) supply_split --corner tt --at temp=125 --at vbg=3.0 --out $(SPLIT_OUT)/bandgap | tee $(SPLIT_OUT)/bandgap.txt
 	$(SIGNOFF) sim $(EXPLORE) supply_split --corner tt --at temp=125 --at vvi=3.0 --out $(SPLIT_OUT)/vi | tee $(SPLIT_OUT)/vi.txt
 
 # Each block's shortest bench at the crossings of the specification's ranges.
-crossings:
+crossings: rtl $(REDUCED)
 	scripts/crossings $(EXPLORE) build/crossings
 
+# Sensing on the shortened netlists against Magic's own, at tt 27 C and
+# ff_hot 125 C. Rerun whenever the shortening or a drawn cell changes.
+NETLIST_OUT := build/netlist_check
+NETLIST_CASES := tt:27 ff_hot:125
+
+netlist_check: $(REDUCED)
+	mkdir -p $(NETLIST_OUT)
+	for case in $(NETLIST_CASES); do \
+	  corner=$${case%:*}; temp=$${case#*:}; \
+	  $(SIGNOFF) sim $(CONFIG) sense --corner $$corner --at temp=$$temp --out $(NETLIST_OUT)/shortened_$$corner \
+	    > $(NETLIST_OUT)/shortened_$$corner.txt & \
+	  $(SIGNOFF) sim $(CONFIG) sense --corner $$corner --at temp=$$temp -D netlists= --out $(NETLIST_OUT)/magic_$$corner \
+	    > $(NETLIST_OUT)/magic_$$corner.txt & \
+	done; wait
+	$(PYTHON) scripts/compare_netlists.py $(NETLIST_OUT) $(foreach case,$(NETLIST_CASES),$(firstword $(subst :, ,$(case))))
+
 # Force stepped across 20 MHz at tt with the reference and the counter running.
-pull_sweep: rtl layout
+pull_sweep: rtl $(REDUCED)
 	scripts/pull_sweep $(EXPLORE) build/pull_sweep tt
 
 # Gate voltage of every sg13_hv device at ff, 3.6 V, 125 and -40 C, for the

@@ -32,11 +32,16 @@ class Runner:
         self.netlist = netlist
         self.spiceinit = find_spiceinit(run_dir).read_text()
 
-    def run(self, name, deck, extra_lines=(), temp=27):
+    def run(self, name, deck, extra_lines=(), temp=27, includes=None):
+        """includes maps an .include path of the deck to another file."""
         folder = self.run_dir / name
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(self.spiceinit)
         body = (ROOT / deck).read_text().split("\n", 1)[1]
+        for path, replacement in (includes or {}).items():
+            if f".include {path}\n" not in body:
+                raise MeasureError(f"{deck} does not include {path}")
+            body = body.replace(f".include {path}\n", f".include {replacement}\n")
         (folder / "run.sp").write_text(build_deck(self.header, self.netlist, "\n".join([*extra_lines, body]), temp))
         # ngspice's notes go to stderr, which would break printed lines if merged.
         with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:

@@ -9,7 +9,7 @@ Vdvdd dvdd 0 {dvdd}
 
 * SENSOR
 .include circuits/snaptherm.spice
-Xsensor avdd dvdd 0 force_pin test_force_pin osc snaptherm
+Xsensor avdd dvdd 0 force_pin test_force_pin site_sel_pin osc snaptherm
 
 * FORCE STEPS
 * 0.7 V from the settled start, then up to 1.4 V in steps of 1.15 us with 10 ns edges.
@@ -19,6 +19,9 @@ Rforce force_source force_pin 1k
 Vtest_force test_force_source 0 {dvdd}
 Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
+Vsite_sel site_sel_source 0 0
+Rsite_sel site_sel_source site_sel_pin 50
+Csite_sel site_sel_pin 0 20f
 
 .save v(osc) v(xsensor.xosc.ramp) v(xsensor.vh) v(xsensor.vl)
 .tran 0.5n 9.2u

@@ -1,4 +1,4 @@
-snaptherm sensing frequency, analog chain in normal mode
+snaptherm sensing frequency, analog chain in normal mode, at both sites
 
 * SUPPLIES
 * The run starts from the settled operating point.
@@ -9,16 +9,19 @@ Vdvdd dvdd 0 {dvdd}
 
 * SENSOR
 .include circuits/snaptherm.spice
-Xsensor avdd dvdd 0 force_pin test_force_pin osc snaptherm
+Xsensor avdd dvdd 0 force_pin test_force_pin site_sel_pin osc snaptherm
 
 * FORCE PIN AND TEST INPUT
 * The force pin must stay disconnected in normal mode, so it is driven to both ends.
-.param force_level=0
+.param force_level=0 site_on=0
 Vforce force_source 0 {force_level}
 Rforce force_source force_pin 1k
 Vtest_force test_force_source 0 0
 Rtest_force test_force_source test_force_pin 50
 Ctest_force test_force_pin 0 20f
+Vsite_sel site_sel_source 0 {site_on*dvdd}
+Rsite_sel site_sel_source site_sel_pin 50
+Csite_sel site_sel_pin 0 20f
 
 .save v(osc)
 .control
@@ -34,9 +37,19 @@ alterparam force_level=1.4
 reset
 tran 0.5n 1.1u
 meas tran period_high trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
+set period_high = "$&period_high"
+
+* the same at the site
+alterparam force_level=0
+alterparam site_on=1
+reset
+tran 0.5n 1.1u
+meas tran period_site trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
 let freq_mhz = 10 / $period_low / 1e6
-let freq_force_high_mhz = 10 / period_high / 1e6
-let force_pull_pct = 100 * abs($period_low / period_high - 1)
-print freq_mhz freq_force_high_mhz force_pull_pct
+let freq_force_high_mhz = 10 / $period_high / 1e6
+let force_pull_pct = 100 * abs($period_low / $period_high - 1)
+let site_freq_mhz = 10 / period_site / 1e6
+let site_diff_pct = 100 * ($period_low / period_site - 1)
+print freq_mhz freq_force_high_mhz force_pull_pct site_freq_mhz site_diff_pct
 .endc
 .end

@@ -1,12 +1,12 @@
 .include snaptherm_bandgap.spice
 
-.subckt snaptherm avdd dvdd vss force test_force osc
+.subckt snaptherm avdd dvdd vss force test_force site_sel osc
 
 * BIAS AND THRESHOLDS
 Xbandgap avdd vss vptat vh vl ibias_op ibias_cmp snaptherm_bandgap
 
 * V-TO-I WITH FORCE SELECT
-Xvi avdd vss vptat force force_hv force_hv_n ibias_op follower_gate follower_gate ich idis icmp_h icmp_l snaptherm_vi
+Xvi avdd vss vptat vptat_site force force_hv force_hv_n site_hv site_hv_n ibias_op follower_gate follower_gate ich idis icmp_h icmp_l snaptherm_vi
 Xlevel_up test_force force_hv force_hv_n avdd dvdd vss snaptherm_level_up
 
 * CORE SUPPLY
@@ -16,6 +16,27 @@ Xreg avdd vss vh ibias_op vreg vreg snaptherm_reg
 * OSCILLATOR CORE
 Xosc vreg vss vh vl ich idis icmp_h icmp_l ibias_cmp osc_hv snaptherm_osc
 Xlevel_down osc_hv osc dvdd vss snaptherm_level_down
+
+* SECOND SENSING SITE
+* The site's select and line input come after the blocks above, so that those
+* draw the same mismatch as in the model's block runs.
+Xlevel_site site_sel site_hv site_hv_n avdd dvdd vss snaptherm_level_up
+Xsite_input avdd vss ibias_op vptat_site snaptherm_site_input
+Xsite site_avdd site_vss site_rp_return site_vptat site_pa site_pb site_vgn site_vcas snaptherm_ptat
+
+* SITE LINES
+* 1 mm of Metal3 each at its high-end 103 mOhm/sq, as pi sections. site_vss
+* and site_rp_return join vss at the macro. vptat runs 1 um wide between two
+* grounded shields 0.5 um away, 0.25 fF/um in all.
+Rline_avdd avdd site_avdd 26
+Cline_avdd site_avdd vss 100f
+Rline_vss site_vss vss 26
+Cline_vss site_vss vss 100f
+Rline_rp_return site_rp_return vss 52
+Cline_rp_return site_rp_return vss 50f
+Rline_vptat site_vptat vptat_site 103
+Cline_vptat_site site_vptat vss 125f
+Cline_vptat_macro vptat_site vss 125f
 
 * WIRE LOAD ESTIMATES
 * Routing between blocks, taken as 0.2 fF/um over the expected run of each net.
@@ -30,6 +51,8 @@ Cwire_icmp_h icmp_h vss 20f
 Cwire_icmp_l icmp_l vss 20f
 Cwire_force_hv force_hv vss 30f
 Cwire_force_hv_n force_hv_n vss 30f
+Cwire_site_hv site_hv vss 30f
+Cwire_site_hv_n site_hv_n vss 30f
 Cwire_osc_hv osc_hv vss 20f
 Cwire_osc osc vss 30f
 Cwire_vreg vreg vss 40f

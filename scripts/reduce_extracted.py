@@ -9,7 +9,10 @@ out. With --ground, each capacitor between two signal nets becomes one
 capacitor of the same value from each of the two nets to the cell's ground,
 so every net keeps at least the load it had with a quiet neighbour. That is
 meant for cells whose inner nets stay at DC while the sensor runs, where the
-coupling itself carries no signal. Other lines are copied unchanged.
+coupling itself carries no signal. npn13G2 lines get selft=0, as the
+schematic writes them: Magic leaves self-heating on, which costs about 8 %
+of a whole-sensor deck's time and moves the sensing frequency by 0.02 %.
+Other lines are copied unchanged.
 """
 import argparse
 import re
@@ -110,6 +113,8 @@ def reduce_netlist(text, ground=None, supplies=()):
             nets, model, _ = split_device(words)
             if len(set(nets)) == 1:
                 continue
+            if model == "npn13g2" and "selft" not in (word.split("=", 1)[0].lower() for word in words):
+                line = f"{line.rstrip()} selft=0"
             if model in MOS_MODELS:
                 if len(nets) != 4:
                     raise NetlistError(f"MOS line without four nets: {line}")

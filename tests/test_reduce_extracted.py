@@ -89,3 +89,9 @@ def test_command_refuses_a_netlist_without_fingers(tmp_path):
     source.write_text(".subckt cell avdd vss a\nC0 a vss 1f\n.ends\n")
     with pytest.raises(SystemExit):
         reduce.main([str(source), str(tmp_path / "out.spice")])
+
+
+def test_npn_units_lose_self_heating_unless_set():
+    text, _, _ = reduce.reduce_netlist((CASES / "npn.spice").read_text())
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert lines == ["X0 out in vss vss npn13g2 nx=1 selft=0", "X1 out in vss vss npn13G2 Nx=1 selft=1"]
