@@ -8,6 +8,10 @@ OUTPUT = "build/layout/snaptherm_vi.gds"
 # Total width and length in um as in circuits/snaptherm_vi.spice, and the
 # number of fingers. LVS merges fingers drawn in one cell back into the device.
 SIZES = {
+    "XMSL1": (2, 0.6, 1),  # drawn with XMSR1 as one two-finger cell
+    "XMSR1": (2, 0.6, 1),
+    "XMSL2": (4, 0.5, 1),  # drawn with XMSR2 as one two-finger cell
+    "XMSR2": (4, 0.5, 1),
     "XMSV1": (2, 0.6, 1),  # drawn with XMSF1 as one two-finger cell
     "XMSF1": (2, 0.6, 1),
     "XMSV2": (4, 0.5, 1),  # drawn with XMSF2 as one two-finger cell
@@ -40,8 +44,9 @@ SIZES = {
 }
 
 # Devices drawn in one cell share its finger size.
-SHARED = [("XMSV1", "XMSF1"), ("XMSV2", "XMSF2"), ("XMB0", "XMB1", "XMB2", "XMB3"), ("XMB4", "XMB5"),
-          ("XM1", "XM2"), ("XM3", "XM4"), ("XMD", "XMO1", "XMO2", "XMO3", "XMO4")]
+SHARED = [("XMSL1", "XMSR1"), ("XMSL2", "XMSR2"), ("XMSV1", "XMSF1"), ("XMSV2", "XMSF2"),
+          ("XMB0", "XMB1", "XMB2", "XMB3"), ("XMB4", "XMB5"), ("XM1", "XM2"), ("XM3", "XM4"),
+          ("XMD", "XMO1", "XMO2", "XMO3", "XMO4")]
 for group in SHARED:
     units = {(SIZES[name][0] / SIZES[name][2], SIZES[name][1]) for name in group}
     assert len(units) == 1, f"{', '.join(group)} are drawn in one cell"
@@ -70,6 +75,25 @@ def jogged_column(canvas, x_low, y_low, x_high, y_high):
     canvas.vwire("Metal3", x_low, y_low, y_jog)
     canvas.hwire("Metal3", y_jog, x_low, x_high)
     canvas.vwire("Metal3", x_high, y_jog, y_high)
+
+
+def select_gates(canvas, cell_n, cell_p, x_inner, x_outer, layer):
+    """Gates of a select cell pair on two columns of layer. The first NMOS and second PMOS
+    fingers go to x_inner, the others to x_outer. Returns the height for the labels."""
+    bars_n = [canvas.gate_bar(cell_n, [i], "top") for i in (0, 1)]
+    bars_p = [canvas.gate_bar(cell_p, [i], "bottom") for i in (0, 1)]
+    y_low, y_high = bars_n[0].y + 0.6, bars_p[1].y - 0.6
+    canvas.vwire("Metal1", bars_n[0].x, bars_n[0].y, y_low)
+    canvas.vwire("Metal1", bars_p[1].x, bars_p[1].y, y_high)
+    for x, y, x_column in ((bars_n[1].x, bars_n[1].y, x_outer), (bars_p[0].x, bars_p[0].y, x_outer),
+                           (bars_n[0].x, y_low, x_inner), (bars_p[1].x, y_high, x_inner)):
+        canvas.via("Metal1", "Metal2", x, y)
+        canvas.hwire("Metal2", y, x, x_column)
+        if layer != "Metal2":
+            canvas.via("Metal2", layer, x_column, y)
+    canvas.vwire(layer, x_outer, bars_n[1].y, bars_p[0].y)
+    canvas.vwire(layer, x_inner, y_low, y_high)
+    return (y_low + y_high) / 2
 
 
 def top_cell(layout):
@@ -115,8 +139,10 @@ def top_cell(layout):
     load = c.mos("nmosHV", "XM3", 7.6, y_n, fingers=4)
     m5 = c.mos("nmosHV", "XM5", 29.9, y_n)  # vss | opout | vss
     m45 = c.mos("nmosHV", "XMB4", 36.4, y_n, fingers=2)  # nbias | vss | vcasc
+    x_site = 44.4
+    site_n = c.mos("nmosHV", "XMSL1", x_site, y_n, fingers=2)  # vptat | vsel | vptat_site
     x_select = 49.0
-    sel_n = c.mos("nmosHV", "XMSV1", x_select, y_n, fingers=2)  # vptat | vin | force
+    sel_n = c.mos("nmosHV", "XMSV1", x_select, y_n, fingers=2)  # vsel | vin | force
 
     # Dummy, XM1, XM2, XM2, XM1, dummy: n1 | n1 | tail | out1 | tail | n1 | n1.
     # The dummy gates are tied to n1 as well. The pair's own well sits on a tap row at its foot.
@@ -217,7 +243,8 @@ def top_cell(layout):
     y_p = 46.0
     bias = c.mos("pmosHV", "XMB0", 8.4, y_p, fingers=13)
     m6 = c.mos("pmosHV", "XMB6", 40.9, y_p)
-    sel_p = c.mos("pmosHV", "XMSV2", x_select, y_p, fingers=2)  # vptat | vin | force
+    site_p = c.mos("pmosHV", "XMSL2", x_site, y_p, fingers=2)  # vptat | vsel | vptat_site
+    sel_p = c.mos("pmosHV", "XMSV2", x_select, y_p, fingers=2)  # vsel | vin | force
     y_avdd = y_p + 9.5
 
     for index in range(0, 13, 2):
@@ -254,41 +281,40 @@ def top_cell(layout):
     c.via("Metal1", "Metal3", x_vcasc, y_p + 0.75)
 
     # INPUT SELECT
-    # Room is left between XMB5 and the select cells for a second pair of gates.
+    # stripes of both pairs on Metal3 columns
     y_mid_n = y_n + 1.0
     y_mid_p = y_p + 2.0
-    for index in range(3):
-        c.via("Metal1", "Metal3", sel_n.stripes[index], y_mid_n)
-        c.via("Metal1", "Metal3", sel_p.stripes[index], y_mid_p)
-        jogged_column(c, sel_n.stripes[index], y_mid_n, sel_p.stripes[index], y_mid_p)
-    c.label("Metal3", "vptat", sel_n.stripes[0], y_mid_n + 5.0)
+    for cell_n, cell_p in ((site_n, site_p), (sel_n, sel_p)):
+        for index in range(3):
+            c.via("Metal1", "Metal3", cell_n.stripes[index], y_mid_n)
+            c.via("Metal1", "Metal3", cell_p.stripes[index], y_mid_p)
+            jogged_column(c, cell_n.stripes[index], y_mid_n, cell_p.stripes[index], y_mid_p)
+    c.label("Metal3", "vptat", site_n.stripes[0], y_mid_n + 5.0)
+    c.label("Metal3", "vptat_site", site_p.stripes[2], y_mid_n + 5.0)
     c.label("Metal3", "force", sel_n.stripes[2], y_mid_n + 5.0)
     c.via("Metal2", "Metal3", sel_p.stripes[1], y_vin)
+
+    # vsel, from the site select to the force select
+    y_vsel = y_mid_n + 7.0
+    for x in (site_p.stripes[1], sel_p.stripes[0]):
+        c.via("Metal2", "Metal3", x, y_vsel)
+    c.hwire("Metal2", y_vsel, site_p.stripes[1], sel_p.stripes[0])
 
     # vin, from the select cells to the XM2 gates
     c.vwire("Metal1", b_bar.x, b_bar.y, y_vin)
     c.via("Metal1", "Metal2", b_bar.x, y_vin)
     c.hwire("Metal2", y_vin, b_bar.x, sel_p.stripes[1])
 
-    # select gates: force_hv on the outer tracks, force_hv_n on the inner ones
+    # select gates: force_hv and site_hv outer, force_hv_n and site_hv_n inner
+    # The site columns are on Metal4 to cross vin, which runs on Metal2 past them.
     x_hv_n, x_hv = 52.2, 53.0
-    n_bars = [c.gate_bar(sel_n, [i], "top") for i in (0, 1)]
-    p_bars = [c.gate_bar(sel_p, [i], "bottom") for i in (0, 1)]
-    c.via("Metal1", "Metal2", n_bars[1].x, n_bars[1].y)
-    c.hwire("Metal2", n_bars[1].y, n_bars[1].x, x_hv)
-    c.via("Metal1", "Metal2", p_bars[0].x, p_bars[0].y)
-    c.hwire("Metal2", p_bars[0].y, p_bars[0].x, x_hv)
-    c.vwire("Metal2", x_hv, n_bars[1].y, p_bars[0].y)
-    y_low, y_high = n_bars[0].y + 0.6, p_bars[1].y - 0.6
-    c.vwire("Metal1", n_bars[0].x, n_bars[0].y, y_low)
-    c.via("Metal1", "Metal2", n_bars[0].x, y_low)
-    c.hwire("Metal2", y_low, n_bars[0].x, x_hv_n)
-    c.vwire("Metal1", p_bars[1].x, p_bars[1].y, y_high)
-    c.via("Metal1", "Metal2", p_bars[1].x, y_high)
-    c.hwire("Metal2", y_high, p_bars[1].x, x_hv_n)
-    c.vwire("Metal2", x_hv_n, y_low, y_high)
-    c.label("Metal2", "force_hv", x_hv, (y_low + y_high) / 2)
-    c.label("Metal2", "force_hv_n", x_hv_n, (y_low + y_high) / 2)
+    y_label = select_gates(c, sel_n, sel_p, x_hv_n, x_hv, "Metal2")
+    c.label("Metal2", "force_hv", x_hv, y_label)
+    c.label("Metal2", "force_hv_n", x_hv_n, y_label)
+    x_site_hv_n, x_site_hv = 47.3, 48.1
+    y_label = select_gates(c, site_n, site_p, x_site_hv_n, x_site_hv, "Metal4")
+    c.label("Metal4", "site_hv", x_site_hv, y_label)
+    c.label("Metal4", "site_hv_n", x_site_hv_n, y_label)
 
     # BAND 4: MIRROR ROW
     # Dummy, 28 fingers in two-finger units, dummy. Odd stripes and both ends are avdd.
