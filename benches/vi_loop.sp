@@ -8,10 +8,12 @@ Vptat vptat 0 {vin_dc}
 Vforce force 0 0
 Vfhv force_hv 0 0
 Vfhvn force_hv_n avdd 0
+* local input selected, the site input held low behind its off gates
+Vptat_site vptat_site 0 0
 * bandgap bias sink
 Ibias ibias_op 0 10u
 
-X1 avdd 0 vptat force force_hv force_hv_n ibias_op opout fgate ich idis icmp_h icmp_l snaptherm_vi
+X1 avdd 0 vptat vptat_site force force_hv force_hv_n 0 avdd ibias_op opout fgate ich idis icmp_h icmp_l snaptherm_vi
 
 * LOOP BREAK
 * DC closed through the inductor, AC injected through the capacitor

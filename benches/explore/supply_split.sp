@@ -13,7 +13,8 @@ Vdvdd dvdd 0 {dvdd}
 * BLOCKS
 .include circuits/snaptherm_bandgap.spice
 Xbandgap avdd_bg 0 vptat vh vl ibias_op ibias_cmp_bg snaptherm_bandgap
-Xvi avdd_vi 0 vptat force_pin force_hv force_hv_n ibias_op fgate fgate ich_vi idis_vi icmp_h icmp_l snaptherm_vi
+Xvi avdd_vi 0 vptat vptat_site force_pin force_hv force_hv_n 0 avdd_vi ibias_op fgate fgate ich_vi idis_vi icmp_h icmp_l
++ snaptherm_vi
 Xlevel_up test_force_pin force_hv force_hv_n avdd_vi dvdd 0 snaptherm_level_up
 Xreg avdd_vi 0 vh ibias_op vreg vreg snaptherm_reg
 Xosc vreg 0 vh vl ich idis icmp_h icmp_l ibias_cmp osc_hv snaptherm_osc
@@ -37,6 +38,10 @@ Cwire_icmp_l icmp_l 0 20f
 Cwire_osc_hv osc_hv 0 20f
 Cwire_osc osc 0 30f
 Cwire_vreg vreg 0 40f
+
+* SITE INPUT
+* The local input is selected and the site input is held low behind its off gates.
+Vptat_site vptat_site 0 0
 
 * FORCE PIN AND TEST INPUT
 Vforce force_source 0 0

@@ -14,9 +14,13 @@ bandgap, V-to-I converter and regulator at one temperature, for the model
 .include circuits/snaptherm_bandgap.spice
 .subckt model_chain avdd dvdd vss force test_force
 Xbandgap avdd vss vptat vh vl ibias_op ibias_cmp snaptherm_bandgap
-Xvi avdd vss vptat force force_hv force_hv_n ibias_op follower_gate follower_gate ich idis icmp_h icmp_l snaptherm_vi
+Xvi avdd vss vptat vptat_site force force_hv force_hv_n vss avdd ibias_op follower_gate follower_gate ich idis icmp_h icmp_l
++ snaptherm_vi
 Xlevel_up test_force force_hv force_hv_n avdd dvdd vss snaptherm_level_up
 Xreg avdd vss vh ibias_op vreg vreg snaptherm_reg
+
+* The local input is selected and the site input is held low behind its off gates.
+Vptat_site vptat_site vss 0
 
 * core loads
 * Each output sits at its voltage in the running core; the source reads its current.
