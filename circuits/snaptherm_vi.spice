@@ -15,9 +15,9 @@ XMSR2 vsel site_hv_n vptat_site avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.
 XMSV1 vin force_hv_n vsel vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * gate swings to avdd, rated length, twice the NMOS width for the low PMOS drive
 XMSV2 vin force_hv vsel avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* same as the vptat gate
+* same as the vsel gate
 XMSF1 vin force_hv force vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* same as the vptat gate
+* same as the vsel gate
 XMSF2 vin force_hv_n force avdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * BIAS
