@@ -13,10 +13,3 @@
 .nodeset v(xsensor.xvi.vin)={start_vin} v(xsensor.xvi.vfb)={start_vin} v(xsensor.xvi.tail)={supply-1.423+0.23*start_force} v(xsensor.follower_gate)={1.744+0.189*start_force} v(xsensor.xvi.opout_c)={1.744+0.189*start_force} v(xsensor.xvi.nbias)=0.9104 v(xsensor.xvi.vcasc)={supply-1.288-0.026*start_force} v(xsensor.xvi.n1)=0.9132 v(xsensor.xvi.out1)=0.9093 v(xsensor.xvi.fdrain)={supply-0.924}
 .nodeset v(xsensor.xvi.cs1)={supply-0.366-0.028*start_force} v(xsensor.xvi.cs2)={supply-0.366-0.028*start_force} v(xsensor.xvi.cs3)={supply-0.365-0.028*start_force} v(xsensor.xvi.cs4)={supply-0.365-0.028*start_force} v(xsensor.ich)=0.891 v(xsensor.idis)=0.814 v(xsensor.icmp_h)={1.753+0.166*start_force} v(xsensor.icmp_l)={1.538+0.054*start_force} v(xsensor.force_hv_n)={supply*(1-start_force)} v(xsensor.force_hv)={supply*start_force}
 .nodeset v(xsensor.xreg.vref)=1.044 v(xsensor.xreg.nbias)=0.8023 v(xsensor.xreg.tail)=0.269 v(xsensor.xreg.d1)={supply-1.180} v(xsensor.xreg.fb)=1.044 v(xsensor.xreg.gate)={supply-0.809} v(xsensor.vreg)=2.722
-* The site's core starts from the local core's guesses, and the site select
-* from the local input.
-.nodeset v(xsensor.xsite.c1)=0.986 v(xsensor.xsite.b1)=0.7776 v(xsensor.xsite.c2)=1.312 v(xsensor.xsite.vb)=1.54 v(xsensor.xsite.c3)=0.9926
-.nodeset v(xsensor.xsite.b3)=0.8237 v(xsensor.xsite.e3)=0.09252 v(xsensor.xsite.c4)=1.312 v(xsensor.site_vcas)=2.393 v(xsensor.site_pb)={supply-1.283}
-.nodeset v(xsensor.site_pa)={supply-0.945} v(xsensor.xsite.s3)={supply-0.301} v(xsensor.xsite.s1)={supply-0.302} v(xsensor.xsite.sn)={supply-0.303} v(xsensor.xsite.sb)={supply-0.301}
-.nodeset v(xsensor.xsite.sp)={supply-0.303} v(xsensor.site_vgn)=0.8241 v(xsensor.xsite.nc)=1.028 v(xsensor.xsite.nq)=0.7621 v(xsensor.site_vptat)=0.8384
-.nodeset v(xsensor.vptat_site)=0.8384 v(xsensor.xsite.st)=0.0005347 v(xsensor.xvi.vsel)=0.8384

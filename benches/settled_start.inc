@@ -14,4 +14,5 @@
 * The including deck sets supply (the avdd of the run), start_force (1 in
 * force mode) and start_vin (the V-to-I input, vptat or the force voltage).
 .include benches/settled_blocks.inc
+.include benches/settled_site.inc
 .include benches/settled_core.inc

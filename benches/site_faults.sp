@@ -30,14 +30,14 @@ Csite_sel site_sel_pin 0 20f
 Rshort xsensor.vptat_site 0 1e12
 Rsite_down xsensor.site_avdd 0 1e12
 
-.save v(osc)
+.save v(osc) v(xsensor.xvi.vfb)
 .control
 * Where Newton's method fails (ss at -40 C), a 6 us run from a 1 us supply ramp
 * finds the operating point instead.
 optran 1 1 1 0.5n 6u 1u
 
 * in-range ceiling, force mode at 1.55 V
-tran 0.5n 0.6u
+tran 0.5n 0.7u
 meas tran period_ceiling trig v(osc) val=0.6 td=0.25u rise=1 targ v(osc) val=0.6 td=0.25u rise=9
 set period_ceiling = "$&period_ceiling"
 
@@ -46,33 +46,31 @@ set period_ceiling = "$&period_ceiling"
 alterparam force_on=0
 reset
 alter @r.xsensor.rline_vptat[resistance]=1e12
-tran 0.5n 0.6u
+tran 0.5n 0.7u
 meas tran period_open trig v(osc) val=0.6 td=0.25u rise=1 targ v(osc) val=0.6 td=0.25u rise=9
 set period_open = "$&period_open"
 
 * grounded line
-* A swing under the 0.6 V threshold of osc means that no edge reached the counter.
+* The frequency follows the voltage across the converter's R, vfb: 19 MHz at
+* 1 V, and the counter reads 0 below 3.64 MHz.
 reset
 alter @rshort[resistance]=1
 tran 0.5n 0.8u
-meas tran grounded_high max v(osc) from=0.3u to=0.8u
-meas tran grounded_low min v(osc) from=0.3u to=0.8u
-let swing = grounded_high - grounded_low
-set grounded_swing = "$&swing"
+meas tran grounded_vfb max v(xsensor.xvi.vfb) from=0.3u to=0.8u
+set grounded_vfb = "$&grounded_vfb"
 
 * site without supply, its avdd line broken
 reset
 alter @r.xsensor.rline_avdd[resistance]=1e12
 alter @rsite_down[resistance]=1k
 tran 0.5n 0.8u
-meas tran unpowered_high max v(osc) from=0.3u to=0.8u
-meas tran unpowered_low min v(osc) from=0.3u to=0.8u
+meas tran unpowered_vfb max v(xsensor.xvi.vfb) from=0.3u to=0.8u
 
 let ceiling_mhz = 8 / $period_ceiling / 1e6
 let open_mhz = 8 / $period_open / 1e6
 let open_margin_pct = 100 * ($period_ceiling / $period_open - 1)
-let grounded_swing_v = $grounded_swing
-let unpowered_swing_v = unpowered_high - unpowered_low
-print ceiling_mhz open_mhz open_margin_pct grounded_swing_v unpowered_swing_v
+let grounded_vfb_mv = 1000 * $grounded_vfb
+let unpowered_vfb_mv = 1000 * unpowered_vfb
+print ceiling_mhz open_mhz open_margin_pct grounded_vfb_mv unpowered_vfb_mv
 .endc
 .end

@@ -17,7 +17,10 @@ UNCHANGED = ("cap_cmim",)
 
 
 def offset_copy(netlist, cell, name, offset_c):
-    """The subcircuit cell of netlist, renamed to name, with every device offset_c warmer."""
+    """The subcircuit cell of netlist, renamed to name, with every device offset_c warmer.
+
+    Plain R and C elements are copied as they are, since they carry no
+    temperature coefficient."""
     match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise MeasureError(f"the netlist has no subcircuit {cell}")
@@ -36,7 +39,7 @@ def offset_copy(netlist, cell, name, offset_c):
             if model in OFFSET_PARAMETER:
                 line = f"{line.rstrip()} {OFFSET_PARAMETER[model]}={offset_c:g}"
                 offsets += 1
-        elif keyword and keyword[0] in "rqmd":
+        elif keyword and keyword[0] in "qmd":
             raise MeasureError(f"a device that takes no offset here: {line}")
         lines.append(line)
     if offsets == 0:

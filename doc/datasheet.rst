@@ -144,8 +144,8 @@ Normal operation
 ----------------
 
 After rst_n is released the counter runs conversions back to back. A cycle
-is 2016 clk_ref cycles (100.8 us at 20 MHz). The gate is high for 2000
-cycles and low for 16. The gate crosses two flip-flops into the oscillator
+is 2032 clk_ref cycles (101.6 us at 20 MHz). The gate is high for 2000
+cycles and low for 32. The gate crosses two flip-flops into the oscillator
 domain, where a 12-bit counter clears on its rising edge, counts rising
 edges of osc while it is high and saturates at 4095. The synchronised gate
 returns through two flip-flops as an acknowledge. A conversion is valid only

@@ -691,9 +691,10 @@ Cost of the drawn cells in the whole sensor
   (0.04 %). The cells' own configurations still judge Magic's netlists as
   they are.
 - Magic's netlist of an npn13G2 has no selft parameter, so the extracted
-  units run with the kit's self-heating on, where the schematic turns it off.
-  At 0.3 to 2.5 uA a unit the heating is far below a millikelvin, so this was
-  left as it is.
+  units ran with the kit's self-heating on, where the schematic turns it off.
+  At 0.3 to 2.5 uA a unit the heating is far below a millikelvin, but it cost
+  8.5 % of a whole-sensor deck's time. The shortening now writes selft=0 on
+  every npn13G2 line that has none (Second sensing site, below).
 
 Benches after the split
 -----------------------
@@ -714,3 +715,54 @@ Benches after the split
   hand: d_cosim could not open the counter's program, and ngspice did not
   exit. ``make test`` and ``make signoff`` build the counter first, so CI is
   not exposed, but a hand-started run of the sweep needs ``make rtl``.
+
+Second sensing site
+-------------------
+
+- The counter first turned site_sel on the clk_ref edge that ends the local
+  window. In ``counter_tb`` with the oscillator stopping 60 ns after site_sel
+  rose, every local count at 12 MHz read 0 (at 19.3 and 35 MHz two osc edges
+  still fitted in the 60 ns). Cause: the oscillator stopped before its own
+  domain saw the gate fall, so ack never fell. Fix: site_sel turns on the
+  edge where the synchronised ack falls, or at WINDOW + ACK_LIMIT, and the
+  reference model checks the edge of every turn, so the fault shows at every
+  frequency.
+- ``tests/faults/miller_cap_slip.patch`` stopped applying exactly once the
+  site select moved the converter's schematic down by 10 lines. Fix: the
+  patch was written anew against the cell with the select.
+- The first ``vi_loop`` runs of the converter with the site select stopped
+  with "Too few parameters for subcircuit type snaptherm_vi", and the fault
+  check then reported that the row failed without the fault too. Cause: the
+  block benches still had the old instance. Fix: every instance takes the new
+  ports, with the site select tied to the local input in block benches.
+- With GAP at 32 cycles the conversion deck's done pulse moved to 8.79 us,
+  past the end of its 7.26 us run. Fix: the discarded conversion's 200 MHz
+  reference also covers most of its gap, and a 200 MHz tail after the counted
+  conversion's ack window ends its gap, so done comes at 7.255 us and the run
+  ends at 7.27 us.
+- ``site_faults`` stopped with "no such device or model name r.rshort".
+  Cause: ngspice names a deck's own resistor ``rshort`` and a subcircuit's
+  ``r.xsensor.rline_vptat``; alter takes ``@rshort[resistance]``. Fix: the
+  deck uses the plain name.
+- The site without supply was first a broken avdd line alone. The site's
+  supply node then floated, Newton's method, gmin and source stepping all
+  failed, and the transient fallback made ``site_faults`` take 8.4 minutes at
+  tt. Fix: the bench also pulls the site's avdd down through 1 kOhm at the
+  site, a dead supply, and the run takes under 4 minutes.
+- The grounded line's figure was first the swing of osc over 0.5 us. It read
+  1.24 V at tt: the ramp still charged from about 1 uA that the converter
+  passes with its input at 0 V, and osc turned once in the window. Fix: the
+  figure is the voltage across the converter's R (vfb), 12 to 46 mV over the
+  corners, which puts the oscillator near 1 MHz, where the counter reads 0.
+- ``site_faults`` at ss_cold first found no eighth period of the in-range
+  ceiling within 0.6 us. Fix: the open-line and ceiling runs last 0.7 us.
+- The site's warm run first stopped at the plain 1 POhm resistors that Magic
+  writes on floating nets of the PTAT cell. Fix: plain R and C elements are
+  copied unchanged into the warm copy, since they carry no temperature
+  coefficient. Devices of other letters still stop it.
+- A second drawn PTAT cell in every whole-sensor deck made ``sense`` (three
+  transients now, the site's included) take 273 CPU-s at tt on a loaded
+  machine. KLU took the same deck to 206 CPU-s and moved the frequencies by
+  2 ppm, so the main configuration uses it. KLU has no .noise, so the model's
+  two noise decks set the sparse solver again.
+

@@ -405,8 +405,9 @@ A reviewer who had no part in the plan got the specification and the whole
 plan of release 2 (the drawn signal path and the second sensing site) and
 worked concrete cases through it by hand and in Python, without simulation.
 Each finding was checked against the plan's own figures before the plan was
-changed. RP2 and RP3 are covered with the second site and RP1 with the site's
-model; until then their parts stand in ``signoff/pending``.
+changed. RP2 and RP3 are covered with the second site's circuit and logic.
+RP1 is covered with the site's model, and until then its parts stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -440,9 +441,12 @@ model; until then their parts stand in ``signoff/pending``.
      - serious
      - The counter changes site_sel only after the local ack has fallen, or
        at WINDOW + ACK_LIMIT, and GAP grows to 32 cycles.
-     - not built: ``counter_tb`` with the oscillator stopping whenever the
-       site is selected, and one whole-sensor alternate-mode run with the
-       site line grounded
+     - ``counter_tb`` section ``site_stops`` (the oscillator stops 60 ns
+       after site_sel rises, at 12, 19.3 and 35 MHz, and every local count
+       must match the model), and the whole-sensor bench ``site_alternate``
+       at tt with the site line grounded (rows
+       ``alternate_dead_site_count``, ``alternate_local_after_dead_site``
+       and ``alternate_local_frequency_shift``)
    * - RP3
      - An open site line holds its last voltage on the 2 pF at the macro
        for minutes, so the site repeats a valid-looking reading, and in
@@ -450,7 +454,9 @@ model; until then their parts stand in ``signoff/pending``.
      - serious
      - A bleed of a few nA, copied from the PTAT bias, pulls vptat_site
        towards avdd, so an open line reads outside every in-range count.
-     - not built: the open-line case of the site's bench
+     - ``site_faults`` at every corner (row ``site_open_line``: the open
+       line's frequency against force mode at 1.55 V), with RS3 on the
+       time the bleed takes
    * - RP4
      - Two PTAT cores of 72 npn13G2 units add about 1,300 nodes to every
        whole-sensor deck; one such core made ``sense`` 22 % slower at tt
@@ -460,3 +466,140 @@ model; until then their parts stand in ``signoff/pending``.
      - The site is folded into short decks, CI aims at 30 minutes of wall
        time on 8 cores, and its CPU time stays under 200 CPU-minutes.
      - CI's wall and CPU time in the README, with the run that gave them
+
+Review of the drawn signal path
+-------------------------------
+
+The drawn signal path (cf65b1a) was run from a clean clone, SIGNOFF PASS for
+all five configurations in 1334 s of ``make test`` and 167.8 CPU-minutes, and
+read as a designer reads it. Sensing runs outside CI at six temperatures and
+at sf and fs agreed with the model within 0.03 % in frequency and 0.04 C in
+the error after trim, and force points off the bench's grid lay within
+0.07 % of span of ``force_lin``'s line. RF1 to RF4 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RF1
+     - Every figure of the main configuration simulates the shortened
+       netlists of ``scripts/reduce_extracted.py``, and their 0.04 %
+       agreement with Magic's netlists on ``sense`` was measured once.
+     - minor
+     - ``make netlist_check`` runs ``sense`` at tt 27 C and ff_hot 125 C on
+       both netlists and prints both frequencies and their difference. It
+       is rerun whenever the shortening or a drawn cell changes.
+     - ``make netlist_check``, outside CI, recorded in the design notes
+       (Second sensing site)
+   * - RF2
+     - Magic's npn13G2 lines carry no selft=0, so the extracted units ran
+       with self-heating on. Adding it made ``sense`` at tt 8.5 % cheaper
+       and moved it by +0.02 %.
+     - minor
+     - The shortening writes selft=0 on every npn13G2 line that has no
+       selft of its own, as the schematic does.
+     - pytest (``tests/test_reduce_extracted.py``) and ``make
+       netlist_check``
+   * - RF3
+     - ``layout/plot_osc.py`` drew the picture of every drawn cell.
+     - minor
+     - Renamed ``layout/plot_layout.py``.
+     - ``make layout_png``
+   * - RF4
+     - ``make sim`` in a fresh clone stopped with "there is no file
+       build/extracted/snaptherm_vi_reduced.spice": it built the counter but
+       not the shortened netlists. ``make pull_sweep``, ``make
+       supply_split`` and ``make crossings`` shared the cause, and CI missed
+       it because ``make test`` built them first.
+     - serious for a user
+     - The shortened netlists are file targets of the layouts, schematics
+       and the shortening, and every target that simulates depends on them.
+       ``.ci/run`` runs ``make sim`` on its clean clone beside ``make test``.
+     - ``.ci/run``
+
+Review of the second site's circuit and logic
+---------------------------------------------
+
+Before the second site was built, a reviewer who had no part in it got the
+specification and a one-page plan of the change (the site cell and its four
+lines, the 2 pF and the bleed at the macro, the second select pair and level
+shifter, the counter's site and alternate modes, the faults and the planned
+runs). The reviewer worked cases by hand, in Python and in small ngspice decks
+of the kit's devices, without the project's circuits. RS1 to RS6 are the
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RS1
+     - An alternate-mode conversion pair with the full 2000-cycle window
+       needs about 325 us of simulated time, 20 to 26 CPU-minutes, and the
+       grounded-line repeat adds most of that again, more than the CPU
+       budget has left.
+     - serious for the plan
+     - The whole-sensor bench uses the counter built with WINDOW = 100, as
+       every transistor conversion does, and runs the discarded first
+       conversion and the end of the last gap on a 200 MHz reference. The
+       full-window sequences run in the Icarus bench.
+     - ``site_alternate`` (two runs of 13.9 us) and ``counter_tb``
+   * - RS2
+     - A change of the site pin at phase 1500 restarts the cycle with the
+       window opening on the same edge as the step of vin, with no settling
+       and no gate fall seen by the oscillator domain.
+     - minor
+     - None needed: the restarted conversion is discarded (count = 0) as a
+       test_force change is, and the next one opens a whole cycle after the
+       step. The host must expect one zero after it changes site, alternate
+       or test_force, and the README says so.
+     - ``counter_tb`` section ``site_pin`` (changes at 41 us into the
+       window, 8 cycles into the gap, 2.5 cycles before the end of the
+       cycle and 0.25 us into the window)
+   * - RS3
+     - The bleed (5.4 to 8.3 nA) charges the 2.25 pF at 2.2 to 3.7 mV/us,
+       so an open line takes up to 290 us to leave the in-range readings
+       from its last voltage, and up to 650 us after power-up.
+     - minor
+     - The plan's 2 pF and few nA are kept, since a larger bleed adds its
+       offset to every site reading. The README states that an open line
+       leaves the in-range readings within about 0.7 ms. ``site_faults`` shows the settled state from
+       the operating point with the line open.
+     - ``site_faults`` (row ``site_open_line``); the latency is an estimate
+       from the bleed current and is not simulated
+   * - RS4
+     - With vptat_site at avdd the V-to-I converter's current is about
+       1.7 V / 20 kOhm at ss and 3.0 V, about 2710 counts, below the
+       3240 counts that an ff part reads at 125 C with mismatch. A single
+       raw-count threshold cannot flag an open line on every part.
+     - minor
+     - The open line is judged against the in-range ceiling of the same
+       part: force mode at 1.55 V at the same corner. The host flags a
+       reading above its trimmed range, which an open line exceeds by 13
+       % (ss_cold) to 31 % (tt) in frequency.
+     - ``site_faults`` (row ``site_open_line``, at least 5 %)
+   * - RS5
+     - Two integer counts of the same frequency can differ by one count on
+       phase alone, so "within 1 count" of the steady count can pass a
+       deficit of nearly two counts or fail a deficit of 0.6.
+     - minor
+     - ``site_alternate`` also compares the mean frequency over the local
+       window of the two runs, free of quantisation.
+     - row ``alternate_local_frequency_shift`` (within 0.1 %, a deficit of
+       0.1 count)
+   * - RS6
+     - With the macro at 125 C and the site 40 C hotter, the site runs at
+       165 C, outside the specification's range.
+     - minor
+     - The site's range is -40 to 125 C at the site itself, and the warm
+       run puts the macro at 85 C and the site at 125 C.
+     - ``site_gradient`` (row ``site_hot_frequency``)

@@ -12,10 +12,10 @@ CASES = ROOT / "tests/cases/site_gradient"
 
 
 def devices(text):
-    return {line.split()[0]: line for line in text.splitlines() if line[:1] in "XC"}
+    return {line.split()[0]: line for line in text.splitlines() if line[:1] in "XCR"}
 
 
-def test_every_device_but_the_capacitors_runs_warmer():
+def test_every_device_but_plain_elements_runs_warmer():
     text = site_gradient.offset_copy((CASES / "cell.spice").read_text(), "snaptherm_ptat", "hot", 40)
     lines = devices(text)
     assert text.startswith(".subckt hot avdd vss vptat\n")
@@ -24,6 +24,7 @@ def test_every_device_but_the_capacitors_runs_warmer():
     assert lines["X3"].endswith("b=0 trise=40")
     assert lines["X4"].endswith("l=10u")
     assert lines["C5"].endswith("1f")
+    assert lines["R6"].endswith("1e15")
     assert "other" not in text and text.rstrip().endswith(".ends")
 
 
@@ -39,4 +40,4 @@ def test_missing_cell_fails():
 
 def test_device_without_offset_fails():
     with pytest.raises(MeasureError, match="takes no offset"):
-        site_gradient.offset_copy((CASES / "resistor.spice").read_text(), "snaptherm_ptat", "hot", 40)
+        site_gradient.offset_copy((CASES / "diode.spice").read_text(), "snaptherm_ptat", "hot", 40)

@@ -38,7 +38,7 @@ Vdisturbance vss_analog vss_analog_line sin(0 {disturbance} 20meg 10.5n)
 * avdd and force are referred to the board's ground, so the V-to-I input sees
 * any movement of the analog return in full.
 .include circuits/snaptherm.spice
-Xsensor avdd dvdd vss_analog force_pin test_force_pin osc snaptherm
+Xsensor avdd dvdd vss_analog force_pin test_force_pin site_sel osc snaptherm
 
 Vforce force_source 0 pwl(0 {force_base+(0-(steps-1)/2)*force_step}
 + {lead_time+1*step_time} {force_base+(0-(steps-1)/2)*force_step} {lead_time+1*step_time+10n} {force_base+(1-(steps-1)/2)*force_step}
@@ -63,6 +63,8 @@ Vrst rst_source 0 pwl(0 0 77n 0 78n {dvdd})
 Rrst rst_source rst_n_pin 50
 Crst rst_n_pin 0 20f
 Vtest_clkout test_clkout_pin 0 0
+Vsite site_pin 0 0
+Valternate alternate_pin 0 0
 
 * COUNTER
 .include benches/cosim/counter.inc

@@ -1,5 +1,8 @@
 bandgap, V-to-I converter and regulator at one temperature, for the model
 
+* .noise needs the sparse solver, not the KLU that the configuration sets.
+.option sparse
+
 * The model bench prepends the kit header, the netlist, a .param line with
 * run_temp, supply_slopes, force_points and core_point, and a
 * starting guess: the operating point of the neighbouring run, or the

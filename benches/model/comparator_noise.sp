@@ -1,5 +1,8 @@
 comparator input noise at its threshold, for the model
 
+* .noise needs the sparse solver, not the KLU that the configuration sets.
+.option sparse
+
 * The model bench prepends the kit header and the netlist.
 * inp sits 20 mV above inn, so the later stages rest at a defined rail while
 * the first stage, whose noise the ramp meets, stays linear (gain near 4).

@@ -11,6 +11,7 @@ oscillator core at one temperature, fed by the sensor's own blocks, for the mode
 Vavdd avdd 0 {supply}
 Vdvdd dvdd 0 {dvdd}
 .include benches/settled_core.inc
+.include benches/settled_site.inc
 
 * SENSOR
 .include circuits/snaptherm.spice

@@ -8,4 +8,5 @@ X2 vptat g avdd avdd sg13_hv_pmos w=2e-06 l=1u ng=1
 X3 vptat vss vss rppd l=21.05u w=1u b=0
 X4 vptat vss cap_cmim w=10u l=10u
 C5 vptat vss 1f
+R6 vptat vss 1e15
 .ends

@@ -1,5 +1,5 @@
-* a cell with a bare resistor
+* a cell with a diode
 .subckt snaptherm_ptat avdd vss vptat
 X1 c1 b1 vss vss npn13g2 nx=1
-R2 vptat vss 10k
+D2 vss vptat dantenna
 .ends

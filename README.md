@@ -7,20 +7,23 @@ charges and discharges a MIM capacitor between the thresholds, so the
 oscillator frequency rises with absolute temperature. A counter counts the
 oscillator over 100 us of a 20 MHz reference. In force mode the converter
 takes its input from the force pin instead, so a tester sees the oscillator's
-own gain and drift.
+own gain and drift. A second copy of the PTAT core (the site) sits beside the
+power device, up to 1 mm away, and the counter reads it, the local core, or
+both in turn.
 
 ```
- avdd ─┬─> [PTAT core + refs] ──vptat────┐
-       │         │ vh vl  ibias         [TG]──> [V-to-I: Miller op-amp,    ich, idis,
-       │         │                 force─[TG]    hv follower, rppd R,      icmp_h, icmp_l
-       │         │                        ▲      cascoded mirrors] ─────────┐
-       │         │                 force_hv, force_hv_n                     │
-       │         v                        │                                 v
-       │   [oscillator core: steering switches, cap_cmim + Rs, 2 comparators, SR latch] ─osc_hv─>
-       │                                  │                               [level down]
- dvdd ─┴──── test_force ─> [level up] ────┘                                     │ osc
-             clk_ref, rst_n, test_clkout ─────> [conversion counter, RTL] <──────┘
-                                                  │ count[11:0], done, clk_test
+            [site: PTAT core] ── four 1 mm lines: site_avdd, site_vss, site_rp_return, site_vptat ──┐
+                                                                                   [2 pF, bleed] ─┤ vptat_site
+ avdd ─┬─> [PTAT core + refs] ──vptat──> [site select] <──────────────────────────────────────────┘
+       │         │ vh vl  ibias               │ vsel
+       │         │                   force ─> [force select] ─vin─> [V-to-I: Miller op-amp,   ich, idis,
+       │         │                              ▲      ▲            hv follower, rppd R,     icmp_h, icmp_l
+       │         │                   site_hv(_n)    force_hv(_n)    cascoded mirrors] ───────────┐
+       │         v                              │      │                                         v
+       │   [oscillator core: steering switches, cap_cmim + Rs, 2 comparators, SR latch] ─osc_hv─> [level down]
+ dvdd ─┴── site_sel, test_force ─> [2 x level up]                                                │ osc
+           clk_ref, rst_n, test_clkout, site, alternate ─> [conversion counter, RTL] <───────────┘
+                                                  │ count[11:0], done, clk_test, site_sel, count_site
 ```
 
 ## Results
@@ -238,10 +241,47 @@ message.
 | rst_n | input | 1.2 V | asynchronous reset, active low |
 | test_force | input | 1.2 V | 1 = V-to-I input from the force pin |
 | test_clkout | input | 1.2 V | 1 = oscillator divided by four on clk_test |
+| site | input | 1.2 V | 0 = local core, 1 = site core, while alternate = 0 |
+| alternate | input | 1.2 V | 1 = the sites alternate every conversion, local first |
 | force | analog input | 0.7 to 1.4 V | force voltage, disconnected when test_force = 0 |
 | count[11:0] | output | 1.2 V | last conversion, 0 when it was not valid |
 | done | output | 1.2 V | one clk_ref cycle high at the end of every conversion |
 | clk_test | output | 1.2 V | oscillator / 4 while test_clkout = 1, else low |
+| count_site | output | 1.2 V | site of the count published with done, 1 = site |
+| site_avdd | analog output | avdd | supply line to the site, joined to avdd at the macro |
+| site_vss | analog output | 0 V | ground line of the site, joined to vss at the macro |
+| site_rp_return | analog output | 0 V | return of the site's R_P, joined to vss at the macro, carries 10 uA |
+| site_vptat | analog input | 0.7 to 1.6 V | the site's vptat, shielded by ground on both sides |
+
+The site is a second instance of `snaptherm_ptat`, placed beside the power
+device and joined to the macro by the four site lines of up to 1 mm. The top
+level models each line as a pi section of 1 mm of Metal3 at its high-end
+sheet resistance (103 mOhm/sq): 26 Ohm and 100 fF for avdd and vss (4 um
+wide), 52 Ohm and 50 fF for rp_return (2 um), and 103 Ohm and 250 fF for
+vptat (1 um, between two grounded shields 0.5 um away). A longer, narrower or
+unshielded line must not exceed these figures. At the macro vptat_site carries
+a 2 pF cap_cmim and a bleed of about 8 nA towards avdd, so an open line reads
+above every in-range count instead of holding its last voltage. The bleed
+takes up to about 0.7 ms to get there (an estimate from its current and the
+2 pF, not simulated), so a host must allow several conversions after a fault
+before it trusts the flag.
+
+| Mode | test_force | alternate | site | V-to-I input | count_site |
+|---|---|---|---|---|---|
+| local | 0 | 0 | 0 | vptat | 0 |
+| site | 0 | 0 | 1 | vptat_site | 1 |
+| alternate | 0 | 1 | x | vptat, then vptat_site, every conversion, local first | follows |
+| force | 1 | x | x | force pin | site_sel of the conversion |
+
+A change of test_force, of alternate, or of site while alternate = 0 restarts
+the cycle and discards that conversion (count = 0). In alternate mode
+site_sel changes only after the conversion's ack has fallen, or at phase
+WINDOW + ACK_LIMIT if it never does, so a dead site cannot void the local
+count, and the 32-cycle gap leaves at least 1 us to settle before the next
+window. Every restart in alternate mode begins again at the local core. A
+cycle is 2032 clk_ref cycles (101.6 us). A grounded line, a site
+without supply or a site core in its zero-current state stops the oscillator
+while the site is selected, and that conversion reads 0.
 
 ## Blocks
 
@@ -250,13 +290,14 @@ message.
 | snaptherm_ptat | circuits/snaptherm_ptat.spice | stacked delta-VBE core of 4 : 32 npn13G2 units, its mirror, cascode bias, start-up, vptat branch (R_P returns on rp_return) |
 | snaptherm_refs | circuits/snaptherm_refs.spice | vh and vl branches and the bias sinks, mirrored from the PTAT core |
 | snaptherm_bandgap | circuits/snaptherm_bandgap.spice | wrapper of the two above, included by the decks |
-| snaptherm_vi | circuits/snaptherm_vi.spice | force select, Miller op-amp, follower, 20 kOhm rppd, cascoded mirrors |
+| snaptherm_vi | circuits/snaptherm_vi.spice | site and force select, Miller op-amp, follower, 20 kOhm rppd, cascoded mirrors |
+| snaptherm_site_input | circuits/snaptherm_site_input.spice | 2 pF filter and bleed on vptat_site at the macro |
 | snaptherm_reg | circuits/snaptherm_reg.spice | low-dropout regulator, vreg = 2.72 V from vh, supply of the oscillator core |
 | snaptherm_osc | circuits/snaptherm_osc.spice | steering switches, ramp capacitor with Rs, two comparators, SR latch, runs from vreg |
-| snaptherm_level_up | circuits/snaptherm_level_up.spice | test_force to force_hv, held low while dvdd is absent |
+| snaptherm_level_up | circuits/snaptherm_level_up.spice | test_force to force_hv and site_sel to site_hv (two instances), held low while dvdd is absent |
 | snaptherm_level_down | circuits/snaptherm_level_down.spice | osc_hv to osc at 1.2 V |
-| snaptherm | circuits/snaptherm.spice | top level of the analog blocks, with wire load estimates |
-| snaptherm_counter | rtl/snaptherm_counter.sv | conversion counter, synchronisers, validity check, divide by four |
+| snaptherm | circuits/snaptherm.spice | top level of the analog blocks, with the site and its lines, and wire load estimates |
+| snaptherm_counter | rtl/snaptherm_counter.sv | conversion counter, synchronisers, validity check, site select, divide by four |
 
 The Python package `snaptherm/` is product code shared by the tester and the
 model:
@@ -278,9 +319,9 @@ its extracted netlist.
 | snaptherm_osc | layout/snaptherm_osc.py | common-centroid comparator pairs with dummies, interdigitated loads and mirrors, comparators placed symmetrically about the ramp node | signoff/snaptherm_osc.toml, osc_core | 6647 um2 |
 | snaptherm_ptat | layout/snaptherm_ptat.py | 14 x 8 array of npn13G2 units with a ring of dummies, Q1:Q3 and Q2:Q4 each common-centroid; R1 and R_P as 20 interleaved segments with end dummies; the PMOS mirror units in one interdigitated row with dummies | signoff/snaptherm_ptat.toml, ptat_startup | 12714 um2 |
 | snaptherm_refs | layout/snaptherm_refs.py | vh and vl mirror units interdigitated with dummies; Rs, Rb, Ra and R_H as one interleaved block of segments whose counts and lengths are constants of the script; NMOS sinks interdigitated | signoff/snaptherm_refs.toml, refs_vh | 9617 um2 |
-| snaptherm_vi | layout/snaptherm_vi.py | input pair common-centroid with dummies, load mirror interdigitated, ich, idis and icmp units common-centroid about the follower's diode, R in six segments; room for a second input select | signoff/snaptherm_vi.toml, vi_phase_margin_drawn | 4485 um2 |
+| snaptherm_vi | layout/snaptherm_vi.py | input pair common-centroid with dummies, load mirror interdigitated, ich, idis and icmp units common-centroid about the follower's diode, R in six segments; site select pair beside the force select pair | signoff/snaptherm_vi.toml, vi_phase_margin_drawn | 4485 um2 |
 
-`make layout_png` draws the pictures below. The whole-sensor configuration
+`make layout_png` draws the pictures below (`layout/plot_layout.py`). The whole-sensor configuration
 simulates every drawn cell from a shorter netlist that `make netlists` writes
 from its extraction (`scripts/reduce_extracted.py`): the fingers of each device
 merged back into one instance with ng set, dummies left out as LVS leaves them
@@ -311,10 +352,11 @@ machine.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the counter for d_cosim and runs the typical conversion (explore configuration); prints its count |
+| `make sim` | builds the counter for d_cosim and the drawn cells' shortened netlists, and runs the typical conversion (explore configuration); prints its count |
 | `make layout` | draws the four drawn cells into build/layout/ |
-| `make netlists` | extracts the drawn cells and writes the shorter netlists that the whole sensor simulates |
-| `make test` | draws the cells, runs the Python tests (`python3 -m pytest -q tests`) and every sign-off configuration: the four drawn cells' (`signoff/snaptherm_osc.toml`, `_ptat`, `_refs`, `_vi`) and then `signoff/snaptherm.toml` |
+| `make netlists` | extracts the drawn cells again and writes the shorter netlists that the whole sensor simulates |
+| `make netlist_check` | sensing at tt 27 C and ff_hot 125 C on the shorter netlists and on Magic's own, with their difference, outside CI |
+| `make test` | draws and extracts the cells where their sources changed, runs the Python tests (`python3 -m pytest -q tests`) and every sign-off configuration side by side: the four drawn cells' (`signoff/snaptherm_osc.toml`, `_ptat`, `_refs`, `_vi`) and `signoff/snaptherm.toml` |
 | `make counter_tb` | the counter's self-checking Icarus testbench and reset test (bench `counter_tb`) |
 | `make counter_flow` | the counter through the kit's stock OpenROAD flow (bench `counter_flow`) |
 | `make datasheet RUN="..."` | the datasheet's plots and row table from the last `signoff run` (doc/datasheet.rst) |
