@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -31,6 +32,12 @@ class Runner:
         self.header = header
         self.netlist = netlist
         self.spiceinit = find_spiceinit(run_dir).read_text()
+
+    @classmethod
+    def from_environment(cls):
+        """The runner of a command bench, from the folder, header and netlist that signoff gives it."""
+        return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                   Path(os.environ["SIGNOFF_NETLIST"]).resolve())
 
     def run(self, name, deck, extra_lines=(), temp=27, includes=None):
         """includes maps an .include path of the deck to another file."""

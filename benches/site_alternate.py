@@ -1,5 +1,5 @@
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -11,17 +11,15 @@ LINES = {"normal": 1e12, "grounded": 1.0}
 
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    runner = Runner(run_dir, header, netlist)
+    runner = Runner.from_environment()
 
     # d_cosim cannot restart Icarus within one ngspice session, so each line
-    # state gets a process of its own.
-    figures = {}
-    for line, resistance in LINES.items():
-        _, log = runner.run(line, DECK, [f".param short_r={resistance:g}"])
-        figures[line] = read_figures(log)
+    # state gets a process of its own. The two run side by side, because this
+    # bench is the longest of the configuration.
+    with ThreadPoolExecutor(max_workers=len(LINES)) as pool:
+        runs = {line: pool.submit(runner.run, line, DECK, [f".param short_r={resistance:g}"])
+                for line, resistance in LINES.items()}
+        figures = {line: read_figures(run.result()[1]) for line, run in runs.items()}
 
     for line in LINES:
         for name in ("site_count", "local_count", "site_named", "local_named", "local_mhz"):

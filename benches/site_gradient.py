@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -61,12 +60,9 @@ def hot_site_top(folder, netlist):
 
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    runner = Runner(run_dir, header, netlist)
+    runner = Runner.from_environment()
 
-    top = hot_site_top(run_dir, netlist.read_text())
+    top = hot_site_top(runner.run_dir, runner.netlist.read_text())
     _, log = runner.run("hot_site", DECK, temp=MACRO_TEMP_C, includes={TOP: top})
     figures = read_figures(log)
     local, site = pick(figures, "local_mhz"), pick(figures, "site_mhz")
