@@ -8,8 +8,9 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$"
 FORCE_STEPS_V = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
 SETTLE_TOLERANCE = 0.02
 WINDOW_START_S = 0.3e-6
-STEP_S = 1.15e-6
-MEASURE_S = 0.8e-6
+# force_lin's steps, as its deck writes them
+STEP_DURATIONS_S = (1.15e-6, 1.05e-6, 1.0e-6, 0.95e-6, 0.9e-6, 0.85e-6, 0.8e-6, 0.8e-6)
+WINDOW_END_MARGIN_S = 0.05e-6
 
 
 class MeasureError(RuntimeError):
@@ -124,9 +125,10 @@ def force_lin(run_dir):
         raise MeasureError("force_lin_window.txt holds no waveform")
     times, ramp, upper, lower = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     windows = []
-    for step, volts in enumerate(FORCE_STEPS_V):
-        start = WINDOW_START_S + step * STEP_S
-        inside = (times >= start) & (times < start + MEASURE_S)
+    step_starts = np.concatenate(([0.0], np.cumsum(STEP_DURATIONS_S)[:-1]))
+    for volts, step_start, duration in zip(FORCE_STEPS_V, step_starts, STEP_DURATIONS_S):
+        start = step_start + WINDOW_START_S
+        inside = (times >= start) & (times < step_start + duration - WINDOW_END_MARGIN_S)
         upper_at = crossing_levels(times[inside], ramp[inside], upper[inside], +1)
         lower_at = crossing_levels(times[inside], ramp[inside], lower[inside], -1)
         if upper_at.size < 5 or lower_at.size < 5:

@@ -1,5 +1,9 @@
 core supply regulator: loop gain, line regulation and output level
 
+* KLU, which the configuration sets, refuses this deck's starting guesses
+* (a .nodeset needs a matrix element that KLU cannot create).
+.option sparse
+
 .param iload=250u supply={vdd}
 
 * SUPPLY

@@ -29,26 +29,26 @@ Csite_sel site_sel_pin 0 20f
 * finds the operating point instead.
 optran 1 1 1 0.5n 6u 1u
 
-* ten periods after 0.3 us, force pin low then high
-tran 0.5n 1.1u
-meas tran period_low trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
+* eight periods after 0.3 us, force pin low then high
+tran 0.5n 0.9u
+meas tran period_low trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
 set period_low = "$&period_low"
 alterparam force_level=1.4
 reset
-tran 0.5n 1.1u
-meas tran period_high trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
+tran 0.5n 0.9u
+meas tran period_high trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
 set period_high = "$&period_high"
 
 * the same at the site
 alterparam force_level=0
 alterparam site_on=1
 reset
-tran 0.5n 1.1u
-meas tran period_site trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
-let freq_mhz = 10 / $period_low / 1e6
-let freq_force_high_mhz = 10 / $period_high / 1e6
+tran 0.5n 0.9u
+meas tran period_site trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
+let freq_mhz = 8 / $period_low / 1e6
+let freq_force_high_mhz = 8 / $period_high / 1e6
 let force_pull_pct = 100 * abs($period_low / $period_high - 1)
-let site_freq_mhz = 10 / period_site / 1e6
+let site_freq_mhz = 8 / period_site / 1e6
 let site_diff_pct = 100 * ($period_low / period_site - 1)
 print freq_mhz freq_force_high_mhz force_pull_pct site_freq_mhz site_diff_pct
 .endc

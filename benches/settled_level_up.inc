@@ -1,4 +1,3 @@
 * SETTLED START OF THE LEVEL-UP SHIFTER
 * The including deck sets supply and start_force.
 .nodeset v(xsensor.xlevel_up.test_force_b)={dvdd*(1-start_force)} v(xsensor.xlevel_up.set_n)={supply*(1-start_force)} v(xsensor.xlevel_up.reset_n)={supply*start_force} v(xsensor.xlevel_up.dvdd_absent)=0.08
-.nodeset v(xsensor.xlevel_site.test_force_b)={dvdd} v(xsensor.xlevel_site.set_n)={supply} v(xsensor.xlevel_site.reset_n)=0 v(xsensor.xlevel_site.dvdd_absent)=0.08 v(xsensor.site_hv)=0 v(xsensor.site_hv_n)={supply}

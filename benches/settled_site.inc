@@ -6,3 +6,4 @@
 .nodeset v(xsensor.site_pa)={supply-0.945} v(xsensor.xsite.s3)={supply-0.301} v(xsensor.xsite.s1)={supply-0.302} v(xsensor.xsite.sn)={supply-0.303} v(xsensor.xsite.sb)={supply-0.301}
 .nodeset v(xsensor.xsite.sp)={supply-0.303} v(xsensor.site_vgn)=0.8241 v(xsensor.xsite.nc)=1.028 v(xsensor.xsite.nq)=0.7621 v(xsensor.site_vptat)=0.8384
 .nodeset v(xsensor.vptat_site)=0.8384 v(xsensor.xsite.st)=0.0005347 v(xsensor.xvi.vsel)=0.8384
+.nodeset v(xsensor.xlevel_site.test_force_b)={dvdd} v(xsensor.xlevel_site.set_n)={supply} v(xsensor.xlevel_site.reset_n)=0 v(xsensor.xlevel_site.dvdd_absent)=0.08 v(xsensor.site_hv)=0 v(xsensor.site_hv_n)={supply}

@@ -55,16 +55,16 @@ set period_open = "$&period_open"
 * 1 V, and the counter reads 0 below 3.64 MHz.
 reset
 alter @rshort[resistance]=1
-tran 0.5n 0.8u
-meas tran grounded_vfb max v(xsensor.xvi.vfb) from=0.3u to=0.8u
+tran 0.5n 0.5u
+meas tran grounded_vfb max v(xsensor.xvi.vfb) from=0.3u to=0.5u
 set grounded_vfb = "$&grounded_vfb"
 
 * site without supply, its avdd line broken
 reset
 alter @r.xsensor.rline_avdd[resistance]=1e12
 alter @rsite_down[resistance]=1k
-tran 0.5n 0.8u
-meas tran unpowered_vfb max v(xsensor.xvi.vfb) from=0.3u to=0.8u
+tran 0.5n 0.5u
+meas tran unpowered_vfb max v(xsensor.xvi.vfb) from=0.3u to=0.5u
 
 let ceiling_mhz = 8 / $period_ceiling / 1e6
 let open_mhz = 8 / $period_open / 1e6

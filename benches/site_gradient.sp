@@ -29,16 +29,16 @@ Csite_sel site_sel_pin 0 20f
 .control
 optran 1 1 1 0.5n 6u 1u
 
-* ten periods after 0.3 us, local then site
-tran 0.5n 1.1u
-meas tran period_local trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
+* eight periods after 0.3 us, local then site
+tran 0.5n 0.9u
+meas tran period_local trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
 set period_local = "$&period_local"
 alterparam site_on=1
 reset
-tran 0.5n 1.1u
-meas tran period_site trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=11
-let local_mhz = 10 / $period_local / 1e6
-let site_mhz = 10 / period_site / 1e6
+tran 0.5n 0.9u
+meas tran period_site trig v(osc) val=0.6 td=0.3u rise=1 targ v(osc) val=0.6 td=0.3u rise=9
+let local_mhz = 8 / $period_local / 1e6
+let site_mhz = 8 / period_site / 1e6
 print local_mhz site_mhz
 .endc
 .end

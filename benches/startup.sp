@@ -1,5 +1,9 @@
 snaptherm start-up from a 1 us supply ramp, analog chain
 
+* The operating point at zero supply does not converge with bypass, which the
+* configuration sets.
+.option bypass=0
+
 * SUPPLIES
 Vavdd avdd 0 pwl(0 0 1u {vdd})
 Vdvdd dvdd 0 {dvdd}
@@ -19,16 +23,16 @@ Rsite_sel site_sel_source site_sel_pin 50
 Csite_sel site_sel_pin 0 20f
 
 .save v(osc) v(xsensor.vreg) v(xsensor.site_vptat)
-.tran 0.5n 8u
+.tran 0.5n 7u
 .control
 run
 meas tran first_edge when v(osc)=0.6 rise=1
 wrdata osc_startup.txt v(osc)
 * core supply once running, ripple included
-meas tran vreg_min_v min v(xsensor.vreg) from=6u to=8u
-meas tran vreg_max_v max v(xsensor.vreg) from=6u to=8u
+meas tran vreg_min_v min v(xsensor.vreg) from=6u to=7u
+meas tran vreg_max_v max v(xsensor.vreg) from=6u to=7u
 * the site's core, started on the same ramp
-meas tran site_vptat_v min v(xsensor.site_vptat) from=6u to=8u
+meas tran site_vptat_v min v(xsensor.site_vptat) from=6u to=7u
 print first_edge site_vptat_v
 .endc
 .end

@@ -99,6 +99,27 @@ Pins
      - output
      - 1.2 V
      - oscillator / 4 while test_clkout = 1, else low
+   * - site
+     - input
+     - 1.2 V
+     - 0 = local core, 1 = site core, while alternate = 0
+   * - alternate
+     - input
+     - 1.2 V
+     - 1 = the sites alternate every conversion, local first
+   * - count_site
+     - output
+     - 1.2 V
+     - site of the count published with done, 1 = site
+   * - site_avdd, site_vss, site_rp_return
+     - analog
+     - avdd, 0 V, 0 V
+     - supply, ground and R_P return lines of the site, joined to avdd and
+       vss at the macro
+   * - site_vptat
+     - analog input
+     - 0.7 to 1.6 V
+     - vptat of the site
 
 Operating conditions
 --------------------
@@ -193,6 +214,66 @@ done comes one full cycle after the change with count 0, so no conversion
 mixes the two modes. clk_test is held low while the synchronised
 test_clkout is low, and falls within three oscillator cycles of
 test_clkout falling.
+
+Second sensing site
+-------------------
+
+The site is a second instance of the PTAT core (``snaptherm_ptat``), placed
+beside the power device and joined to the macro by four lines of up to 1 mm.
+Its R_P returns on its own line to the macro's vss, so vptat_site is referred
+to the macro's ground by a line that carries only the 10 uA of R_P.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Rule for 1 mm
+     - Figure used in simulation
+   * - site_avdd
+     - Metal3 or thicker, 4 um or wider
+     - 26 Ohm, 100 fF
+   * - site_vss
+     - Metal3 or thicker, 4 um or wider
+     - 26 Ohm, 100 fF
+   * - site_rp_return
+     - 2 um or wider, to vss at the macro only
+     - 52 Ohm, 50 fF
+   * - site_vptat
+     - 1 um, grounded shields on both sides 0.5 um away
+     - 103 Ohm, 250 fF
+
+The resistances are Metal3's high-end 103 mOhm/sq. A line of another layer
+or length must not exceed them. The site's range is -40 to 125 C at the site
+itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - alternate
+     - site
+     - V-to-I input
+   * - 0
+     - 0
+     - local vptat
+   * - 0
+     - 1
+     - vptat_site
+   * - 1
+     - x
+     - local and site in turn, local first after reset or a restart
+
+A change of site (while alternate = 0) or of alternate restarts the cycle,
+as a change of test_force does. In alternate mode site_sel changes only
+after the conversion's acknowledge has fallen, or 12 cycles after the gate
+fell if it never does, and the 32-cycle gap leaves at least 1 us for the
+input to settle. count_site names the site of every published count.
+
+At the macro, vptat_site carries a 2 pF filter and a bleed of about 8 nA
+towards avdd. A broken vptat_site line therefore reads above every in-range
+count of the part, within about 0.7 ms (an estimate from the bleed current,
+not simulated). A grounded line, a site without supply or a site core that
+has not started stops the oscillator while the site is selected, and that
+conversion reads 0. The local conversions in alternate mode stay valid.
 
 Trim procedure
 --------------

@@ -771,4 +771,28 @@ Second sensing site
   frequency 0.026 % (tt, 27 C) and 0.079 % (ff_hot, 125 C) below Magic's
   own, and the site's 0.073 and 0.076 % below. Magic's netlists keep the
   npn13G2 self-heating on, which is part of that difference.
+- The first clean-clone run with the site stopped the model at every corner
+  and sample: ngspice refused the block runs' deck with ".nodeset syntax
+  error". Cause: the site's level shifter got its starting guesses in
+  ``benches/settled_level_up.inc``, which the block runs include without
+  the site, and a .nodeset on a node that does not exist stops ngspice.
+  Fix: every guess of the site, its shifter included, sits in
+  ``benches/settled_site.inc``, which only decks with the whole top level
+  include. With the model stopped, the R_P fault's row failed without the
+  fault too, so the fault check failed as well.
+- In the same run ``reg_loop`` stopped at every corner with "KLU mode cannot
+  create a new element. Please specify an existing element for .nodeset".
+  Fix: the regulator's deck sets the sparse solver again, as the noise decks
+  do. It is a block deck of a few seconds.
+- That run took 252.9 CPU-minutes and 41 min 29 s of wall time with the model
+  stopped early, against 167.8 and 22 min before the site. A conversion at
+  tt took 373 s in the run against 225 s before; the same sense deck took
+  141 CPU-s alone on the machine and 180 CPU-s with five other runs beside
+  it, so the run's full load accounts for much of the rise. Fixes:
+  ``bypass=1`` (11 % at 11 ppm of frequency), startup ends at 7 us with
+  vreg read from 6 to 7 us, sense reads eight periods in 0.9 us,
+  force_lin's steps shrink with the frequency (7.5 us in all against
+  9.2 us), and the grounded-line runs of ``site_faults`` last 0.5 us. A
+  larger trtol (10) saved 8 % more but moved the frequency by 0.024 %, and
+  was not taken.
 

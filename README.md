@@ -401,12 +401,16 @@ from the run folders' file times):
 
 Every bench runs on one core: `sweep` and `force_drift` simulate their
 temperatures one after another, and the model its decks, because side by side
-they had loaded the machine to 18 and more. Each transistor conversion runs
-the discarded first conversion's window on a 200 MHz reference, which took a
-conversion from 380 to 225 CPU-seconds at tt; conversion and the model's
-match are one simulation (rows main_typical and model_match read the sweep).
-The sensing benches and force_lin start settled, osc_core runs one core at a
-time, startup stops at 8 us, and the conversions run at reltol = 1e-3.
+they had loaded the machine to 18 and more. `site_alternate` runs its two
+line states side by side, since it is the longest chain of the configuration.
+Each transistor conversion runs the discarded first conversion's window and
+most of its gap, and the end of the counted conversion's gap, on a 200 MHz
+reference; conversion and the model's match are one simulation (rows
+main_typical and model_match read the sweep). The whole-sensor decks use
+ngspice's KLU solver with bypass (the noise decks, reg_loop and startup
+keep the sparse solver or turn bypass off, as their comments say). The sensing
+benches and force_lin start settled, osc_core runs one core at a time,
+startup stops at 7 us, and the conversions run at reltol = 1e-3.
 
 ## Documents
 
