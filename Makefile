@@ -75,16 +75,22 @@ test: rtl $(REDUCED) pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, side by side, even when another fails. Each writes
-# its own log, printed in order once all have ended.
+# The whole sensor's configuration runs on all cores but two, and the drawn
+# cells' configurations one after another on one core beside it, with make
+# sim in CI on the last. More runs than cores made every ngspice run take up
+# to half as much CPU time again. Each configuration writes its own log,
+# printed in order once all have ended.
 CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN),signoff/snaptherm_$(cell).toml)
+MAIN_JOBS := $(shell cores=$$(nproc); echo $$(( cores > 3 ? cores - 2 : 1 )))
 
 signoff: rtl $(REDUCED)
 	mkdir -p build/logs
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; \
+	( $(SIGNOFF) run -j $(MAIN_JOBS) $(CONFIG) > build/logs/snaptherm.log 2>&1; \
+	  echo $$? > build/logs/snaptherm.status ) & \
+	( for cell in $(DRAWN); do \
+	    $(SIGNOFF) run -j 1 signoff/snaptherm_$$cell.toml > build/logs/snaptherm_$$cell.log 2>&1; \
+	    echo $$? > build/logs/snaptherm_$$cell.status; \
+	  done ) & \
 	wait
 	status=0; \
 	for config in $(CONFIGS); do \

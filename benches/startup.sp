@@ -1,9 +1,5 @@
 snaptherm start-up from a 1 us supply ramp, analog chain
 
-* The operating point at zero supply does not converge with bypass, which the
-* configuration sets.
-.option bypass=0
-
 * SUPPLIES
 Vavdd avdd 0 pwl(0 0 1u {vdd})
 Vdvdd dvdd 0 {dvdd}

@@ -785,14 +785,12 @@ Second sensing site
   Fix: the regulator's deck sets the sparse solver again, as the noise decks
   do. It is a block deck of a few seconds.
 - That run took 252.9 CPU-minutes and 41 min 29 s of wall time with the model
-  stopped early, against 167.8 and 22 min before the site. A conversion at
-  tt took 373 s in the run against 225 s before; the same sense deck took
-  141 CPU-s alone on the machine and 180 CPU-s with five other runs beside
-  it, so the run's full load accounts for much of the rise. Fixes:
-  ``bypass=1`` (11 % at 11 ppm of frequency), startup ends at 7 us with
-  vreg read from 6 to 7 us, sense reads eight periods in 0.9 us,
-  force_lin's steps shrink with the frequency (7.5 us in all against
-  9.2 us), and the grounded-line runs of ``site_faults`` last 0.5 us. A
-  larger trtol (10) saved 8 % more but moved the frequency by 0.024 %, and
-  was not taken.
-
+  stopped early, against 167.8 and 22 min before the site. Fixes: startup
+  ends at 7 us with vreg read from 6 to 7 us, sense reads eight periods in
+  0.9 us, force_lin's steps shrink with the frequency (7.5 us in all against
+  9.2 us), and the grounded-line runs of ``site_faults`` last 0.5 us.
+- ``bypass=1`` took the sense deck from 201 to 180 CPU-s at 11 ppm of
+  frequency, but a block run of the model at 125 C from 10 to 83 CPU-s, and
+  the start-up deck's operating point at zero supply no longer converged. It
+  was taken out again. A larger trtol (10) saved 8 % more on the sense deck
+  but moved the frequency by 0.024 %, and was not taken either.

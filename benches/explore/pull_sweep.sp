@@ -70,7 +70,9 @@ Valternate alternate_pin 0 0
 .include benches/cosim/counter.inc
 
 * CLOCK-EDGE CURRENT OF THE COUNTER
-* 48 of the counter's 69 flip-flops run on clk_ref. From the typical 1.2 V
+* 48 of the counter's 69 flip-flops ran on clk_ref before the site select,
+* whose eight more on clk_ref add about 0.07 pC at a rising edge and 0.14 pC
+* at a falling one, which the figures below leave out. From the typical 1.2 V
 * Liberty of sg13g2_stdcell, sg13g2_dfrbp_1 draws 0.011 pJ (9 fC) at a rising
 * clock without a change of Q, 0.021 pJ (18 fC) at a falling one, and has
 * 2.8 fF on CLK. A tree of one buf_8 and four buf_4 draws about 0.11 pJ

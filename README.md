@@ -407,8 +407,8 @@ Each transistor conversion runs the discarded first conversion's window and
 most of its gap, and the end of the counted conversion's gap, on a 200 MHz
 reference; conversion and the model's match are one simulation (rows
 main_typical and model_match read the sweep). The whole-sensor decks use
-ngspice's KLU solver with bypass (the noise decks, reg_loop and startup
-keep the sparse solver or turn bypass off, as their comments say). The sensing
+ngspice's KLU solver (the noise decks and reg_loop keep the sparse solver,
+as their comments say). The sensing
 benches and force_lin start settled, osc_core runs one core at a time,
 startup stops at 7 us, and the conversions run at reltol = 1e-3.
 
