@@ -295,8 +295,8 @@ error after this trim, read at 3.0, 3.3 and 3.6 V, is the figure of rows
 
 Without a trim the count cannot be read as a temperature. Read through the
 fixed coefficients of a typical part (the model at tt without mismatch), the
-error over -40 to 125 C is 2.5 to 18 C over the eight tt samples, 46 to 72 C
-at ss_cold and 61 to 97 C at ff_hot (row ``untrimmed_error``, model). At tt
+error over -40 to 125 C is 2.7 to 20 C over the eight tt samples, 50 to 78 C
+at ss_cold and 54 to 93 C at ff_hot (row ``untrimmed_error``, model). At tt
 it is the spread of vptat, whose 2 % sigma is about 6 C at 300 K. At ss and
 ff the corner's rppd and cap_cmim move the frequency by about -16 and +21 %,
 which reads as 50 to 60 C, and the samples' spread adds to that. Both are
@@ -331,7 +331,7 @@ source column says what was simulated:
 - RTL, Icarus and routed counter: the counter's testbench and its run
   through the kit's stock OpenROAD flow.
 
-Every figure comes from the .ci/run on a clean clone of commit bd75a9d (all five sign-off configurations ended SIGNOFF PASS).
+Every figure comes from the .ci/run on a clean clone of commit d15b38a (all five sign-off configurations ended SIGNOFF PASS).
 
 .. include:: datasheet_rows.rst
 
@@ -366,12 +366,12 @@ clock crossings and the asynchronous inputs are bounded by one destination
 period without hold checks. The slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) corners are timed with a 5 % derate.
 
-In the same run the routed counter has 344 cells without fill (6269 um2 in
-a core of 16965 um2 and a die of 27996 um2). The worst setup slack is
-18.65 ns (slow corner; 19.15 ns fast) and the worst hold slack 0.095 ns
-(fast corner; 0.376 ns slow). The detailed router reports no DRC
+In the same run the routed counter has 375 cells without fill (7074 um2 in
+a core of 18877 um2 and a die of 30415 um2). The worst setup slack is
+18.76 ns (slow corner; 19.19 ns fast) and the worst hold slack 0.095 ns
+(fast corner; 0.374 ns slow). The detailed router reports no DRC
 violations and no net has an antenna violation after routing. The flow took
-82 s of wall time and 81 CPU-seconds.
+96 s of wall time in a run outside CI with the same RTL.
 
 High-voltage gates
 ------------------
@@ -404,7 +404,7 @@ We list here what the figures above do not show or leave open.
   cases.
 - The 3-sigma repeatability of one conversion, a stretch row, is an
   estimate from .noise and quantisation: 0.292 C at ss_cold in the run of
-  bd75a9d. Over the ss_cold mismatch samples, which the row does not judge,
+  d15b38a. Over the ss_cold mismatch samples, which the row does not judge,
   it was 0.274 to 0.306 C in the run of 4b2c4ca, before the drawn cells. Quantisation of
   0.5 count rms alone gives 0.27 C at ss_cold, so little margin is left.
   Counting both edges of osc would halve it but needs a 13-bit count.

@@ -794,3 +794,12 @@ Second sensing site
   the start-up deck's operating point at zero supply no longer converged. It
   was taken out again. A larger trtol (10) saved 8 % more on the sense deck
   but moved the frequency by 0.024 %, and was not taken either.
+- The sense deck of that run took 328 s in CI and 175 s when run again alone
+  on the machine, and eight copies side by side took 162 to 178 CPU-s each.
+  Sixteen copies of a shorter deck on the eight cores took 20 to 24 CPU-s
+  each against 14.4 alone. Cause: the five configurations each used every
+  core, beside make sim, so the machine ran about twice as many simulations
+  as it has cores, and each took up to half as much CPU time again. Fix:
+  ``make signoff`` gives the whole sensor's configuration all cores but two
+  and runs the drawn cells' configurations one after another on one core.
+

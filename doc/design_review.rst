@@ -463,9 +463,13 @@ RP1 is covered with the site's model, and until then its parts stand in
        (49 to 60 CPU-s), and two cores with three more analog
        configurations would not fit 150 CPU-minutes.
      - minor
-     - The site is folded into short decks, CI aims at 30 minutes of wall
-       time on 8 cores, and its CPU time stays under 200 CPU-minutes.
-     - CI's wall and CPU time in the README, with the run that gave them
+     - The site is folded into short decks (sensing at the site inside
+       ``sense``, the line faults in one short deck a corner, one
+       alternate-mode pair at tt), the whole sensor uses KLU, and CI runs no
+       more simulations than the machine has cores.
+     - CI's wall and CPU time in the README, with the run that gave them.
+       Not met: the clean-clone run of d15b38a took 264.4 CPU-minutes and
+       49 minutes, and the budget stands in ``signoff/pending``
 
 Review of the drawn signal path
 -------------------------------

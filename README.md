@@ -30,17 +30,20 @@ both in turn.
 
 The tables below are the ones that `signoff run` wrote
 (`build/signoff/NAME/spec/table.md`) in the `.ci/run` on a clean clone of
-commit bd75a9d on the 8-core machine, which ended SIGNOFF PASS for all five
+commit d15b38a on the 8-core machine, which ended SIGNOFF PASS for all five
 configurations. What each row simulated:
 
 - The whole-sensor benches (sweep, sense, supply_sense, force_drift,
-  force_lin, startup, supply), the model's block and core runs and the block
-  benches bandgap_op, bandgap_startup, vi_loop and reg_loop simulate the four
-  drawn cells (PTAT core, thresholds, V-to-I converter and oscillator core)
-  from their extracted netlists, shortened as described under Blocks. The
-  regulator and the level shifters are schematics, so signoff's Status column
-  says "on the schematic" for every row whose bench holds one of them, and
-  "met" alone where every block is drawn.
+  force_lin, startup, supply, site_faults, site_alternate, site_gradient),
+  the model's block and core runs and the block benches bandgap_op,
+  bandgap_startup, vi_loop and reg_loop simulate the four drawn cells (PTAT
+  core, thresholds, V-to-I converter and oscillator core) from their
+  extracted netlists, shortened as described under Blocks. Every
+  whole-sensor deck and the model's core runs hold the site as well, a second
+  instance of the same shortened PTAT netlist. The regulator, the level
+  shifters and the site's line input are schematics, so signoff's Status
+  column says "on the schematic" for every row whose bench holds one of them,
+  and "met" alone where every block is drawn.
 - The comparator rows use the comparator, its bias and latch gate as cells of
   their own, taken from the core's schematic. sequencing,
   comparator_offset and mismatch_devices simulate schematics.
@@ -50,20 +53,37 @@ configurations. What each row simulated:
   model_sample_frequency, resolution and repeatability are figures of the
   Python model (below), whose parameters come from block runs and core runs
   at the same corner and sample; repeatability is an estimate from .noise.
+  The model does not hold the site yet (`signoff/pending`).
+
+The site reads 15.99 MHz at 27 C at ss_cold and 23.07 MHz at ff_hot (row
+site_sense_frequency), 0.13 to 0.14 % above the local core at the same
+temperature, from the drop of R_P's return line and the bleed, both PTAT
+(row site_local_difference). With its vptat line open the frequency lies 13 %
+(ss_cold) to 31 % (tt) above force mode at 1.55 V, the top of every in-range
+reading (row site_open_line), and with the line grounded or the site's supply
+broken the V-to-I output stays at 12 to 46 mV, about 1 MHz, where the counter
+reads 0 (rows site_grounded_line and site_unpowered). In alternate mode at tt
+the site's and the local conversion both read 94, and with the site's line
+grounded the site reads 0 while the local count stays at 94, its mean
+frequency over the window 0.016 % from the one next to a working site
+(rows alternate_*). With the site 40 C above the macro at 85 C its frequency
+is 11.79 % above the local one (row site_hot_frequency), the figure that the
+site's model will be held to. The site adds 51 uA to the supply
+(0.721 mA at tt, row supply_current).
 
 The delta-VBE pairs are built from 4 : 32 repeated npn13G2 units, so vptat at
-27 C spreads by 19.3 mV sigma (2.0 %) over the eight samples at each corner
-(row bandgap_vptat_sigma), and the model's 27 C frequency of
-every sample stays within 15.45 to 24.08 MHz over the three corners (row
-model_sample_frequency). Without a trim the count reads 2.5 to 18 C off over
-the tt samples, 46 to 72 C at ss_cold and 61 to 97 C at ff_hot (row
+27 C spreads by 19.4 mV sigma (2.0 %) over the eight samples at each corner
+(row bandgap_vptat_sigma), and the model's 27 C frequency of every sample
+stays within 15.21 to 23.61 MHz over the three corners (row
+model_sample_frequency). Without a trim the count reads 2.7 to 20 C off over
+the tt samples, 50 to 78 C at ss_cold and 54 to 93 C at ff_hot (row
 untrimmed_error, whose Worst column shows its least figure because the row
 has no limit). At tt that is the spread of vptat; at ss and ff the corner's
 rppd and cap_cmim move the frequency by about -16 and +21 %, which reads as
 50 to 60 C. The two-point trim takes both out.
 
 The core runs from its own regulated supply (vreg, 2.72 V), which keeps the
-sensing frequency's supply shift at most 0.148 % (row sense_supply_shift,
+sensing frequency's supply shift at most 0.147 % (row sense_supply_shift,
 ff_hot at 125 C, with the supply stepped within one run). The regulator's
 pass device is 120 um wide, so its line change stays under 3 mV with the
 bandgap's mismatch on vh (row reg_line_mismatch). The sensing benches,
@@ -78,58 +98,59 @@ converter's own configuration, an R_P segment written and drawn 12.05 um
 long instead of 21.05 um (`tests/faults/vptat_resistor_slip.patch`) by the
 model's resolution row, a missing via in the drawn latch
 (`tests/faults/latch_via_missing.patch`) by LVS, and a restart on a change of
-test_force that leaves the conversion's discard flag clear
+test_force, alternate or site that leaves the conversion's discard flag clear
 (`tests/faults/restart_without_discard.patch`) by counter_bench. A pytest
 case checks that every fault patch applies exactly, without offset or fuzz.
 The 3-sigma repeatability, a stretch row, is met at every corner (0.292 C at
 ss_cold). The counter rows come from the Icarus testbench and from the routed
-counter (344 cells, a die of 27996 um2, worst setup slack 18.65 ns and hold
+counter (375 cells, a die of 30415 um2, worst setup slack 18.76 ns and hold
 slack 0.095 ns at the slow and fast corners with a 5 % derate, no routing or
-DRC violations). `signoff/pending` lists only the parts of the second sensing
-site, which are not built yet.
+DRC violations). `signoff/pending` lists the site's model, trim and datasheet
+rows, which are not built yet, and the CI's CPU time, which is over its
+200 CPU-minute budget.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 95 | counts | tt | 95 | 95 | met on the schematic |
-| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 20 | counts | ss_cold | 20 | 26 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 15.967 | MHz | ss_cold temp=27 | 15.967 | 23.034 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.9833 | % | ss_cold | 0.8218 | 0.9833 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 0.9833 | % | ss_cold | 0.8218 | 0.9833 | met on the schematic (stretch) |
-| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.5979 | % of span | ss_cold | 0.1211 | 0.5979 | met on the schematic |
-| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.5891 | us | ss_cold | 1.9237 | 3.5891 | met on the schematic |
-| analog supply current, running, at 27 C | at most 1.1 | 0.66944 | mA | tt temp=27 | 0.66944 | 0.66944 | met on the schematic |
-| V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.417 | deg | ff_hot temp=125 | 72.417 | 83.017 | met |
+| whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
+| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 20 | counts | ss_cold | 20 | 28 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 15.97 | MHz | ss_cold temp=27 | 15.97 | 23.04 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.9781 | % | ss_cold | 0.8262 | 0.9781 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 0.9781 | % | ss_cold | 0.8262 | 0.9781 | met on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.6004 | % of span | ss_cold | 0.1187 | 0.6004 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.5869 | us | ss_cold | 1.922 | 3.5869 | met on the schematic |
+| analog supply current, running, at 27 C | at most 1.1 | 0.72057 | mA | tt temp=27 | 0.72057 | 0.72057 | met on the schematic |
+| V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.201 | deg | ff_hot temp=125 | 72.201 | 82.774 | met |
 | bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met |
-| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.802 | counts | ss_cold | 0.476 | 0.802 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1.0686 | C | ff_hot sample 5 | 0.37554 | 1.0686 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 4.6484 | C | ff_hot sample 5 | 0.51073 | 4.6484 | met on the schematic |
-| error before trim, reported, with mismatch | no limit | 2.7967 | C | tt sample 1 | 2.4509 | 97.095 | measured on the schematic (stretch) |
-| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18415 | C/count | ss_cold | 0.14149 | 0.18415 | met on the schematic |
-| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.29174 | C | ss_cold | 0.23194 | 0.29174 | met on the schematic (stretch) |
+| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.815 | counts | ss_cold | 0.374 | 0.815 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1 | C | ff_hot sample 3 | 0.35356 | 1 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 4.5946 | C | ff_hot sample 5 | 0.21757 | 4.5946 | met on the schematic |
+| error before trim, reported, with mismatch | no limit | 6.2331 | C | tt sample 1 | 2.7168 | 92.625 | measured on the schematic (stretch) |
+| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18431 | C/count | ss_cold | 0.14168 | 0.18431 | met on the schematic |
+| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.29197 | C | ss_cold | 0.23223 | 0.29197 | met on the schematic (stretch) |
 | self-checking counter bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that stay unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 18.652 | ns | tt | 18.652 | 18.652 | met |
-| worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.0954 | ns | tt | 0.0954 | 0.0954 | met |
+| worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 18.763 | ns | tt | 18.763 | 18.763 | met |
+| worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.0949 | ns | tt | 0.0949 | 0.0949 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.14809 | % | ff_hot temp=125 | 0.096886 | 0.14809 | met on the schematic |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.14706 | % | ff_hot temp=125 | 0.097528 | 0.14706 | met on the schematic |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
 | force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0603e-05 | V | ff_hot | 1.1184e-05 | 2.0603e-05 | met on the schematic |
 | force_hv with dvdd up first and test_force low | at most 0.3 | 0.016008 | V | ss_cold | 0.0091273 | 0.016008 | met on the schematic |
-| force_hv_n with test_force high, 3.6 V of avdd and the corner's dvdd: the vptat switch stays off in force mode | at most 0.3 | 4.8594e-07 | V | ff_hot temp=125 | 3.8309e-12 | 4.8594e-07 | met on the schematic |
-| duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.402 | % | ss_cold | 51.049 | 51.402 | met on the schematic |
-| V-to-I loop phase margin at 1.55 V input, above the 1.51 V that vptat reaches at 125 C with mismatch | at least 55 | 72.364 | deg | ff_hot | 72.364 | 82.92 | met |
-| slope of the charge current from 1.4 to 1.55 V input against 1.0 to 1.4 V, at 0.3 V below nominal supply and 125 C, where vptat ends with mismatch | at least -5 | -3.2911 | % | ff_hot temp=125 | -3.2911 | -2.226 | met |
-| change of the charge current for a 0.3 V drop of avdd | at least -1000, at most 1000 | -179.24 | ppm | ss_cold | -179.24 | -157.77 | met |
-| PTAT output at 27 C | at least 0.95, at most 1.05 | 0.98735 | V | ss_cold temp=27 | 0.98735 | 0.98941 | met |
-| span of vh over -40 to 125 C | at most 5 | 2.93 | mV | ff_hot | 1.9 | 2.93 | met |
-| least VCE of any core npn13G2 | at least 0.3 | 0.47588 | V | ss_cold | 0.47588 | 0.60556 | met |
-| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0015 | V | ss_cold | 0.89639 | 1.0015 | met |
-| highest collector of the core | at most 1.5 | 1.4568 | V | ff_hot | 1.2929 | 1.4568 | met |
-| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0288 | % | ss_cold | 0.0152 | 0.0288 | met on the schematic |
-| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 68.039 | deg | ff_hot temp=125 | 68.039 | 74.898 | met on the schematic |
-| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.089048 | mV | ff_hot | 0.04074 | 0.089048 | met on the schematic |
-| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.6964 | V | ff_hot | 2.6964 | 2.7166 | met on the schematic |
+| force_hv_n with test_force high, 3.6 V of avdd and the corner's dvdd: the vptat switch stays off in force mode | at most 0.3 | 4.8594e-07 | V | ff_hot temp=125 | 3.8293e-12 | 4.8594e-07 | met on the schematic |
+| duty cycle of osc at 19 MHz | at least 45, at most 55 | 51.403 | % | ss_cold | 51.049 | 51.403 | met on the schematic |
+| V-to-I loop phase margin at 1.55 V input, above the 1.51 V that vptat reaches at 125 C with mismatch | at least 55 | 72.145 | deg | ff_hot | 72.145 | 82.645 | met |
+| slope of the charge current from 1.4 to 1.55 V input against 1.0 to 1.4 V, at 0.3 V below nominal supply and 125 C, where vptat ends with mismatch | at least -5 | -3.2907 | % | ff_hot temp=125 | -3.2907 | -2.2259 | met |
+| change of the charge current for a 0.3 V drop of avdd | at least -1000, at most 1000 | -179.24 | ppm | ss_cold | -179.24 | -157.7 | met |
+| PTAT output at 27 C | at least 0.95, at most 1.05 | 0.98769 | V | ss_cold temp=27 | 0.98769 | 0.98984 | met |
+| span of vh over -40 to 125 C | at most 5 | 2.86 | mV | ff_hot | 1.85 | 2.86 | met |
+| least VCE of any core npn13G2 | at least 0.3 | 0.47601 | V | ss_cold | 0.47601 | 0.60575 | met |
+| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0016 | V | ss_cold | 0.89667 | 1.0016 | met |
+| highest collector of the core | at most 1.5 | 1.4571 | V | ff_hot | 1.2931 | 1.4571 | met |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0247 | % | ss_cold | 0.0182 | 0.0247 | met on the schematic |
+| core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 68.034 | deg | ff_hot temp=125 | 68.034 | 74.89 | met on the schematic |
+| change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.088291 | mV | ff_hot | 0.052578 | 0.088291 | met on the schematic |
+| core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.6972 | V | ff_hot | 2.6972 | 2.7171 | met on the schematic |
 | VGS difference of two 1/1 um sg13_hv_nmos at 10 uA, about 9 mV sigma with the kit's mismatch | at least 2 | 9.0663 | mV | tt, sigma of 8 samples | 9.0663 | 9.0663 | met |
 | VSG difference of two 1/1 um sg13_hv_pmos at 10 uA, about 8.5 mV sigma with the kit's mismatch | at least 1.5 | 8.4923 | mV | tt, sigma of 8 samples | 8.4923 | 8.4923 | met |
 | ratio of two 1/10 um rppd in a divider, about 1 % sigma with the kit's mismatch | at least 0.2 | 0.97755 | % | tt, sigma of 8 samples | 0.97755 | 0.97755 | met |
@@ -138,14 +159,26 @@ site, which are not built yet.
 | upper comparator's input offset: a static offset moves the 464 mV window by at most 3 %, a gain error that the trim takes out; about 4 mV sigma, so a pair or load of the wrong size fails | at least -15, at most 15 | -7.8258 | mV | tt sample 2 | -7.8258 | 4.9278 | met on the schematic |
 | lower comparator's input offset, held as the upper one | at least -15, at most 15 | -5.7743 | mV | tt sample 8 | -5.7743 | 3.1836 | met on the schematic |
 | temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.065093 | C | tt sample 8 | 0.0046197 | 0.065093 | met on the schematic |
-| PTAT output at 27 C: its spread (about 2 % sigma from the 4 : 32 delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 0.9459 | V | tt temp=27 sample 7 | 0.9459 | 1.0009 | met |
-| sigma of vptat at 27 C over the samples, at most 4.5 % of 0.99 V, so that a 3-sigma part keeps the sensing frequency inside 14 to 26 MHz at ss and ff | at most 0.0445 | 0.01934 | V | ff_hot temp=27, sigma of 8 samples | 0.019321 | 0.01934 | met |
-| the model's sensing frequency at 27 C and 3.3 V for every mismatch sample at every corner | at least 14, at most 26 | 15.447 | MHz | ss_cold sample 2 | 15.447 | 24.078 | met on the schematic |
-| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0265 | V | tt temp=27 sample 7 | 1.0265 | 1.0514 | met |
+| PTAT output at 27 C: its spread (about 2 % sigma from the 4 : 32 delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 0.94621 | V | tt temp=27 sample 7 | 0.94621 | 1.0013 | met |
+| sigma of vptat at 27 C over the samples, at most 4.5 % of 0.99 V, so that a 3-sigma part keeps the sensing frequency inside 14 to 26 MHz at ss and ff | at most 0.0445 | 0.019369 | V | ff_hot temp=27, sigma of 8 samples | 0.019344 | 0.019369 | met |
+| the model's sensing frequency at 27 C and 3.3 V for every mismatch sample at every corner | at least 14, at most 26 | 15.209 | MHz | ss_cold sample 7 | 15.209 | 23.605 | met on the schematic |
+| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0267 | V | tt temp=27 sample 7 | 1.0267 | 1.0516 | met |
 | charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 0.98992 |  | tt sample 2 | 0.98992 | 1.0061 | met |
-| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.039761 | mV | tt sample 4 | 0.0013226 | 0.039761 | met on the schematic |
-| lowest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6761 | V | ff_hot | 2.6761 | 2.6997 | met on the schematic |
-| highest vreg from 6 to 8 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7362 | V | ss_cold | 2.7201 | 2.7362 | met on the schematic |
+| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.039151 | mV | tt sample 4 | 0.00036005 | 0.039151 | met on the schematic |
+| lowest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6769 | V | ff_hot | 2.6769 | 2.7001 | met on the schematic |
+| highest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7366 | V | ss_cold | 2.7209 | 2.7366 | met on the schematic |
+| sensing frequency at 27 C with the site selected, extracted cells | at least 14, at most 26 | 15.991 | MHz | ss_cold temp=27 | 15.991 | 23.071 | met on the schematic |
+| site over local frequency at the same temperature, less 1: the return line's drop and the bleed, both PTAT, which the site's own trim takes out | at least -0.5, at most 0.5 | 0.1367 | % | ff_hot temp=27 | 0.13157 | 0.1367 | met on the schematic |
+| open vptat_site line with the site selected: frequency above the in-range ceiling (force mode at 1.55 V), so the count leaves the range upwards | at least 5 | 13.061 | % | ss_cold | 13.061 | 30.54 | met on the schematic |
+| V-to-I output with vptat_site grounded and the site selected: at most 100 mV, under 2.5 MHz at every corner, where the counter reads 0 | at most 100 | 45.548 | mV | ff_hot | 12.306 | 45.548 | met on the schematic |
+| V-to-I output with the site's avdd line broken and the site selected, held as the grounded line | at most 100 | 46.036 | mV | ff_hot | 12.829 | 46.036 | met on the schematic |
+| lowest vptat of the site from 6 to 7 us after the start of the 1 us supply ramp: its core has left its zero-current state | at least 0.5 | 0.76091 | V | ss_cold | 0.76091 | 1.3358 | met on the schematic |
+| alternate mode, 5 us conversions at 27 C: the site's count, published with count_site high | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
+| alternate mode: the local count of the next conversion, published with count_site low | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
+| alternate mode with vptat_site grounded: the site's conversion reads 0 | at most 0 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| alternate mode: the local count next to a grounded site line against the one next to a working site | at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| the same as the mean frequency over the local window, free of the count's quantisation: 0.1 % of the 5 us window is a deficit of 0.1 count, which a 100 us conversion sees as the same 0.1 count | at least -0.1, at most 0.1 | 0.0155 | % | tt | 0.0155 | 0.0155 | met on the schematic |
+| site 40 C above the macro at 85 C: site over local frequency, less 1, for the model's gradient rows to be held to | no limit | 11.785 | % | tt | 11.785 | 11.785 | measured on the schematic (stretch) |
 
 The drawn cells' own configurations wrote these tables in the same run, each on its cell alone, from Magic's netlist, after DRC and LVS:
 
@@ -172,7 +205,7 @@ The drawn cells' own configurations wrote these tables in the same run, each on 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| extracted V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.276 | deg | ff_hot temp=125 | 72.276 | 82.883 | met |
+| extracted V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.06 | deg | ff_hot temp=125 | 72.06 | 82.64 | met |
 
 ## The model
 
@@ -321,15 +354,17 @@ its extracted netlist.
 | snaptherm_refs | layout/snaptherm_refs.py | vh and vl mirror units interdigitated with dummies; Rs, Rb, Ra and R_H as one interleaved block of segments whose counts and lengths are constants of the script; NMOS sinks interdigitated | signoff/snaptherm_refs.toml, refs_vh | 9617 um2 |
 | snaptherm_vi | layout/snaptherm_vi.py | input pair common-centroid with dummies, load mirror interdigitated, ich, idis and icmp units common-centroid about the follower's diode, R in six segments; site select pair beside the force select pair | signoff/snaptherm_vi.toml, vi_phase_margin_drawn | 4485 um2 |
 
-`make layout_png` draws the pictures below (`layout/plot_layout.py`). The whole-sensor configuration
-simulates every drawn cell from a shorter netlist that `make netlists` writes
-from its extraction (`scripts/reduce_extracted.py`): the fingers of each device
-merged back into one instance with ng set, dummies left out as LVS leaves them
-out, and in the PTAT and thresholds cells, whose inner nets stay at DC, every
-coupling capacitor moved to ground at both of its nets. Magic's netlists as
-they are made the whole-sensor decks about twice as slow, and read the
-sensing frequency within 0.04 % of the shorter ones (design notes, Cost of the
-drawn cells in the whole sensor).
+`make layout_png` draws the pictures below (`layout/plot_layout.py`). The
+whole-sensor configuration simulates every drawn cell from a shorter netlist
+that `make netlists` writes from its extraction (`scripts/reduce_extracted.py`):
+the fingers of each device merged back into one instance with ng set, dummies
+left out as LVS leaves them out, selft=0 on every npn13G2 as the schematic
+writes it, and in the PTAT and thresholds cells, whose inner nets stay at DC,
+every coupling capacitor moved to ground at both of its nets. Magic's
+netlists as they are made the whole-sensor decks about twice as slow. `make
+netlist_check` compares the two on sense at tt 27 C and ff_hot 125 C: with
+the site in, the shorter ones read 0.026 to 0.079 % lower, for the local and
+the site's frequency alike (design notes, Second sensing site).
 
 ![Drawn oscillator core](doc/layout_osc.png)
 ![Drawn PTAT core](doc/layout_ptat.png)
@@ -371,33 +406,40 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 23 min 20 s of `make test` and 175.7 CPU-minutes (user and system
-time of every process that make waited for) in the `.ci/run` on a clean clone
-of commit bd75a9d, with an empty HOME, on this project's 8-core machine, while
-nothing else ran on it; the whole `.ci/run`, with its package checks, took
-23 min 28 s. The clean-clone run of commit c4ee99d, which changed only
-documents and a configuration outside CI after it, wrote the same five tables
-and ended SIGNOFF PASS for all five in 21 min 29 s of `make test` and
-164.2 CPU-minutes. The five configurations run side by side: the four drawn cells'
-take 1 to 4 minutes each and the whole sensor's sets the wall time. The
-figures move with the machine's load and with ngspice's fallbacks. The last
-run with only the oscillator core drawn (commit a4cad07) took 20 min 16 s and
-140.7 CPU-minutes. On a 2-core machine 176 CPU-minutes would need at least
-about 90 minutes (an estimate; no 2-core run was made), inside CI's 120.
+CI took 49 min 3 s of `make test` and `make sim` together and 264.4
+CPU-minutes (user and system time of every process that they waited for) in
+the `.ci/run` on a clean clone of commit d15b38a, with an empty HOME, on this
+project's 8-core machine. The whole `.ci/run`, with its package checks, took
+49 min 5 s. Five ngspice runs of design checks of about 6 minutes each ran
+beside it in its second half, two or three at a time, so the machine then
+ran more simulations than it has cores and both figures are somewhat high. Both figures are over the project's aim of 30 minutes and its
+budget of 200 CPU-minutes, against 21 to 23 minutes and 164 to 176
+CPU-minutes before the site, and the budget stands in `signoff/pending`. On a
+2-core machine 264 CPU-minutes would need at least about 132 minutes, more
+than CI's 120 (an estimate; no 2-core run was made). The whole sensor's
+configuration runs on six cores and the drawn cells' four configurations
+one after another on a seventh, beside make sim; the figures move with the
+machine's load and with ngspice's fallbacks.
 
-The costliest benches of the run of bd75a9d, as the summed wall time of their
-ngspice runs (each had one core, so this is close to their CPU time; read
-from the run folders' file times):
+The costliest benches of that run, as the summed wall time of their ngspice
+runs (each had one core and the machine ran no more runs than it has cores,
+so this is close to their CPU time; read from the run folders' file times):
 
 | Bench | Minutes |
 |---|---|
-| sweep (nine conversions and three model runs) | 46.6 |
-| force_drift | 28.4 |
-| model (27 runs) | 21.6 |
-| force_lin | 17.5 |
-| startup | 16.8 |
-| supply_sense | 13.1 |
-| bandgap_op (30 runs, eight samples at each corner) | 12.7 |
+| sweep (nine conversions and three model runs) | 61.9 |
+| force_drift | 36.0 |
+| model (27 runs) | 31.3 |
+| site_alternate (two 14 us conversion pairs) | 19.5 |
+| force_lin | 18.9 |
+| supply_sense | 17.1 |
+| startup | 16.1 |
+
+A conversion at tt took 372 CPU-s alone on the machine, and 276 CPU-s with
+the site taken out of a copy of its deck: the site's 72 npn13G2 units and its
+other devices add 43 % to the device evaluation, which is three quarters of
+the run (ngspice's rusage). The sense deck, whose three transients start from
+three operating points, pays about 10 % for the site.
 
 Every bench runs on one core: `sweep` and `force_drift` simulate their
 temperatures one after another, and the model its decks, because side by side
