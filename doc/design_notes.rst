@@ -766,8 +766,9 @@ Second sensing site
   2 ppm, so the main configuration uses it. KLU has no .noise, so the model's
   two noise decks set the sparse solver again.
 - ``make netlist_check`` with the site in (both PTAT cores, the thresholds,
-  the converter with its site select and the core), run on this machine
-  with other simulations beside it: the shortened netlists read the sensing
+  the converter with its site select and the core), run on the tree of
+  commit a0bce01, whose sense deck still read ten periods, with other
+  simulations beside it: the shortened netlists read the sensing
   frequency 0.026 % (tt, 27 C) and 0.079 % (ff_hot, 125 C) below Magic's
   own, and the site's 0.073 and 0.076 % below. Magic's netlists keep the
   npn13G2 self-heating on, which is part of that difference.

@@ -363,7 +363,8 @@ writes it, and in the PTAT and thresholds cells, whose inner nets stay at DC,
 every coupling capacitor moved to ground at both of its nets. Magic's
 netlists as they are made the whole-sensor decks about twice as slow. `make
 netlist_check` compares the two on sense at tt 27 C and ff_hot 125 C: with
-the site in, the shorter ones read 0.026 to 0.079 % lower, for the local and
+the site in (run on commit a0bce01), the shorter ones read 0.026 to 0.079 %
+lower, for the local and
 the site's frequency alike (design notes, Second sensing site).
 
 ![Drawn oscillator core](doc/layout_osc.png)
