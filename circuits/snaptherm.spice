@@ -5,7 +5,7 @@
 * BIAS AND THRESHOLDS
 Xbandgap avdd vss vptat vh vl ibias_op ibias_cmp snaptherm_bandgap
 
-* V-TO-I WITH FORCE SELECT
+* V-TO-I WITH SITE AND FORCE SELECT
 Xvi avdd vss vptat vptat_site force force_hv force_hv_n site_hv site_hv_n ibias_op follower_gate follower_gate ich idis icmp_h icmp_l snaptherm_vi
 Xlevel_up test_force force_hv force_hv_n avdd dvdd vss snaptherm_level_up
 
@@ -25,9 +25,10 @@ Xsite_input avdd vss ibias_op vptat_site snaptherm_site_input
 Xsite site_avdd site_vss site_rp_return site_vptat site_pa site_pb site_vgn site_vcas snaptherm_ptat
 
 * SITE LINES
-* 1 mm of Metal3 each at its high-end 103 mOhm/sq, as pi sections. site_vss
-* and site_rp_return join vss at the macro. vptat runs 1 um wide between two
-* grounded shields 0.5 um away, 0.25 fF/um in all.
+* 1 mm of Metal3 each at its high-end 103 mOhm/sq. site_vss and
+* site_rp_return join vss at the macro. The supply and return lines carry
+* their capacitance at the site's end; vptat, 1 um wide between two grounded
+* shields 0.5 um away, 0.25 fF/um in all, as a pi section.
 Rline_avdd avdd site_avdd 26
 Cline_avdd site_avdd vss 100f
 Rline_vss site_vss vss 26
