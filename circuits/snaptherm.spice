@@ -27,8 +27,8 @@ Xsite site_avdd site_vss site_rp_return site_vptat site_pa site_pb site_vgn site
 * SITE LINES
 * 1 mm of Metal3 each at its high-end 103 mOhm/sq. site_vss and
 * site_rp_return join vss at the macro. The supply and return lines carry
-* their capacitance at the site's end; vptat, 1 um wide between two grounded
-* shields 0.5 um away, 0.25 fF/um in all, as a pi section.
+* their capacitance at the site's end. vptat, 1 um wide between two grounded
+* shields 0.5 um away with 0.25 fF/um in all, is a pi section.
 Rline_avdd avdd site_avdd 26
 Cline_avdd site_avdd vss 100f
 Rline_vss site_vss vss 26
