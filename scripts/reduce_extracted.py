@@ -110,10 +110,10 @@ def reduce_netlist(text, ground=None, supplies=()):
                 split += 1
                 continue
         elif inside and keyword.startswith("x"):
-            nets, model, _ = split_device(words)
+            nets, model, params = split_device(words)
             if len(set(nets)) == 1:
                 continue
-            if model == "npn13g2" and "selft" not in (word.split("=", 1)[0].lower() for word in words):
+            if model == "npn13g2" and "selft" not in params:
                 line = f"{line.rstrip()} selft=0"
             if model in MOS_MODELS:
                 if len(nets) != 4:
