@@ -1,8 +1,11 @@
-"""Two-point trim of the sensor, as a production tester runs it.
+"""Two-point trim of the sensor's two sites, as a production tester runs it.
 
-The tester reads one 100 us conversion (a count from 1 to 4094) at each of
-two insertions with a known reference temperature. The count rises with
-temperature, and the trim is the straight line through the two readings:
+The counter marks every count with its site on count_site (0 for the local
+core in the macro, 1 for the site core beside the power device). The tester
+reads one 100 us conversion (a count from 1 to 4094) of each site at each of
+two insertions with a known, uniform temperature. The count rises with
+temperature, and each site is trimmed by the straight line through its own
+two readings:
 
     gain_counts_per_c = (count_2 - count_1) / (temp_2 - temp_1)
     offset_counts     = count at 0 C
@@ -12,26 +15,36 @@ A count of 0 is an invalid conversion and a count of 4095 a saturated one,
 so neither is taken as a reading.
 
 Both files are plain text with one `key = value` per line. A `#` starts a
-comment, blank lines are ignored, and every key must appear exactly once.
-The insertion file holds:
+comment and blank lines are ignored. The insertion file holds one reading
+line per site and insertion (temperature in C, site, count) in any order:
 
-    insertion_1_temp_c = 30.0
-    insertion_1_count = 2012
-    insertion_2_temp_c = 110.0
-    insertion_2_count = 2340
+    reading = 30.0 local 2012
+    reading = 30.0 site 1994
+    reading = 110.0 local 2340
+    reading = 110.0 site 2306
 
-The insertions may come in either order. The trim file holds:
+The readings must be at exactly two temperatures, with exactly one reading
+of each site at each. The single-site insertion file (insertion_1_temp_c and
+its companions) is refused, because it cannot trim the site.
 
-    format_version = 1
-    gain_counts_per_c = 4.1
-    offset_counts = 1889.0
+The trim file holds every key exactly once, with values written by repr so
+that they read back to the same floats:
 
-with values written by repr, so they read back to the same floats.
+    format_version = 2
+    local_gain_counts_per_c = 4.1
+    local_offset_counts = 1889.0
+    site_gain_counts_per_c = 3.9
+    site_offset_counts = 1877.0
 
-Command line:
+Version 2 is written. A version 1 file (gain_counts_per_c and offset_counts)
+is still read as the local site's pair, and a site count read through it is
+refused. Any other version is refused.
+
+On the command line a reading is SITE:COUNT, with SITE given as local or
+site, or as the count_site value 0 or 1:
 
     python3 -m snaptherm.trim fit INSERTIONS_FILE [-o TRIM_FILE]
-    python3 -m snaptherm.trim read TRIM_FILE COUNT [COUNT ...]
+    python3 -m snaptherm.trim read TRIM_FILE SITE:COUNT [SITE:COUNT ...]
 """
 
 import argparse
@@ -39,15 +52,21 @@ import math
 import sys
 from dataclasses import dataclass
 from numbers import Real
+from typing import Optional
 
 import numpy as np
 
-FORMAT_VERSION = 1
+FORMAT_VERSION = 2
 FULL_SCALE = 4095
+SITES = ("local", "site")  # in count_site order
 
-INSERTION_KEYS = ("insertion_1_temp_c", "insertion_1_count",
-                  "insertion_2_temp_c", "insertion_2_count")
-TRIM_KEYS = ("format_version", "gain_counts_per_c", "offset_counts")
+SINGLE_SITE_KEYS = ("insertion_1_temp_c", "insertion_1_count",
+                    "insertion_2_temp_c", "insertion_2_count")
+TRIM_KEYS = {
+    1: ("format_version", "gain_counts_per_c", "offset_counts"),
+    2: ("format_version", "local_gain_counts_per_c", "local_offset_counts",
+        "site_gain_counts_per_c", "site_offset_counts"),
+}
 
 
 class TrimError(ValueError):
@@ -64,6 +83,19 @@ class Insertion:
 class Trim:
     gain_counts_per_c: float
     offset_counts: float
+
+
+@dataclass(frozen=True)
+class Reading:
+    temp_c: float
+    site: str
+    count: float
+
+
+@dataclass(frozen=True)
+class PartTrim:
+    local: Trim
+    site: Optional[Trim] = None  # None when read from a version 1 file
 
 
 # VALUE CHECKS
@@ -87,15 +119,23 @@ def _reading(count, name):
     return count
 
 
-def _checked_trim(trim):
+def _checked_trim(trim, prefix=""):
     if not isinstance(trim, Trim):
         raise TrimError(f"expected a Trim, got {trim!r}")
-    gain = _number(trim.gain_counts_per_c, "gain_counts_per_c")
-    offset = _number(trim.offset_counts, "offset_counts")
+    gain = _number(trim.gain_counts_per_c, f"{prefix}gain_counts_per_c")
+    offset = _number(trim.offset_counts, f"{prefix}offset_counts")
     if gain <= 0:
-        raise TrimError(f"gain_counts_per_c must be positive (the count rises with "
+        raise TrimError(f"{prefix}gain_counts_per_c must be positive (the count rises with "
                         f"temperature), got {gain:g}")
     return gain, offset
+
+
+def site_name(site) -> str:
+    if isinstance(site, str) and site in SITES:
+        return site
+    if isinstance(site, (int, np.integer)) and not isinstance(site, bool) and 0 <= site < len(SITES):
+        return SITES[int(site)]
+    raise TrimError(f"unknown site {site!r}, expected local, site, 0 or 1")
 
 
 # FIT AND READ
@@ -134,11 +174,59 @@ def temperature_c(trim: Trim, count):
     return float(temps) if temps.ndim == 0 else temps
 
 
+# TWO SITES
+def fit_sites(readings) -> PartTrim:
+    points = []
+    for reading in readings:
+        if not isinstance(reading, Reading):
+            raise TrimError(f"not a Reading: {reading!r}")
+        site = site_name(reading.site)
+        points.append((_number(reading.temp_c, f"'{site}' temperature"), site, reading.count))
+
+    temps = sorted({temp for temp, _, _ in points})
+    if not temps:
+        raise TrimError("no readings")
+    if len(temps) != 2:
+        listed = ", ".join(f"{temp:g}" for temp in temps)
+        raise TrimError(f"readings at {listed} C, expected exactly two insertion temperatures")
+
+    insertions = {temp: {} for temp in temps}
+    for temp, site, count in points:
+        if site in insertions[temp]:
+            raise TrimError(f"'{site}' is read twice at {temp:g} C")
+        insertions[temp][site] = Insertion(temp_c=temp, count=count)
+
+    trims = {}
+    for site in SITES:
+        for temp in temps:
+            if site not in insertions[temp]:
+                raise TrimError(f"'{site}' has no reading at {temp:g} C")
+        try:
+            trims[site] = fit(*(insertions[temp][site] for temp in temps))
+        except TrimError as error:
+            raise TrimError(f"'{site}': {error}") from None
+    return PartTrim(**trims)
+
+
+def site_trim(part: PartTrim, site) -> Trim:
+    if not isinstance(part, PartTrim):
+        raise TrimError(f"expected a PartTrim, got {part!r}")
+    site = site_name(site)
+    trim = getattr(part, site)
+    if trim is None:
+        raise TrimError(f"a format_version 1 trim holds the local site only and cannot read "
+                        f"a count of '{site}'")
+    return trim
+
+
+def site_temperature_c(part: PartTrim, site, count):
+    return temperature_c(site_trim(part, site), count)
+
+
 # FILES
-def _key_values(text, keys):
+def _lines(text):
     if not isinstance(text, str):
         raise TrimError(f"expected text, got {type(text).__name__}")
-    values = {}
     for line_number, line in enumerate(text.splitlines(), start=1):
         line = line.split("#", 1)[0].strip()
         if not line:
@@ -147,57 +235,90 @@ def _key_values(text, keys):
         key, value = key.strip(), value.strip()
         if not equals or not key:
             raise TrimError(f"line {line_number}: expected 'key = value', got {line!r}")
-        if key not in keys:
-            raise TrimError(f"line {line_number}: unknown key '{key}'")
-        if key in values:
-            raise TrimError(f"line {line_number}: duplicate key '{key}'")
         if not value:
             raise TrimError(f"line {line_number}: no value for '{key}'")
-        values[key] = value
-
-    for key in keys:
-        if key not in values:
-            raise TrimError(f"missing key '{key}'")
-    return values
+        yield line_number, key, value
 
 
-def _float(values, key):
+def _float(text, name):
     try:
-        value = float(values[key])
+        value = float(text)
     except ValueError:
-        raise TrimError(f"'{key}' is not a number: {values[key]!r}") from None
+        raise TrimError(f"{name} is not a number: {text!r}") from None
     if not math.isfinite(value):
-        raise TrimError(f"'{key}' is not a finite number: {values[key]!r}")
+        raise TrimError(f"{name} is not a finite number: {text!r}")
     return value
 
 
-def parse_insertions(text: str) -> tuple[Insertion, Insertion]:
-    values = _key_values(text, INSERTION_KEYS)
-    insertions = []
-    for index in (1, 2):
-        temp = _float(values, f"insertion_{index}_temp_c")
-        count = _reading(_float(values, f"insertion_{index}_count"), f"'insertion_{index}_count'")
-        insertions.append(Insertion(temp_c=temp, count=count))
-    return tuple(insertions)
+def parse_readings(text: str) -> list[Reading]:
+    readings = []
+    for line_number, key, value in _lines(text):
+        where = f"line {line_number}"
+        if key in SINGLE_SITE_KEYS:
+            raise TrimError(f"{where}: '{key}' belongs to the single-site insertion file, which "
+                            f"is refused; give 'reading = TEMP_C SITE COUNT' for each site at "
+                            f"each insertion")
+        if key != "reading":
+            raise TrimError(f"{where}: unknown key '{key}'")
+
+        fields = value.split()
+        if len(fields) != 3:
+            raise TrimError(f"{where}: expected 'reading = TEMP_C SITE COUNT', got {value!r}")
+        temp, site, count = fields
+        if site not in SITES:
+            raise TrimError(f"{where}: unknown site '{site}', expected local or site")
+        count = _reading(_float(count, f"{where}: count"), f"{where}: count")
+        readings.append(Reading(temp_c=_float(temp, f"{where}: temperature"), site=site, count=count))
+
+    if not readings:
+        raise TrimError("no reading lines")
+    return readings
 
 
-def format_trim(trim: Trim) -> str:
-    gain, offset = _checked_trim(trim)
-    return (f"# snaptherm two-point trim\n"
-            f"format_version = {FORMAT_VERSION}\n"
-            f"gain_counts_per_c = {gain!r}\n"
-            f"offset_counts = {offset!r}\n")
+def format_trim(part: PartTrim) -> str:
+    if not isinstance(part, PartTrim):
+        raise TrimError(f"expected a PartTrim, got {part!r}")
+    lines = ["# snaptherm two-point trim", f"format_version = {FORMAT_VERSION}"]
+    for site in SITES:
+        trim = getattr(part, site)
+        if trim is None:
+            raise TrimError(f"no trim for '{site}', which format_version {FORMAT_VERSION} needs")
+        gain, offset = _checked_trim(trim, f"{site}_")
+        lines.append(f"{site}_gain_counts_per_c = {gain!r}")
+        lines.append(f"{site}_offset_counts = {offset!r}")
+    return "\n".join(lines) + "\n"
 
 
-def parse_trim(text: str) -> Trim:
-    values = _key_values(text, TRIM_KEYS)
-    if values["format_version"] != str(FORMAT_VERSION):
-        raise TrimError(f"unsupported format_version {values['format_version']!r}, "
-                        f"expected {FORMAT_VERSION}")
-    trim = Trim(gain_counts_per_c=_float(values, "gain_counts_per_c"),
-                offset_counts=_float(values, "offset_counts"))
-    _checked_trim(trim)
-    return trim
+def parse_trim(text: str) -> PartTrim:
+    values = {}
+    for line_number, key, value in _lines(text):
+        if key in values:
+            raise TrimError(f"line {line_number}: duplicate key '{key}'")
+        values[key] = (line_number, value)
+
+    if "format_version" not in values:
+        raise TrimError("missing key 'format_version'")
+    version = values["format_version"][1]
+    if version not in ("1", "2"):
+        raise TrimError(f"unsupported format_version {version!r}, expected 1 or 2")
+    keys = TRIM_KEYS[int(version)]
+    for key, (line_number, _) in values.items():
+        if key not in keys:
+            raise TrimError(f"line {line_number}: unknown key '{key}'")
+    for key in keys:
+        if key not in values:
+            raise TrimError(f"missing key '{key}'")
+
+    def pair(prefix):
+        gain_key, offset_key = f"{prefix}gain_counts_per_c", f"{prefix}offset_counts"
+        trim = Trim(gain_counts_per_c=_float(values[gain_key][1], f"'{gain_key}'"),
+                    offset_counts=_float(values[offset_key][1], f"'{offset_key}'"))
+        _checked_trim(trim, prefix)
+        return trim
+
+    if version == "1":
+        return PartTrim(local=pair(""))
+    return PartTrim(local=pair("local_"), site=pair("site_"))
 
 
 # COMMAND LINE
@@ -209,32 +330,36 @@ def _read_text(path):
         raise TrimError(f"cannot read {path}: {error}") from None
 
 
-def _count_argument(text):
+def _site_count(text):
+    site, colon, count = text.partition(":")
+    if not colon:
+        raise TrimError(f"expected SITE:COUNT (such as local:2176), got {text!r}")
+    site = site_name(int(site) if site in ("0", "1") else site)
     try:
-        return float(text)
+        return site, float(count)
     except ValueError:
-        raise TrimError(f"count is not a number: {text!r}") from None
+        raise TrimError(f"count is not a number: {count!r}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snaptherm.trim")
     commands = parser.add_subparsers(dest="command", required=True)
-    fit_parser = commands.add_parser("fit", help="fit a trim to two insertions")
+    fit_parser = commands.add_parser("fit", help="fit both sites to their two insertions")
     fit_parser.add_argument("insertions")
     fit_parser.add_argument("-o", "--output", help="trim file to write (default stdout)")
     read_parser = commands.add_parser("read", help="turn counts into temperatures")
     read_parser.add_argument("trim")
-    read_parser.add_argument("counts", nargs="+")
+    read_parser.add_argument("readings", nargs="+", metavar="SITE:COUNT")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "fit":
             text = _read_text(args.insertions)
             try:
-                trim = fit(*parse_insertions(text))
+                part = fit_sites(parse_readings(text))
             except TrimError as error:
                 raise TrimError(f"{args.insertions}: {error}") from None
-            text = format_trim(trim)
+            text = format_trim(part)
             if args.output is None:
                 sys.stdout.write(text)
             else:
@@ -246,11 +371,17 @@ def main(argv=None):
         else:
             text = _read_text(args.trim)
             try:
-                trim = parse_trim(text)
+                part = parse_trim(text)
             except TrimError as error:
                 raise TrimError(f"{args.trim}: {error}") from None
-            counts = [_count_argument(text) for text in args.counts]
-            for temp in temperature_c(trim, np.array(counts)):
+            temps = []
+            for reading in args.readings:
+                site, count = _site_count(reading)
+                try:
+                    temps.append(site_temperature_c(part, site, count))
+                except TrimError as error:
+                    raise TrimError(f"{reading}: {error}") from None
+            for temp in temps:
                 print(f"{temp:.3f}")
     except TrimError as error:
         print(f"snaptherm.trim: {error}", file=sys.stderr)
