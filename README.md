@@ -251,17 +251,32 @@ each of its 5 us transistor conversions (row model_match).
 
 ## Trim procedure
 
-A production tester reads one 100 us conversion at each of two insertions and
-fits the line through them:
+The local core and the site core are separate instances with their own
+mismatch, so each site is trimmed by its own straight line. A production
+tester reads one 100 us conversion of each site at both insertions (30 and
+110 C, uniform temperature) and fits the two pairs:
 
     python3 -m snaptherm.trim fit insertions.txt -o part.trim
-    python3 -m snaptherm.trim read part.trim 2012 2530
+    python3 -m snaptherm.trim read part.trim local:2176 site:2150
 
-The insertion file holds `insertion_1_temp_c`, `insertion_1_count`,
-`insertion_2_temp_c` and `insertion_2_count` as `key = value` lines; the trim
-file holds `format_version`, `gain_counts_per_c` and `offset_counts`. Both
-formats are described in the module, and bad input stops with a one-line
-message.
+The insertion file holds one `reading = TEMP_C SITE COUNT` line for each site
+at each insertion, in any order. The trim file holds `format_version = 2`
+with `local_gain_counts_per_c`, `local_offset_counts`,
+`site_gain_counts_per_c` and `site_offset_counts`. Every count is read
+through the pair of its own site, which the host takes from count_site, so
+`read` accepts `0` and `1` as well as `local` and `site`. It prints one
+temperature a reading.
+
+We handle the older files as follows:
+
+- A version 1 trim file (`gain_counts_per_c`, `offset_counts`) is read as the
+  local site's pair. A site count read through it is refused.
+- The single-site insertion file (`insertion_1_temp_c` and its companions) is
+  refused, because a fit from it would leave the site untrimmed.
+- Any other format_version is refused.
+
+Both formats are described in the module, and bad input stops with a
+one-line message.
 
 ## Ports
 
