@@ -14,12 +14,19 @@ from snaptherm import model  # noqa: E402
 
 CORE_TEMPS_C = (-40, 27, 125)
 SUPPLY_END_TEMPS_C = (-40, 30, 125)
-FORCE_TEMP_C = 27
 # Each block run starts from the operating point of the one before it; the
-# first starts from the sensor's settled start, which is near -20 C.
+# first starts from the sensor's settled start, which is near -20 C. At 110
+# and 125 C Newton's method failed from the neighbour's point and gmin
+# stepping took 5 to 7 s for each analysis, while ngspice's own guess
+# converged in about 1 s at every corner and in the samples tried.
 BLOCK_TEMPS_C = (-20, 0, 20, 27, 30, 50, 75, 100, 110, 125, -40)
-BLOCK_NEIGHBOUR = {-40: -20, 0: -20, 20: 0, 27: 20, 30: 27, 50: 30, 75: 50, 100: 75, 110: 100, 125: 110}
-FORCE_POINT_V = 1.4
+BLOCK_NEIGHBOUR = {-40: -20, 0: -20, 20: 0, 27: 20, 30: 27, 50: 30, 75: 50, 100: 75}
+OWN_GUESS_TEMPS_C = (110, 125)
+# Forced core runs at each core temperature, far enough from vptat there to
+# separate the fixed delay from the part that scales with the currents. The
+# block runs' force transient ends on the step that the core run starts from.
+FORCE_POINT_V = {-40: 1.0, 27: 1.4, 125: 1.0}
+FORCE_STATE_US = {1.0: 2.5, 1.4: 3.6}
 BLOCK_POINT = re.compile(r"^block_point\s+(.*)$")
 TRANSFER_POINT = re.compile(r"^transfer_point\s+(.*)$")
 SUPPLY_SLOPE = re.compile(r"^supply_slope\s+(.*)$")
@@ -43,30 +50,38 @@ def points(log, pattern, columns):
 def read_blocks(log, noise_log):
     """Block curves at 3.3 V, and at 3.0 and 3.6 V through the slope from the supply
     at three temperatures, as a parabola over temperature."""
-    table = points(log, BLOCK_POINT, 12)
+    table = points(log, BLOCK_POINT, 13)
     if np.any(table[:, 2] < MIN_VPTAT_V):
         raise MeasureError("the bandgap did not start in a block run")
     table = table[np.argsort(table[:, 0])]
     table[:, 10] = -table[:, 10]
     table[:, 11] = table[:, 11] / RS_TEST_A
     temps = table[:, 0]
-    slopes = points(log, SUPPLY_SLOPE, 10)
+    slopes = points(log, SUPPLY_SLOPE, 11)
     if slopes.shape[0] != 3:
         raise MeasureError("need the supply's slopes at three temperatures")
     slopes[:, 9] = -slopes[:, 9]
 
-    def grid(column):
-        shift = np.polyval(np.polyfit(slopes[:, 0], slopes[:, column - 1], 2), temps)
+    def grid(column, slope_column=None):
+        slope_column = column - 1 if slope_column is None else slope_column
+        shift = np.polyval(np.polyfit(slopes[:, 0], slopes[:, slope_column], 2), temps)
         return np.array([table[:, column] + (supply - model.TRIM_SUPPLY_V) * shift for supply in model.SUPPLIES_V])
 
-    transfer = points(log, TRANSFER_POINT, 5)
+    transfer = points(log, TRANSFER_POINT, 6)
+    force_temps = np.array(sorted(FORCE_POINT_V), dtype=float)
+    steps = [transfer[transfer[:, 0] == temp] for temp in force_temps]
+    if any(rows.shape[0] != 3 for rows in steps):
+        raise MeasureError("need three force steps at each forced temperature")
     figures = read_figures(log)
     return model.Blocks(
         temps_c=temps, supplies_v=np.array(model.SUPPLIES_V),
         vptat=grid(2), vh=grid(3), vl=grid(4), vreg=grid(5),
         i_charge=grid(6), i_discharge=grid(7), i_cmp_h=grid(8), i_cmp_l=grid(9),
+        vptat_site=grid(12, slope_column=10),
         rs_ohm=table[:, 11], cap_f=pick(figures, "cap_pf") * 1e-12,
-        force_v=transfer[:, 0], force_i_charge=transfer[:, 1],
+        force_temps_c=force_temps,
+        force_v=np.array([rows[:, 1] for rows in steps]),
+        force_i_charge=np.array([rows[:, 2] for rows in steps]),
         noise_temps_c=np.array(CORE_TEMPS_C, dtype=float),
         vfb_noise_v=noise_at(log) * 1e-6,
         cmp_noise_v=noise_at(noise_log) * 1e-6,
@@ -125,13 +140,14 @@ def block_curve_window(blocks, temp):
 
 def core_point(runner, blocks, blocks_folder, temp, forced, currents):
     i_charge, i_discharge, i_cmp_h, i_cmp_l = (float(i) for i in currents)
+    level = FORCE_POINT_V[temp] if forced else 0
     window = float(block_curve_window(blocks, temp))
     # third rising edge of osc, with room for 10 ns of loop delay a period
     period_guess = blocks.cap_f * window * (1 / i_charge + 1 / i_discharge) + 10e-9
     stop = 3.0 * period_guess + 15e-9
-    params = f".param force_mode={int(forced)} force_level={FORCE_POINT_V if forced else 0} tstop={stop:.4g}"
+    params = f".param force_mode={int(forced)} force_level={level} tstop={stop:.4g}"
     op_file = blocks_folder / ("force_run.raw" if forced else "op_sensing.txt")
-    name = f"core_{'force' if forced else model.temp_label(temp)}"
+    name = f"core_{'force_' if forced else ''}{model.temp_label(temp)}"
     # the core run's own settled start covers the level-up shifter
     guess = starting_guess(op_file, skip=("xsensor.xlevel_up.",))
     _, log = runner.run(name, "benches/model/core_point.sp", [params, *guess], temp)
@@ -145,14 +161,19 @@ def block_runs(runner):
     """Block runs at 3.3 V, each started from its neighbour's operating point."""
     folders, logs = {}, []
     for temp in BLOCK_TEMPS_C:
+        level = FORCE_POINT_V.get(temp, 1.4)
         flags = (f".param run_temp={temp} supply_slopes={int(temp in SUPPLY_END_TEMPS_C)} "
-                 f"force_points={int(temp == FORCE_TEMP_C)} core_point={int(temp in CORE_TEMPS_C)}")
-        if temp in BLOCK_NEIGHBOUR:
+                 f"force_points={int(temp in FORCE_POINT_V)} force_state_us={FORCE_STATE_US[level]} "
+                 f"core_point={int(temp in CORE_TEMPS_C)}")
+        if temp in OWN_GUESS_TEMPS_C:
+            guess = []
+        elif temp in BLOCK_NEIGHBOUR:
             guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
         else:
             # The latch of the level-up shifter needs its own guess: without it
             # Newton's method failed at ss and -20 C.
-            guess = [".include benches/settled_blocks.inc", ".include benches/settled_level_up.inc"]
+            guess = [".include benches/settled_blocks.inc", ".include benches/settled_site.inc",
+                     ".include benches/settled_level_up.inc"]
         folders[temp], log = runner.run(f"model_blocks_{model.temp_label(temp)}",
                                         "benches/model/blocks_dc.sp", [flags, *guess], temp)
         logs.append(log)
@@ -168,8 +189,10 @@ def characterise(run_dir, header, netlist):
 
     core_points = [core_point(runner, blocks, folders[temp], temp, False,
                               model.currents(blocks, temp, model.TRIM_SUPPLY_V)) for temp in CORE_TEMPS_C]
-    force_row = transfer[np.argmin(np.abs(transfer[:, 0] - FORCE_POINT_V))]
-    core_points.append(core_point(runner, blocks, folders[FORCE_TEMP_C], FORCE_TEMP_C, True, force_row[1:5]))
+    for temp, level in FORCE_POINT_V.items():
+        rows = transfer[transfer[:, 0] == temp]
+        row = rows[np.argmin(np.abs(rows[:, 1] - level))]
+        core_points.append(core_point(runner, blocks, folders[temp], temp, True, row[2:6]))
     return model.fit(blocks, core_points), core_points
 
 
@@ -183,7 +206,7 @@ def environment():
 def main():
     sensor, points = characterise(*environment())
     for point in points:
-        label = "force" if point.forced else model.temp_label(point.temp_c)
+        label = ("force_" if point.forced else "") + model.temp_label(point.temp_c)
         print(f"core_{label}_period_ns = {point.period_s * 1e9:.4f}")
         print(f"core_{label}_window_mv = {(point.vh_cross - point.vl_cross) * 1e3:.3f}")
     for name, value in model.figures(sensor).items():

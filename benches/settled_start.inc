@@ -15,4 +15,5 @@
 * force mode) and start_vin (the V-to-I input, vptat or the force voltage).
 .include benches/settled_blocks.inc
 .include benches/settled_site.inc
+.include benches/settled_level_site.inc
 .include benches/settled_core.inc

@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -5,6 +6,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deck_runner import ROOT, Runner  # noqa: E402
 from measure import MeasureError, pick, read_figures  # noqa: E402
+from model_runs import characterise  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from snaptherm import model  # noqa: E402
 
 DECK = "benches/site_gradient.sp"
 TOP = "circuits/snaptherm.spice"
@@ -70,9 +75,18 @@ def main():
     print(f"site_hot_mhz = {site:.5f}")
     print(f"site_hot_pct = {100 * (site / local - 1):.4f}")
 
+    # the model's site reading at the same temperatures and the run's supply
+    sensor, _ = characterise(runner.run_dir, runner.header, runner.netlist)
+    supply = float(os.environ["SIGNOFF_VDD"])
+    site_c = MACRO_TEMP_C + SITE_OFFSET_C
+    modelled = (model.site_frequency_hz(sensor, site_c, MACRO_TEMP_C, supply)
+                / model.frequency_hz(sensor, MACRO_TEMP_C, supply))
+    print(f"model_site_hot_pct = {100 * (modelled - 1):.4f}")
+    print(f"model_diff_pct = {100 * (modelled / (site / local) - 1):.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, KeyError) as error:
+    except (MeasureError, model.ModelError, OSError, KeyError, ValueError) as error:
         sys.exit(f"site_gradient.py: {error}")

@@ -48,6 +48,21 @@ def drift_figures(figures_by_temp, sensor):
             print(f"freq_{temp_label(temp)}c_{supply_label(supply)}_mhz = {freq:.5f}")
     print(f"drift_pct = {drift_from_points(points):.4f}")
 
+    # force-mode gain g(T) at 3.3 V, its 40 C steps and the model's g
+    at_reference = {temp: freq for temp, supply, freq in points if abs(supply - REFERENCE_SUPPLY_V) < 0.05}
+    gain = {temp: at_reference[temp] / at_reference[REFERENCE_TEMP_C] for temp in at_reference}
+    steps = [gain[temp + model.GRADIENT_C] / gain[temp] - 1 for temp in gain if temp + model.GRADIENT_C in gain]
+    if not steps:
+        raise MeasureError("no two temperatures of the run are 40 C apart")
+    worst_diff = 0.0
+    for temp, value in gain.items():
+        modelled = float(model.force_gain(sensor, temp, REFERENCE_SUPPLY_V))
+        worst_diff = max(worst_diff, abs(modelled - value))
+        print(f"gain_{temp_label(temp)}c_pct = {100 * (value - 1):.4f}")
+        print(f"model_gain_{temp_label(temp)}c_pct = {100 * (modelled - 1):.4f}")
+    print(f"gain_step_pct = {100 * max(abs(step) for step in steps):.4f}")
+    print(f"gain_model_diff_pct = {100 * worst_diff:.4f}")
+
 
 def drift_from_points(points):
     """Drift of every (temp, supply, freq) point from the one at 27 C and 3.3 V."""
@@ -80,9 +95,7 @@ def main(bench):
         _, log = runner.run(f"temp_{temp_label(temp)}", deck, temp=temp)
         figures_by_temp[temp] = read_figures(log)
 
-    sensor = None
-    if bench == "sweep":
-        sensor, _ = characterise(run_dir, header, netlist)
+    sensor, _ = characterise(run_dir, header, netlist)
     report(figures_by_temp, sensor)
 
 

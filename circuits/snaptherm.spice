@@ -13,16 +13,19 @@ Xlevel_up test_force force_hv force_hv_n avdd dvdd vss snaptherm_level_up
 * The regulator senses vreg at the core's supply pin.
 Xreg avdd vss vh ibias_op vreg vreg snaptherm_reg
 
+* SECOND SENSING SITE
+* The site's core and its input come straight after the regulator, so that the
+* model's block runs, which hold every instance up to here, draw the same
+* mismatch for them as the whole sensor does.
+Xsite site_avdd site_vss site_rp_return site_vptat site_pa site_pb site_vgn site_vcas snaptherm_ptat
+Xsite_input avdd vss ibias_op vptat_site snaptherm_site_input
+
 * OSCILLATOR CORE
 Xosc vreg vss vh vl ich idis icmp_h icmp_l ibias_cmp osc_hv snaptherm_osc
 Xlevel_down osc_hv osc dvdd vss snaptherm_level_down
 
-* SECOND SENSING SITE
-* The site's select and line input come after the blocks above, so that those
-* draw the same mismatch as in the model's block runs.
+* SITE SELECT
 Xlevel_site site_sel site_hv site_hv_n avdd dvdd vss snaptherm_level_up
-Xsite_input avdd vss ibias_op vptat_site snaptherm_site_input
-Xsite site_avdd site_vss site_rp_return site_vptat site_pa site_pb site_vgn site_vcas snaptherm_ptat
 
 * SITE LINES
 * 1 mm of Metal3 each at its high-end 103 mOhm/sq. site_vss and

@@ -16,6 +16,8 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CURVE = re.compile(r"^curve_(count|error)_(m?)(\d+)c(?:_c)?$")
 FORCE = re.compile(r"^freq_(\d)v(\d\d)_mhz$")
+SITE_CURVE = re.compile(r"^site_curve_(\d+)_(m?)(\d+)c_c$")
+SITE_STYLES = {0: "-", 20: "--", 40: ":"}
 
 
 class PlotError(Exception):
@@ -68,14 +70,14 @@ def new_plot():
     return plt.subplots(figsize=(5.0, 3.4), dpi=100)
 
 
-def finish(fig, axes, labels, path):
+def finish(fig, axes, labels, path, legend_size=None):
     """Axis labels and title, grid and legend, and the PNG."""
     xlabel, ylabel, title = labels
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title)
     axes.grid(alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=legend_size)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -107,6 +109,35 @@ def plot_trim(spec, out):
            out / "datasheet_trim_error.png")
 
 
+def site_curves(values):
+    curves = {}
+    for name, value in values.items():
+        match = SITE_CURVE.match(name)
+        if match:
+            temp = float(match.group(3)) * (-1 if match.group(2) else 1)
+            curves.setdefault(int(match.group(1)), []).append((temp, value))
+    if sorted(curves) != sorted(SITE_STYLES):
+        raise PlotError("no site_curve figures for the macro 0, 20 and 40 C below the site in the model's log")
+    return {offset: sorted(points) for offset, points in curves.items()}
+
+
+def plot_site(spec, out):
+    fig, axes = new_plot()
+    for corner in CORNERS:
+        for offset, points in site_curves(figures(spec / "model" / corner / "command.log")).items():
+            axes.plot([p[0] for p in points], [p[1] for p in points], color=COLOURS[corner], ls=SITE_STYLES[offset],
+                      lw=1, label=f"{corner}, macro {offset} C below" if offset else f"{corner}, macro beside")
+    axes.axhline(0, color="black", lw=0.5)
+    # the limits of rows site_trim_error_cold and site_trim_error_hot
+    for sign in (-1, 1):
+        axes.plot([-40, 30, 30, 125], [10 * sign, 10 * sign, 2.5 * sign, 2.5 * sign],
+                  color="grey", lw=0.8, ls="--")
+    axes.set_ylim(-5, 5)
+    finish(fig, axes, ("site temperature (C)", "site error after trim (C)",
+                       "Site error after its 30/110 C trim, 3.3 V (model)"), out / "datasheet_site_error.png",
+           legend_size=6)
+
+
 def plot_force(spec, out):
     fig, axes = new_plot()
     for corner in CORNERS:
@@ -126,6 +157,7 @@ def main(argv):
         plot_count(spec, out)
         plot_trim(spec, out)
         plot_force(spec, out)
+        plot_site(spec, out)
     except (PlotError, ValueError) as error:
         sys.exit(f"datasheet_plots.py: {error}")
 

@@ -10,7 +10,8 @@ USAGE = "usage: datasheet_table.py RUN_LABEL OUT.rst SIGNOFF_DIR"
 CONFIGS = ("snaptherm", "snaptherm_osc", "snaptherm_ptat", "snaptherm_refs", "snaptherm_vi")
 
 # SOURCE OF EACH BENCH'S FIGURES
-WHOLE_SENSOR = {"sweep", "sense", "supply_sense", "force_drift", "force_lin", "startup", "supply"}
+WHOLE_SENSOR = {"sweep", "sense", "supply_sense", "force_drift", "force_lin", "startup", "supply",
+                "site_faults", "site_alternate", "site_gradient"}
 DRAWN_CELLS = "drawn cells extracted"
 SOURCE_BY_BENCH = {
     "model": "model",
@@ -37,7 +38,7 @@ class TableError(Exception):
 def source(config, name, bench):
     if config in SOURCE_BY_CONFIG:
         return SOURCE_BY_CONFIG[config]
-    if name == "model_match":
+    if name in ("model_match", "gain_model_match", "site_model_match"):
         return f"{DRAWN_CELLS}, against the model"
     if bench in WHOLE_SENSOR:
         return DRAWN_CELLS

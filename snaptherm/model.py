@@ -6,16 +6,22 @@ The period of the oscillator is
 
 with C the ramp capacitor, W = VH - VL the window as the comparators see it at
 the ramp's crossings, Rs the series resistor whose step at each turn shortens
-the ramps, t0 the fixed part of the loop delay and q the charge that scales
-the comparators' delay with their tail currents. In sensing mode every
-current is a copy of Vptat / R, so f = 1 / P rises with absolute temperature.
+the ramps, t0(T) the fixed part of the loop delay and q(T) the charge that
+scales the comparators' delay with their tail currents. Every current is a
+copy of the V-to-I converter's (Vin - Vos) / R. In sensing mode Vin is Vptat,
+so f = 1 / P rises with absolute temperature.
 
-Block runs at one corner and mismatch sample give Vptat, VH, VL, the
-currents and the regulated core supply at 3.0, 3.3 and 3.6 V over -40 to
-125 C; short runs of the drawn core fed by the sensor's own blocks give the
-period and the crossing thresholds at -40, 27 and 125 C in sensing mode and
-at 27 C with 1.4 V on the force pin. The core runs fix t0 and q(T), and the
-crossing offsets of VH and VL; everything else comes from the block runs.
+Block runs at one corner and mismatch sample give Vptat, the site's Vptat,
+VH, VL, the currents and the regulated core supply at 3.0, 3.3 and 3.6 V over
+-40 to 125 C, and the V-to-I transfer in force mode at -40, 27 and 125 C.
+Short runs of the drawn core fed by the sensor's own blocks give the period
+and the crossing thresholds at -40, 27 and 125 C, each in sensing mode and
+with a force voltage. The core runs fix t0(T), q(T) and the crossing offsets
+of VH and VL; everything else comes from the block runs.
+
+The site is read through the same converter and oscillator, which sit at the
+macro's temperature: its Vin is the site's Vptat at the site's temperature,
+and every current scales with (Vin - Vos) at the macro's temperature.
 """
 
 from dataclasses import dataclass, replace
@@ -37,6 +43,11 @@ CURVE_C = np.arange(-40.0, 125.0 + 1e-9, 5.0)
 CONVERSION_S = counts.window_s(counts.WINDOW_CYCLES)
 TRIM_PHASE = 0.5
 QUANTISATION_RMS = 0.5
+GAIN_FORCE_V = 1.0
+TRANSFER_GAP_V = 0.03
+GRADIENT_C = 40.0
+GRADIENT_STEP_C = 5.0
+SITE_CURVE_OFFSETS_C = (0.0, 20.0, 40.0)
 
 # Coefficients of a typical part, from the model at tt without mismatch
 # (model bench with every drawn cell extracted), used for the error before
@@ -61,9 +72,11 @@ class Blocks:
     i_discharge: np.ndarray
     i_cmp_h: np.ndarray
     i_cmp_l: np.ndarray
+    vptat_site: np.ndarray      # at the macro's end of the site line
     rs_ohm: np.ndarray          # (temperatures,)
     cap_f: float
-    force_v: np.ndarray         # V-to-I transfer at 27 C, 3.3 V
+    force_temps_c: np.ndarray   # V-to-I transfer at 3.3 V, a row of steps each
+    force_v: np.ndarray
     force_i_charge: np.ndarray
     noise_temps_c: np.ndarray
     vfb_noise_v: np.ndarray     # rms over 10 Hz to 10 kHz
@@ -88,8 +101,8 @@ class CorePoint:
 class Sensor:
     """Fitted model: block curves, loop delay and crossing offsets."""
     blocks: Blocks
-    fixed_delay_s: float
-    delay_charge: np.ndarray    # polynomial of q(T) in C, highest power first
+    fixed_delay: np.ndarray     # polynomial of t0(T) in s, highest power first
+    delay_charge: np.ndarray    # polynomial of q(T) in C
     vh_offset: np.ndarray       # polynomial of VH at its crossings less its DC value
     vl_offset: np.ndarray
 
@@ -109,10 +122,52 @@ def currents(blocks, temp_c, supply_v):
                  (blocks.i_charge, blocks.i_discharge, blocks.i_cmp_h, blocks.i_cmp_l))
 
 
-def vi_gain(blocks):
+def vi_gain(blocks, temp_c=REFERENCE_C):
     """V-to-I transfer in force mode as Ich = (V - Vos) / R: returns (1 / R, Vos)."""
-    slope, offset = np.polyfit(blocks.force_v, blocks.force_i_charge, 1)
+    rows = np.nonzero(np.isclose(blocks.force_temps_c, temp_c))[0]
+    if rows.size != 1:
+        raise ModelError(f"no force transfer at {temp_c} C")
+    slope, offset = np.polyfit(blocks.force_v[rows[0]], blocks.force_i_charge[rows[0]], 1)
     return slope, -offset / slope
+
+
+def transfer_shape(blocks):
+    """Coefficients (a, b, c) of Ich(V) / Ich(Vptat) - 1 = a dV + b dV^2 + c dV^3,
+    dV = V - Vptat, at each temperature of the force transfers.
+
+    The polynomial passes through the sensing point and the force steps,
+    leaving out a step within TRANSFER_GAP_V of vptat, which would only add the
+    rounding of the printed currents (c is then 0). A straight line does not
+    serve: the converter's resistance differs by up to 5 % between 0.7 to 1.0 V
+    and 1.0 to 1.4 V at -40 C.
+    """
+    rows = []
+    for temp, volts, charge in zip(blocks.force_temps_c, blocks.force_v, blocks.force_i_charge):
+        vptat = block_curve(blocks, blocks.vptat, temp, TRIM_SUPPLY_V)
+        sensing = block_curve(blocks, blocks.i_charge, temp, TRIM_SUPPLY_V)
+        step = np.asarray(volts) - vptat
+        keep = np.abs(step) > TRANSFER_GAP_V
+        powers = np.column_stack([step[keep] ** k for k in range(1, keep.sum() + 1)])
+        shape = np.linalg.solve(powers, np.asarray(charge)[keep] / sensing - 1)
+        rows.append(np.concatenate([shape, np.zeros(3 - shape.size)]))
+    return np.array(rows)
+
+
+def input_scale(blocks, temp_c, supply_v, input_v):
+    """Factor on every sensing-mode current when the converter's input is input_v.
+
+    The linear coefficient is 1 / (Vptat - Vos) with Vos the converter's
+    offset, so Vos and the two higher coefficients are carried over
+    temperature as parabolas through the transfers' temperatures.
+    """
+    shape = transfer_shape(blocks)
+    temps = blocks.force_temps_c
+    offsets = block_curve(blocks, blocks.vptat, temps, TRIM_SUPPLY_V) - 1 / shape[:, 0]
+    offset, square, cube = (np.polyval(np.polyfit(temps, values, len(temps) - 1), temp_c)
+                            for values in (offsets, shape[:, 1], shape[:, 2]))
+    vptat = block_curve(blocks, blocks.vptat, temp_c, supply_v)
+    step = input_v - vptat
+    return 1 + step / (vptat - offset) + square * step ** 2 + cube * step ** 3
 
 
 def series_resistance(blocks, temp_c):
@@ -144,7 +199,7 @@ def period_s(sensor, temp_c, supply_v, scale=1.0):
     i_charge, i_discharge, i_cmp_h, i_cmp_l = (scale * i for i in currents(sensor.blocks, temp_c, supply_v))
     ramps = ramp_time(sensor.blocks.cap_f, crossing_window(sensor, temp_c, supply_v),
                       series_resistance(sensor.blocks, temp_c), i_charge, i_discharge)
-    return ramps + loop_delay(sensor.fixed_delay_s, np.polyval(sensor.delay_charge, temp_c),
+    return ramps + loop_delay(np.polyval(sensor.fixed_delay, temp_c), np.polyval(sensor.delay_charge, temp_c),
                               i_cmp_h, i_cmp_l)
 
 
@@ -152,22 +207,33 @@ def frequency_hz(sensor, temp_c, supply_v, scale=1.0):
     return 1 / period_s(sensor, temp_c, supply_v, scale)
 
 
+def forced_frequency_hz(sensor, temp_c, supply_v, input_v):
+    """Frequency with input_v on the converter's input, the macro at temp_c."""
+    return frequency_hz(sensor, temp_c, supply_v, input_scale(sensor.blocks, temp_c, supply_v, input_v))
+
+
+def site_frequency_hz(sensor, site_c, macro_c, supply_v):
+    """Frequency with the site selected, the site at site_c and the macro at macro_c."""
+    site_v = block_curve(sensor.blocks, sensor.blocks.vptat_site, site_c, supply_v)
+    return forced_frequency_hz(sensor, macro_c, supply_v, site_v)
+
+
 # FIT TO THE CORE RUNS
 def fit(blocks, points):
     """Loop delay and crossing offsets from the core runs.
 
     Each run gives its delay D = P - C (1/Ich + 1/Idis) (W - Rs (Ich + Idis)).
-    The sensing and forced runs at 27 C give t0 and q(27 C) from
-    D = t0 + q (1/Icmp_h + 1/Icmp_l); the sensing runs at -40 and 125 C give
-    q there with the same t0, and q(T) is the parabola through the three.
-    The crossing offsets of VH and VL are parabolas through the sensing runs.
+    The sensing and forced runs at one temperature give t0 and q there from
+    D = t0 + q (1/Icmp_h + 1/Icmp_l), and t0(T) and q(T) are the parabolas
+    through the three temperatures. The crossing offsets of VH and VL are
+    parabolas through the sensing runs.
     """
     sensing = sorted((p for p in points if not p.forced), key=lambda p: p.temp_c)
-    forced = [p for p in points if p.forced]
-    if len(sensing) != 3 or len(forced) != 1:
-        raise ModelError("need three sensing core runs and one forced run")
-    if not any(np.isclose(p.temp_c, REFERENCE_C) for p in sensing) or not np.isclose(forced[0].temp_c, REFERENCE_C):
-        raise ModelError(f"the forced run and one sensing run must be at {REFERENCE_C} C")
+    forced = sorted((p for p in points if p.forced), key=lambda p: p.temp_c)
+    if len(sensing) != 3 or len(forced) != 3:
+        raise ModelError("need three sensing core runs and three forced runs")
+    if not all(np.isclose(s.temp_c, f.temp_c) for s, f in zip(sensing, forced)):
+        raise ModelError("need a forced run at the temperature of each sensing run")
 
     def delay(point):
         ramps = ramp_time(blocks.cap_f, point.vh_cross - point.vl_cross,
@@ -177,17 +243,17 @@ def fit(blocks, points):
     def tail_sum(point):
         return 1 / point.i_cmp_h + 1 / point.i_cmp_l
 
-    middle = next(p for p in sensing if np.isclose(p.temp_c, REFERENCE_C))
-    if np.isclose(tail_sum(middle), tail_sum(forced[0]), rtol=1e-3):
-        raise ModelError("the forced run does not move the comparator currents")
-    charge_27 = (delay(middle) - delay(forced[0])) / (tail_sum(middle) - tail_sum(forced[0]))
-    fixed = delay(middle) - charge_27 * tail_sum(middle)
+    charge, fixed = [], []
+    for sense, force in zip(sensing, forced):
+        if np.isclose(tail_sum(sense), tail_sum(force), rtol=0.05):
+            raise ModelError(f"the forced run at {force.temp_c:g} C does not move the comparator currents")
+        charge.append((delay(sense) - delay(force)) / (tail_sum(sense) - tail_sum(force)))
+        fixed.append(delay(sense) - charge[-1] * tail_sum(sense))
 
     temps = np.array([p.temp_c for p in sensing])
-    charge = np.array([(delay(p) - fixed) / tail_sum(p) for p in sensing])
     vh_offset = np.array([p.vh_cross - block_curve(blocks, blocks.vh, p.temp_c, TRIM_SUPPLY_V) for p in sensing])
     vl_offset = np.array([p.vl_cross - block_curve(blocks, blocks.vl, p.temp_c, TRIM_SUPPLY_V) for p in sensing])
-    return Sensor(blocks, fixed, np.polyfit(temps, charge, 2),
+    return Sensor(blocks, np.polyfit(temps, fixed, 2), np.polyfit(temps, charge, 2),
                   np.polyfit(temps, vh_offset, 2), np.polyfit(temps, vl_offset, 2))
 
 
@@ -249,8 +315,9 @@ def cold_error_split(sensor):
     tc2 = np.polyfit(blocks.temps_c - REFERENCE_C, np.log(i_charge(blocks.temps_c) / vptat(blocks.temps_c)), 2)[0]
     tc2_ratio = lambda t: np.exp(-tc2 * (t - REFERENCE_C) ** 2)
     _, _, i_cmp_h, i_cmp_l = currents(blocks, REFERENCE_C, TRIM_SUPPLY_V)
-    scaled_charge = sensor.delay_charge + np.array([0.0, 0.0, sensor.fixed_delay_s / (1 / i_cmp_h + 1 / i_cmp_l)])
-    no_fixed = replace(sensor, fixed_delay_s=0.0, delay_charge=scaled_charge)
+    fixed_27 = np.polyval(sensor.fixed_delay, REFERENCE_C)
+    scaled_charge = sensor.delay_charge + np.array([0.0, 0.0, fixed_27 / (1 / i_cmp_h + 1 / i_cmp_l)])
+    no_fixed = replace(sensor, fixed_delay=np.zeros(3), delay_charge=scaled_charge)
     cold = int(np.argmin(np.abs(GRID_C - COLD_RANGE_C[0])))
 
     def at_cold(model, scale=None):
@@ -313,6 +380,85 @@ def repeatability(sensor):
     }
 
 
+# FORCE-MODE GAIN
+def force_gain(sensor, temp_c, supply_v=TRIM_SUPPLY_V):
+    """g(T), the frequency at 1.0 V on the converter's input over its value at 27 C."""
+    return (forced_frequency_hz(sensor, temp_c, supply_v, GAIN_FORCE_V)
+            / forced_frequency_hz(sensor, REFERENCE_C, supply_v, GAIN_FORCE_V))
+
+
+def gain_steps(sensor, supply_v=TRIM_SUPPLY_V):
+    """g(T + 40 C) / g(T) - 1 for every grid point T up to 85 C."""
+    temps = GRID_C[GRID_C + GRADIENT_C <= GRID_C[-1] + 1e-9]
+    return temps, force_gain(sensor, temps + GRADIENT_C, supply_v) / force_gain(sensor, temps, supply_v) - 1
+
+
+def gain_figures(sensor):
+    temps, steps = gain_steps(sensor)
+    worst = int(np.argmax(np.abs(steps)))
+    result = {f"gain_{temp_label(temp)}c_pct": float(force_gain(sensor, temp) - 1) * 100
+              for temp in (-40.0, 0.0, 85.0, 125.0)}
+    result["gain_step_pct"] = float(abs(steps[worst])) * 100
+    result["gain_step_at_c"] = float(temps[worst])
+    return result
+
+
+# SECOND SITE
+def site_counts(sensor, site_c, macro_c, supply_v, integer=True):
+    freq = site_frequency_hz(sensor, site_c, macro_c, supply_v)
+    return conversion_counts(freq) if integer else counts.mean_count(freq, CONVERSION_S)
+
+
+def site_errors(sensor, supplies_v=SUPPLIES_V):
+    """The site's error after its own trim, by the macro's offset below the site.
+
+    The tester reads both sites at 30 and 110 C with the macro at the same
+    temperature, and fits a pair of coefficients to each. In use the macro is 0 to 40 C cooler than the site, never
+    below -40 C. Returns {offset: {supply: errors over GRID_C}}, with NaN where
+    the macro would be below -40 C, and the site's coefficients.
+    """
+    readings = [trim.Reading(temp, site, float(count[0])) for temp in TRIM_POINTS_C for site, count in (
+        ("local", conversion_counts(frequency_hz(sensor, temp, TRIM_SUPPLY_V))),
+        ("site", site_counts(sensor, temp, temp, TRIM_SUPPLY_V)))]
+    part = trim.fit_sites(readings)
+    offsets = np.arange(0.0, GRADIENT_C + 1e-9, GRADIENT_STEP_C)
+    errors = {}
+    for offset in offsets:
+        macro = GRID_C - offset
+        inside = macro >= GRID_C[0] - 1e-9
+        errors[offset] = {}
+        for supply in supplies_v:
+            error = np.full(GRID_C.shape, np.nan)
+            readings = site_counts(sensor, GRID_C[inside], macro[inside], supply)
+            error[inside] = trim.site_temperature_c(part, "site", readings) - GRID_C[inside]
+            errors[offset][supply] = error
+    return errors, part.site
+
+
+def site_figures(sensor):
+    """The site's worst error after trim, with the macro anywhere from 40 C below
+    the site up to the site's temperature, and the gradient's own share of it:
+    the change from the same site temperature with the macro beside it."""
+    errors, coefficients = site_errors(sensor)
+    uniform = errors[0.0]
+    result = {"site_gain_counts_per_c": coefficients.gain_counts_per_c,
+              "site_offset_counts": coefficients.offset_counts}
+    for name, span in (("hot", HOT_RANGE_C), ("cold", COLD_RANGE_C)):
+        inside = (GRID_C >= span[0]) & (GRID_C <= span[1])
+        worst = term = 0.0
+        for by_supply in errors.values():
+            for supply, error in by_supply.items():
+                worst = max(worst, np.nanmax(np.abs(error[inside])))
+                term = max(term, np.nanmax(np.abs(error[inside] - uniform[supply][inside])))
+        result[f"site_error_{name}_c"] = float(worst)
+        result[f"site_gradient_{name}_c"] = float(term)
+        result[f"site_uniform_{name}_c"] = worst_in(uniform, span)
+    hot_site = HOT_RANGE_C[1]
+    result["site_hot_pct"] = float(site_frequency_hz(sensor, hot_site, hot_site - GRADIENT_C, TRIM_SUPPLY_V)
+                                   / frequency_hz(sensor, hot_site - GRADIENT_C, TRIM_SUPPLY_V) - 1) * 100
+    return result
+
+
 # FIGURES
 def figures(sensor):
     """Every figure of the model at one corner and sample, by name."""
@@ -327,7 +473,7 @@ def figures(sensor):
         "supply_error_c": supply_shift,
         "gain_counts_per_c": coefficients.gain_counts_per_c,
         "offset_counts": coefficients.offset_counts,
-        "fixed_delay_ns": sensor.fixed_delay_s * 1e9,
+        "fixed_delay_ns": float(np.polyval(sensor.fixed_delay, REFERENCE_C)) * 1e9,
         "vreg_27c_v": float(block_curve(sensor.blocks, sensor.blocks.vreg, REFERENCE_C, TRIM_SUPPLY_V)),
     }
     conductance, offset = vi_gain(sensor.blocks)
@@ -337,11 +483,15 @@ def figures(sensor):
         result[f"freq_{temp_label(temp)}c_mhz"] = float(frequency_hz(sensor, temp, TRIM_SUPPLY_V)) / 1e6
     result.update(cold_error_split(sensor))
     result.update(repeatability(sensor))
+    result.update(gain_figures(sensor))
+    result.update(site_figures(sensor))
     return result
 
 
 def curves(sensor):
-    """Mean count and error after trim at 3.3 V every 5 C, for the datasheet's plots."""
+    """Mean count and error after trim at 3.3 V every 5 C, for the datasheet's plots,
+    and the site's error with the macro at the site's temperature, 20 and 40 C
+    below it (where the macro stays at -40 C or above)."""
     trimmed, _ = trimmed_errors(sensor, supplies_v=(TRIM_SUPPLY_V,))
     errors = np.interp(CURVE_C, GRID_C, trimmed[TRIM_SUPPLY_V])
     result = {}
@@ -349,6 +499,12 @@ def curves(sensor):
         label = temp_label(temp)
         result[f"curve_count_{label}c"] = conversion_count(sensor, temp, TRIM_SUPPLY_V, CONVERSION_S)
         result[f"curve_error_{label}c_c"] = float(error)
+    site, _ = site_errors(sensor, supplies_v=(TRIM_SUPPLY_V,))
+    for offset in SITE_CURVE_OFFSETS_C:
+        for temp in CURVE_C:
+            error = site[offset][TRIM_SUPPLY_V][int(np.argmin(np.abs(GRID_C - temp)))]
+            if np.isfinite(error):
+                result[f"site_curve_{offset:.0f}_{temp_label(temp)}c_c"] = float(error)
     return result
 
 

@@ -15,32 +15,41 @@ R_OHM = 20e3
 F27_HZ = 20e6
 
 
-def ideal_blocks(vptat_27=None):
-    """A sensor with PTAT input, constant window, no Rs and no delay: f = F27 T / 300.15 K."""
+FORCE_TEMPS_C = np.array([-40.0, 27, 125])
+FORCE_V = np.array([0.7, 1.0, 1.4])
+
+
+def ideal_blocks(vptat_27=None, offset_v=0.0):
+    """A sensor with PTAT input, constant window, no Rs and no delay: f = F27 T / 300.15 K.
+
+    With offset_v the converter's current is (V - offset_v) / R in both modes.
+    """
     # P = 2 C W / I with I = Vptat / R, so Vptat(27 C) = 2 C W R F27
     vptat_27 = 2 * CAP_F * WINDOW_V * R_OHM * F27_HZ if vptat_27 is None else vptat_27
     vptat = vptat_27 * (TEMPS_C + model.ZERO_C_K) / (27 + model.ZERO_C_K)
     rows = np.tile(vptat, (3, 1))
-    current = rows / R_OHM
+    current = (rows - offset_v) / R_OHM
     return model.Blocks(
         temps_c=TEMPS_C, supplies_v=np.array(model.SUPPLIES_V),
         vptat=rows, vh=np.full_like(rows, 1.0 + WINDOW_V), vl=np.full_like(rows, 1.0), vreg=np.full_like(rows, 2.72),
         i_charge=current, i_discharge=current, i_cmp_h=2 * current, i_cmp_l=2 * current,
-        rs_ohm=np.zeros_like(TEMPS_C), cap_f=CAP_F,
-        force_v=np.array([0.7, 1.0, 1.4]), force_i_charge=(np.array([0.7, 1.0, 1.4]) - 0.01) / R_OHM,
+        vptat_site=rows.copy(), rs_ohm=np.zeros_like(TEMPS_C), cap_f=CAP_F,
+        force_temps_c=FORCE_TEMPS_C, force_v=np.tile(FORCE_V, (3, 1)),
+        force_i_charge=np.tile((FORCE_V - offset_v) / R_OHM, (3, 1)),
         noise_temps_c=np.array([-40.0, 27, 125]), vfb_noise_v=np.zeros(3), cmp_noise_v=np.zeros(3))
 
 
-def ideal_sensor():
-    return model.Sensor(ideal_blocks(), 0.0, np.zeros(3), np.zeros(3), np.zeros(3))
+def ideal_sensor(blocks=None):
+    return model.Sensor(ideal_blocks() if blocks is None else blocks, np.zeros(3), np.zeros(3), np.zeros(3),
+                        np.zeros(3))
 
 
-def point(blocks, temp, forced, fixed_s, charge_of):
+def point(blocks, temp, forced, fixed_of, charge_of):
     """A core run made by the model's own equation, for the fit to recover."""
     scale = 1.4 if forced else 1.0
     i_charge, i_discharge, i_cmp_h, i_cmp_l = (scale * float(i) for i in model.currents(blocks, temp, 3.3))
     period = (model.ramp_time(blocks.cap_f, WINDOW_V + 0.002, 0.0, i_charge, i_discharge)
-              + model.loop_delay(fixed_s, charge_of(temp), i_cmp_h, i_cmp_l))
+              + model.loop_delay(fixed_of(temp), charge_of(temp), i_cmp_h, i_cmp_l))
     return model.CorePoint(temp, forced, period, 1.0 + WINDOW_V + 0.003, 1.001, i_charge, i_discharge, i_cmp_h, i_cmp_l)
 
 
@@ -73,12 +82,12 @@ def test_ideal_sensor_is_ptat():
 # FIT TO THE CORE RUNS
 def test_fit_recovers_delay_and_offsets():
     blocks = ideal_blocks()
+    fixed_of = lambda t: 1.5e-9 * (1 + 1e-3 * (t - 27) + 4e-6 * (t - 27) ** 2)
     charge_of = lambda t: 1e-13 * (1 + 2e-3 * (t - 27) + 1e-5 * (t - 27) ** 2)
-    runs = [point(blocks, t, False, 1.5e-9, charge_of) for t in (-40.0, 27.0, 125.0)]
-    runs.append(point(blocks, 27.0, True, 1.5e-9, charge_of))
+    runs = [point(blocks, t, forced, fixed_of, charge_of) for forced in (False, True) for t in (-40.0, 27.0, 125.0)]
     sensor = model.fit(blocks, runs)
-    assert sensor.fixed_delay_s == pytest.approx(1.5e-9, rel=1e-9)
     for t in (-40.0, 0.0, 27.0, 80.0, 125.0):
+        assert np.polyval(sensor.fixed_delay, t) == pytest.approx(fixed_of(t), rel=1e-9)
         assert np.polyval(sensor.delay_charge, t) == pytest.approx(charge_of(t), rel=1e-9)
     assert np.polyval(sensor.vh_offset, 60.0) == pytest.approx(0.003, abs=1e-12)
     assert np.polyval(sensor.vl_offset, 60.0) == pytest.approx(0.001, abs=1e-12)
@@ -87,28 +96,34 @@ def test_fit_recovers_delay_and_offsets():
 
     # the same runs in another order give the same model
     again = model.fit(blocks, runs[::-1])
-    assert again.fixed_delay_s == pytest.approx(sensor.fixed_delay_s, rel=1e-12)
+    assert np.allclose(again.fixed_delay, sensor.fixed_delay, rtol=1e-12)
     assert np.allclose(again.delay_charge, sensor.delay_charge, rtol=1e-12)
 
 
-def test_fit_needs_a_forced_run():
+def test_fit_needs_a_forced_run_at_each_temperature():
     blocks = ideal_blocks()
-    runs = [point(blocks, t, False, 1e-9, lambda t: 1e-13) for t in (-40.0, 27.0, 125.0)]
-    with pytest.raises(model.ModelError):
+    constant = lambda t: 1e-9
+    runs = [point(blocks, t, False, constant, constant) for t in (-40.0, 27.0, 125.0)]
+    with pytest.raises(model.ModelError, match="three forced runs"):
+        model.fit(blocks, runs)
+    runs += [point(blocks, t, True, constant, constant) for t in (-40.0, 27.0, 100.0)]
+    with pytest.raises(model.ModelError, match="at the temperature of each sensing run"):
         model.fit(blocks, runs)
 
 
 def test_fit_refuses_a_forced_run_at_the_sensing_currents():
     blocks = ideal_blocks()
-    runs = [point(blocks, t, False, 1e-9, lambda t: 1e-13) for t in (-40.0, 27.0, 125.0)]
+    constant = lambda t: 1e-13
+    runs = [point(blocks, t, False, constant, constant) for t in (-40.0, 27.0, 125.0)]
+    runs += [point(blocks, t, True, constant, constant) for t in (-40.0, 125.0)]
     runs.append(replace(runs[1], forced=True))
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.ModelError, match="does not move"):
         model.fit(blocks, runs)
 
 
 def test_vi_gain_known_answer():
     # Ich = (V - 10 mV) / 20 kOhm: 50 uS and 10 mV
-    conductance, offset = model.vi_gain(ideal_blocks())
+    conductance, offset = model.vi_gain(ideal_blocks(offset_v=0.01))
     assert conductance == pytest.approx(1 / R_OHM, rel=1e-9)
     assert offset == pytest.approx(0.01, abs=1e-9)
 
@@ -141,8 +156,7 @@ def test_trim_error_of_a_bowed_sensor_known_answer():
     blocks = ideal_blocks()
     bow = 1 + 0.01 * ((TEMPS_C - 42.5) / 82.5) ** 2
     bowed = replace(blocks, vh=blocks.vl + WINDOW_V / bow)
-    sensor = model.Sensor(bowed, 0.0, np.zeros(3), np.zeros(3), np.zeros(3))
-    errors, _ = model.trimmed_errors(sensor, integer=False)
+    errors, _ = model.trimmed_errors(ideal_sensor(bowed), integer=False)
     # N = k T_K (1 + 0.01 x^2) with x = (T - 42.5) / 82.5. The line through
     # 30 and 110 C has slope (N(110) - N(30)) / 80 = 1.0312 k, and misses
     # N(-40) = 1.01 k 233.15 K by 4.4449 k K: 4.3108 C
@@ -158,9 +172,8 @@ def test_resolution_known_answer():
 def test_resolution_of_a_falling_count_fails():
     blocks = ideal_blocks()
     falling = replace(blocks, i_charge=blocks.i_charge[:, ::-1], i_discharge=blocks.i_discharge[:, ::-1])
-    sensor = model.Sensor(falling, 0.0, np.zeros(3), np.zeros(3), np.zeros(3))
     with pytest.raises(model.ModelError):
-        model.resolution_c(sensor)
+        model.resolution_c(ideal_sensor(falling))
 
 
 def test_repeatability_is_quantisation_without_noise():
@@ -172,7 +185,7 @@ def test_repeatability_is_quantisation_without_noise():
 def test_repeatability_grows_with_comparator_noise():
     blocks = ideal_blocks()
     noisy = replace(blocks, cmp_noise_v=np.full(3, 1e-3))
-    result = model.repeatability(model.Sensor(noisy, 0.0, np.zeros(3), np.zeros(3), np.zeros(3)))
+    result = model.repeatability(ideal_sensor(noisy))
     # 1 mV at 20 mV/ns is 50 ps per crossing, hypot of both crossings 70.7 ps
     assert result["jitter_edge_ps"] == pytest.approx(1e-3 * CAP_F / float(blocks.i_charge[1].min()) * 1e12, rel=1e-9)
     assert result["repeatability_3sigma_c"] > 3 * 0.5 * 300.15 / 2000
@@ -191,7 +204,7 @@ def test_cold_split_finds_a_delta_vbe_bow():
     bent = replace(blocks, vptat=blocks.vptat * shape, i_charge=blocks.i_charge * shape,
                    i_discharge=blocks.i_discharge * shape, i_cmp_h=blocks.i_cmp_h * shape,
                    i_cmp_l=blocks.i_cmp_l * shape)
-    split = model.cold_error_split(model.Sensor(bent, 0.0, np.zeros(3), np.zeros(3), np.zeros(3)))
+    split = model.cold_error_split(ideal_sensor(bent))
     assert split["cold_error_c"] > 1.0
     assert split["cold_dvbe_c"] == pytest.approx(split["cold_error_c"], rel=1e-3)
     assert abs(split["cold_drift_c"]) < 1e-3
@@ -208,4 +221,78 @@ def test_curves_known_answer():
     assert result["curve_count_125c"] == pytest.approx(2000 * 398.15 / 300.15 - 1, rel=1e-6)
     assert result["curve_count_m40c"] == pytest.approx(2000 * 233.15 / 300.15 - 1, rel=1e-6)
     assert len([name for name in result if name.startswith("curve_error_")]) == 34
+    # the site's curves: 34 points with the macro beside the site, and those
+    # with the macro 20 and 40 C below it and not under -40 C
+    assert len([name for name in result if name.startswith("site_curve_0_")]) == 34
+    assert len([name for name in result if name.startswith("site_curve_20_")]) == 30
+    assert len([name for name in result if name.startswith("site_curve_40_")]) == 26
+    assert "site_curve_40_m5c_c" not in result and "site_curve_40_0c_c" in result
     assert max(abs(value) for name, value in result.items() if name.startswith("curve_error_")) < 0.5
+
+
+# CONVERTER INPUT AND FORCE-MODE GAIN
+def test_input_scale_of_a_converter_with_offset():
+    # (V - 10 mV) / (Vptat - 10 mV) at a temperature between the transfers'
+    blocks = ideal_blocks(offset_v=0.01)
+    vptat = model.block_curve(blocks, blocks.vptat, 85.0, 3.3)
+    assert model.input_scale(blocks, 85.0, 3.3, 1.2) == pytest.approx((1.2 - 0.01) / (vptat - 0.01), rel=1e-9)
+
+
+def test_input_scale_follows_a_curved_transfer():
+    # Ich = (V + 0.05 (V - 1)^2) / R at every temperature: exact at the
+    # transfers' temperatures and within 2e-5 between them. At 27 C vptat is
+    # 1.0 V, so the 1.0 V step is left out there.
+    blocks = ideal_blocks()
+    curve = lambda volts: (volts + 0.05 * (volts - 1) ** 2) / R_OHM
+    vptat = blocks.vptat[1]
+    bent = replace(blocks, i_charge=np.tile(curve(vptat), (3, 1)), i_discharge=np.tile(curve(vptat), (3, 1)),
+                   i_cmp_h=np.tile(2 * curve(vptat), (3, 1)), i_cmp_l=np.tile(2 * curve(vptat), (3, 1)),
+                   force_i_charge=np.tile(curve(FORCE_V), (3, 1)))
+    for temp, tolerance in ((-40.0, 1e-9), (27.0, 1e-9), (125.0, 1e-9), (60.0, 2e-5)):
+        vp = model.block_curve(bent, bent.vptat, temp, 3.3)
+        assert model.input_scale(bent, temp, 3.3, 0.85) == pytest.approx(curve(0.85) / curve(vp), rel=tolerance)
+
+
+def test_gain_of_the_ideal_sensor_is_flat():
+    figures = model.gain_figures(ideal_sensor())
+    assert figures["gain_step_pct"] < 1e-9
+    assert abs(figures["gain_m40c_pct"]) < 1e-9
+
+
+def test_gain_step_of_a_bowed_window_known_answer():
+    # f at a fixed input follows 1 / W = bow(T) / W0, bow = 1 + 0.01 x^2, x = (T - 42.5) / 82.5.
+    # bow(85) = 1 + 0.01 (42.5 / 82.5)^2 = 1.0026538, bow(125) = 1.01, so the
+    # step from 85 to 125 C is 1.01 / 1.0026538 - 1 = 0.73268 %, a hair above
+    # the -0.72727 % from -40 to 0 C.
+    blocks = ideal_blocks()
+    bow = 1 + 0.01 * ((TEMPS_C - 42.5) / 82.5) ** 2
+    figures = model.gain_figures(ideal_sensor(replace(blocks, vh=blocks.vl + WINDOW_V / bow)))
+    assert figures["gain_step_pct"] == pytest.approx(0.73268, abs=1e-4)
+    assert figures["gain_step_at_c"] == pytest.approx(85.0)
+
+
+# SECOND SITE
+def test_site_of_the_ideal_sensor_reads_its_own_temperature():
+    # f follows the site's vptat alone, so the macro's temperature drops out
+    # and only the count's quantisation is left
+    figures = model.site_figures(ideal_sensor())
+    step = 300.15 / 2000
+    for name in ("site_error_hot_c", "site_error_cold_c", "site_gradient_hot_c", "site_gradient_cold_c"):
+        assert figures[name] < 2.5 * step, name
+    # site at 125 C over a macro at 85 C: 398.15 / 358.15 - 1
+    assert figures["site_hot_pct"] == pytest.approx(40 / 358.15 * 100, rel=1e-6)
+
+
+def test_site_gradient_of_a_bowed_window():
+    # with the macro 40 C below a site at 125 C, the reading is scaled by
+    # bow(85) / bow(125), 0.7273 % low: about 2.9 C at 398 K on top of the trim
+    blocks = ideal_blocks()
+    bow = 1 + 0.01 * ((TEMPS_C - 42.5) / 82.5) ** 2
+    sensor = ideal_sensor(replace(blocks, vh=blocks.vl + WINDOW_V / bow))
+    errors, _ = model.site_errors(sensor, supplies_v=(3.3,))
+    hot = int(np.argmin(np.abs(model.GRID_C - 125.0)))
+    shift = errors[40.0][3.3][hot] - errors[0.0][3.3][hot]
+    assert shift == pytest.approx(-(1 - 1.0026538 / 1.01) * 398.15, abs=0.4)
+    # the macro never goes below -40 C
+    cold = model.GRID_C < -40.0 + 40.0 - 1e-9
+    assert np.all(np.isnan(errors[40.0][3.3][cold]))

@@ -4,7 +4,7 @@ bandgap, V-to-I converter and regulator at one temperature, for the model
 .option sparse
 
 * The model bench prepends the kit header, the netlist, a .param line with
-* run_temp, supply_slopes, force_points and core_point, and a
+* run_temp, supply_slopes, force_points, force_state_us and core_point, and a
 * starting guess: the operating point of the neighbouring run, or the
 * sensor's settled start for the first. It reads what the control block prints and
 * the operating points it writes into the run folder.
@@ -22,8 +22,18 @@ Xvi avdd vss vptat vptat_site force force_hv force_hv_n vss avdd ibias_op follow
 Xlevel_up test_force force_hv force_hv_n avdd dvdd vss snaptherm_level_up
 Xreg avdd vss vh ibias_op vreg vreg snaptherm_reg
 
-* The local input is selected and the site input is held low behind its off gates.
-Vptat_site vptat_site vss 0
+* second site and its lines, local input selected
+Xsite site_avdd site_vss site_rp_return site_vptat site_pa site_pb site_vgn site_vcas snaptherm_ptat
+Xsite_input avdd vss ibias_op vptat_site snaptherm_site_input
+Rline_avdd avdd site_avdd 26
+Cline_avdd site_avdd vss 100f
+Rline_vss site_vss vss 26
+Cline_vss site_vss vss 100f
+Rline_rp_return site_rp_return vss 52
+Cline_rp_return site_rp_return vss 50f
+Rline_vptat site_vptat vptat_site 103
+Cline_vptat_site site_vptat vss 125f
+Cline_vptat_macro vptat_site vss 125f
 
 * core loads
 * Each output sits at its voltage in the running core; the source reads its current.
@@ -57,6 +67,7 @@ Irs 0 rs_top 100u
 .csparam run_temp={run_temp}
 .csparam supply_slopes={supply_slopes}
 .csparam force_points={force_points}
+.csparam force_state_us={force_state_us}
 .csparam core_point={core_point}
 
 .control
@@ -65,7 +76,7 @@ Irs 0 rs_top 100u
 * to 1.5 % (temperature) and 0.06 % (supply) from operating points solved on
 * their own.
 op
-echo "block_point $&run_temp 3.3 $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top)"
+echo "block_point $&run_temp 3.3 $&v(xsensor.vptat) $&v(xsensor.vh) $&v(xsensor.vl) $&v(xsensor.vreg) $&i(v.xsensor.vich) $&i(v.xsensor.vidis) $&i(v.xsensor.vicmp_h) $&i(v.xsensor.vicmp_l) $&i(v.xsensor.vibias_cmp) $&v(rs_top) $&v(xsensor.vptat_site)"
 print all > op_sensing.txt
 
 * SUPPLY SLOPES
@@ -83,7 +94,8 @@ if supply_slopes
   let slope_icmp_h = real(i(v.xsensor.vicmp_h))
   let slope_icmp_l = real(i(v.xsensor.vicmp_l))
   let slope_ibias = real(i(v.xsensor.vibias_cmp))
-  echo "supply_slope $&run_temp $&slope_vptat $&slope_vh $&slope_vl $&slope_vreg $&slope_ich $&slope_idis $&slope_icmp_h $&slope_icmp_l $&slope_ibias"
+  let slope_vptat_site = real(v(xsensor.vptat_site))
+  echo "supply_slope $&run_temp $&slope_vptat $&slope_vh $&slope_vl $&slope_vreg $&slope_ich $&slope_idis $&slope_icmp_h $&slope_icmp_l $&slope_ibias $&slope_vptat_site"
 end
 
 * NOISE OF THE V-TO-I INPUT
@@ -99,7 +111,8 @@ end
 * A transient from the operating point in sensing mode, read at the end of
 * each force step. Operating points solved in force mode from the sensing
 * mode's starting guess failed in some mismatch samples. A second run keeps
-* only its last points, written out as the starting guess of the forced core
+* only its points up to force_state_us (2.5 us ends on the 1.0 V step, 3.6 us
+* on the 1.4 V step), written out as the starting guess of the forced core
 * run.
 if force_points
   tran 5n 3.5u
@@ -109,15 +122,19 @@ if force_points
     meas tran idis_end find i(v.xsensor.vidis) at=$stop
     meas tran icmp_h_end find i(v.xsensor.vicmp_h) at=$stop
     meas tran icmp_l_end find i(v.xsensor.vicmp_l) at=$stop
-    echo "transfer_point $&force_end $&ich_end $&idis_end $&icmp_h_end $&icmp_l_end"
+    echo "transfer_point $&run_temp $&force_end $&ich_end $&idis_end $&icmp_h_end $&icmp_l_end"
   end
   destroy all
-  tran 5n 3.6u 3.58u 5n
+  let state_stop = force_state_us * 1e-6
+  let state_start = state_stop - 20e-9
+  tran 5n $&state_stop $&state_start 5n
   set filetype=ascii
   write force_run.raw
-  ac lin 1 1meg 1meg
-  let cap_pf = -imag(i(vcap)) / (2 * pi * 1e6) * 1e12
-  echo "cap_pf = $&cap_pf"
+  if run_temp = 27
+    ac lin 1 1meg 1meg
+    let cap_pf = -imag(i(vcap)) / (2 * pi * 1e6) * 1e12
+    echo "cap_pf = $&cap_pf"
+  end
 end
 .endc
 .end

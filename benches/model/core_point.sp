@@ -12,6 +12,7 @@ Vavdd avdd 0 {supply}
 Vdvdd dvdd 0 {dvdd}
 .include benches/settled_core.inc
 .include benches/settled_site.inc
+.include benches/settled_level_site.inc
 
 * SENSOR
 .include circuits/snaptherm.spice

@@ -215,27 +215,40 @@ period is
     P = C (1/Ich + 1/Idis) (W - Rs (Ich + Idis)) + t0 + q (1/Icmp_h + 1/Icmp_l)
 
 with C the ramp capacitor, W = VH - VL the window as the comparators see it at
-the ramp's crossings, Rs the series resistor, t0 the fixed part of the loop
-delay and q the charge that scales the comparators' delay with their tail
-currents. The counter reports floor(f Tw - phase) edges, saturated at 4095,
+the ramp's crossings, Rs the series resistor, t0(T) the fixed part of the loop
+delay and q(T) the charge that scales the comparators' delay with their tail
+currents. Every current is a copy of the V-to-I converter's output for its
+input, vptat in sensing mode. The counter reports floor(f Tw - phase) edges, saturated at 4095,
 whose mean over a random phase is f Tw - 1 (`snaptherm/counts.py`).
 
 The model bench (`benches/model_runs.py`, bench `model`) runs its own decks at
 the corner and mismatch sample that it is given, one at a time:
 
 - `benches/model/blocks_dc.sp`: the PTAT core and thresholds, V-to-I
-  converter, level-up shifter and regulator at eleven temperatures at 3.3 V and at 3.0 and 3.6 V at -40,
-  30 and 125 C, the V-to-I transfer in force mode, the kit's ramp capacitor and
-  Rs, and .noise of the V-to-I input over 10 Hz to 10 kHz. The instances come
-  in the order of `circuits/snaptherm.spice`, so that they draw the same
-  mismatch as in the core runs.
-- `benches/model/core_point.sp`: the whole sensor with the core fed by those blocks, at
-  -40, 27 and 125 C in sensing mode and at 27 C with 1.4 V on the force pin,
-  started from the block runs' own operating point. Each gives the second
-  period and the thresholds at the ramp's crossings, which fix t0, q(T) and
-  the crossing offsets of VH and VL.
+  converter, level-up shifter, regulator and the site's PTAT core with its
+  lines and input at eleven temperatures at 3.3 V and at 3.0 and 3.6 V at
+  -40, 30 and 125 C, the V-to-I transfer in force mode (0.7, 1.0 and 1.4 V)
+  at -40, 27 and 125 C, the kit's ramp capacitor and Rs, and .noise of the
+  V-to-I input over 10 Hz to 10 kHz. The instances come in the order of
+  `circuits/snaptherm.spice`, so that they draw the same mismatch as in the
+  core runs, and the site draws its own.
+- `benches/model/core_point.sp`: the whole sensor with the core fed by those
+  blocks, at -40, 27 and 125 C, each in sensing mode and with a force voltage
+  (1.0 V at -40 and 125 C, 1.4 V at 27 C), started from the block runs' own
+  operating point. Each gives the second period and the thresholds at the
+  ramp's crossings. The two runs at one temperature fix t0 and q there, and
+  the sensing runs fix the crossing offsets of VH and VL.
 - `benches/model/comparator_noise.sp`: .noise of one comparator at its
   threshold.
+
+The site is read through the same converter and core at the macro's
+temperature, with the site's vptat at the site's own temperature as the
+input. The converter's transfer at each forced temperature is a cubic in the
+input through the sensing point and the force steps, carried over
+temperature as parabolas of its offset and higher terms. The force-mode gain
+g(T) is the model's frequency at 1.0 V over its value at 27 C, and a site
+hotter than the macro reads g(T_macro) / g(T_site) - 1 of its frequency as
+error.
 
 The tester's trim (`snaptherm/trim.py`) is applied to the model's integer
 counts: a trim at 30 and 110 C at 3.3 V, read over -40 to 125 C at 3.0, 3.3
@@ -245,9 +258,21 @@ model at tt without mismatch, `TYPICAL_TRIM` in `snaptherm/model.py`), the
 temperature step of one count, the 3-sigma repeatability (an estimate from
 .noise: quantisation of 0.5 count rms, comparator noise over the ramp slope,
 and the V-to-I input's noise), and the cold error at -40 C split into its
-delta-VBE, TC2, fixed-delay and drift terms. The sweep bench runs the same
-characterisation at its own corner and compares the model's mean count with
-each of its 5 us transistor conversions (row model_match).
+delta-VBE, TC2, fixed-delay and drift terms. It also prints g's largest
+40 C step over -40 to 125 C (row gain_step) and g at -40, 0, 85 and 125 C,
+and the site's worst error after its own trim at 30 and 110 C from 30 to
+125 C and from -40 to 30 C of the site (rows site_trim_error_hot and
+site_trim_error_cold). Those take the macro anywhere from 40 C below the site
+(in 5 C steps, never below -40 C) up to the site's temperature, at 3.0, 3.3
+and 3.6 V, and the gradient's own share (the change from the macro at the
+site's temperature) is printed apart, so that a miss can be traced to g.
+The site's evaluation takes about 0.2 CPU-s a sample.
+
+Three benches run the same characterisation at their own corner and hold the
+model to transistor runs: the sweep compares its mean count with each 5 us
+conversion (row model_match), force_drift compares g at its five temperatures
+(row gain_model_match), and site_gradient the site's frequency 40 C above a
+macro at 85 C (row site_model_match).
 
 ## Trim procedure
 
