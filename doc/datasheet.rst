@@ -10,26 +10,33 @@ temperature. The lower threshold carries a slope, and the comparators'
 delay scales with the same current, so that the resistor, the capacitor,
 the window and the delay together hold the frequency constant over
 temperature in force mode. A counter counts the oscillator for 100 us of a
-20 MHz reference and reports the count. A production tester trims each part
-at two insertions, 30 and 110 C.
+20 MHz reference and reports the count. A second PTAT core (the site) can be
+placed up to 1 mm away, beside the power device, and the counter reads
+either core or both in turn. A production tester trims both cores at two
+insertions, 30 and 110 C.
 
 Block diagram
 -------------
 
 ::
 
-   avdd ─┬─> [PTAT core + refs] ──vptat────┐
-         │         │ vh vl  ibias         [TG]──> [V-to-I: Miller op-amp,    ich, idis,
-         │         │                 force─[TG]    hv follower, rppd R,      icmp_h, icmp_l
-         │         │                        ▲      cascoded mirrors] ─────────┐
-         │         │                 force_hv, force_hv_n                     │
-         │         v                        │                                 v
-         │   [regulator, vreg 2.72 V] ─> [oscillator core: steering switches,
-         │                                cap_cmim + Rs, 2 comparators, SR latch] ─osc_hv─>
-         │                                  │                               [level down]
-   dvdd ─┴──── test_force ─> [level up] ────┘                                     │ osc
-               clk_ref, rst_n, test_clkout ─────> [conversion counter, RTL] <──────┘
-                                                    │ count[11:0], done, clk_test
+   site: [PTAT core] ══ site lines, up to 1 mm ══> vptat_site ──[TG]─┐
+                                                                     │ site_hv
+   avdd ─┬─> [PTAT core + refs] ──vptat─────────────────────────[TG]─┤
+         │         │ vh vl ibias                                     │ vsel
+         │         │                                 force ─[TG]─────┤ force_hv
+         │         │                                                 v
+         │         │                  [V-to-I: Miller op-amp, hv follower, rppd R,
+         │         │                   cascoded mirrors] ── ich, idis, icmp_h, icmp_l
+         │         v                                          │
+         │   [regulator, vreg 2.72 V] ──> [oscillator core: steering switches,
+         │                                 cap_cmim + Rs, 2 comparators, SR latch]
+         │                                                    │ osc_hv
+   dvdd ─┴── test_force, site_sel ─> [2 x level up]     [level down]
+                                          ^                   │ osc
+             clk_ref, rst_n, test_clkout, │                   v
+             site, alternate ──────> [conversion counter, RTL] ── count[11:0], done,
+                                                                  clk_test, count_site
 
 The oscillator core runs from its own low-dropout regulator (vreg, 2.72 V
 from vh), which keeps the sensing frequency within 0.1 % over the supply
@@ -40,10 +47,13 @@ dummies, R1 and R_P interleaved), the thresholds, the V-to-I converter and the
 oscillator core (common-centroid comparator inputs).
 
 .. image:: layout_osc.png
-.. image:: layout_ptat.png
-.. image:: layout_refs.png
-.. image:: layout_vi.png
    :alt: drawn oscillator core
+.. image:: layout_ptat.png
+   :alt: drawn PTAT core, placed twice (macro and site)
+.. image:: layout_refs.png
+   :alt: drawn thresholds
+.. image:: layout_vi.png
+   :alt: drawn V-to-I converter with the site and force selects
 
 Pins
 ----
@@ -278,20 +288,28 @@ conversion reads 0. The local conversions in alternate mode stay valid.
 Trim procedure
 --------------
 
-The tester reads one 100 us conversion at 30 C and one at 110 C, both at
-3.3 V, and fits the line through them:
+Each core is trimmed by its own straight line, because the local core and
+the site are separate instances with their own mismatch. The tester reads
+one 100 us conversion of each site at 30 C and at 110 C, with the whole part
+at the insertion's temperature and avdd at 3.3 V (alternate = 1 gives both
+sites in one pass, and count_site tells them apart), and fits both pairs:
 
 ::
 
    python3 -m snaptherm.trim fit insertions.txt -o part.trim
-   python3 -m snaptherm.trim read part.trim 2012 2530
+   python3 -m snaptherm.trim read part.trim local:2176 site:2150
 
-The insertion file holds ``insertion_1_temp_c``, ``insertion_1_count``,
-``insertion_2_temp_c`` and ``insertion_2_count`` as ``key = value`` lines.
-The trim file holds ``format_version``, ``gain_counts_per_c`` and
-``offset_counts``. A reading is T = (count - offset) / gain. The model's
-error after this trim, read at 3.0, 3.3 and 3.6 V, is the figure of rows
-``trim_error_hot`` and ``trim_error_cold``.
+The insertion file holds one ``reading = TEMP_C SITE COUNT`` line for each
+site at each insertion, in any order, with SITE ``local`` or ``site``. The
+trim file (``format_version = 2``) holds ``local_gain_counts_per_c``,
+``local_offset_counts``, ``site_gain_counts_per_c`` and
+``site_offset_counts``. A reading is T = (count - offset) / gain with the
+pair of its own site, which ``read`` takes as ``local`` or ``site`` or as the
+count_site value 0 or 1. A version 1 trim file of a single site is read as
+the local pair and refuses a site count. The model's error after this trim,
+read at 3.0, 3.3 and 3.6 V, is the figure of rows ``trim_error_hot`` and
+``trim_error_cold`` (local) and ``site_trim_error_hot`` and
+``site_trim_error_cold`` (site).
 
 Without a trim the count cannot be read as a temperature. Read through the
 fixed coefficients of a typical part (the model at tt without mismatch), the

@@ -804,3 +804,47 @@ Second sensing site
   ``make signoff`` gives the whole sensor's configuration all cores but two
   and runs the drawn cells' configurations one after another on one core.
 
+
+Site in the model and the force-mode gain
+-----------------------------------------
+
+The model reads the site through the macro's converter and core, so it
+needs the converter's current for an input other than vptat at the macro's
+temperature. The figures below come from the model bench, force_drift and
+site_gradient at tt on the tree of commit a9f124e (drawn cells extracted,
+before the curvature term in vl), run one bench at a time outside CI.
+
+- The first cut scaled every current by (V - Vos) / (vptat - Vos) with the
+  one forced core run at 27 C and Vos from a straight line through the force
+  steps at 27 C. Evaluated on the model's own runs in the clean-clone CI of
+  commit d15b38a, its g at 1.0 V read -0.93, -0.20, 0, -0.32 and -1.11 % at
+  -40, 0, 27, 85 and 125 C, against force_drift's -0.73, -0.14, 0, -0.08 and
+  -0.32 %. Cause: t0 was held at its 27 C value, and the fixed delay grows
+  with temperature (8.2, 8.7 and 10.1 ns at -40, 27 and 125 C once fitted).
+  A run at a lower current than sensing at 125 C then reads too much delay.
+  Fix: a forced core run at each core temperature (1.0 V at -40 and 125 C,
+  1.4 V at 27 C), and t0(T) and q(T) as parabolas through the three pairs.
+- With the forced runs, a straight-line converter still put g 0.6 % low at
+  -40 C. Cause: the converter's resistance is 20.6 kOhm from 0.7 to 1.0 V and
+  21.6 kOhm from 1.0 to 1.4 V at -40 C, so a line through the three steps
+  misses vptat's own point, and its offset moved from -36 to -8 mV over
+  temperature. Fix: the transfer at each forced temperature is a cubic in
+  the input through the sensing point and the steps, and its linear term is
+  carried over temperature as an offset, 1 / (vptat - Vos), not as a
+  coefficient. Carrying the raw coefficients put g(0 C) 0.05 % further off.
+  A step within 30 mV of vptat is left out of the cubic, because the
+  printed currents' rounding over so short a step swings its slope.
+- The result holds the transistor runs: g within 0.044 % of force_drift at
+  the five temperatures (-0.715, -0.184, 0, -0.046 and -0.348 %), and the
+  site 40 C above a macro at 85 C at +11.765 % against site_gradient's
+  +11.785 %.
+- The forced transients at -40 and 125 C made the 125 C block run take 41 s.
+  Cause: from the 110 C run's operating point as .nodeset, Newton's method
+  failed and each of its five analyses went through gmin stepping (6.5 s
+  each). ngspice's own guess converged in about 1 s at 110 and 125 C, tt,
+  ss_cold and ff_hot, nominal and three mismatch samples, so those two runs
+  start from it. The model's characterisation now takes about 108 CPU-s a
+  corner or sample, against about 70 before the site and the forced runs.
+- site_gradient and force_drift first stopped in the comparator's noise deck
+  ("unknown subckt snaptherm_osc_bias"): their cell lists lacked the core's
+  comparator and bias, which the model's decks use. Both now list them.
