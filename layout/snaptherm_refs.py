@@ -7,20 +7,23 @@ OUTPUT = "build/layout/snaptherm_refs.gds"
 KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
 # RESISTORS
-# rppd of one width. Total length in um and the number of series segments drawn.
-# Each segment's length must fall on the 5 nm grid.
+# rppd, and rhigh for XRC, all of one width. Total length in um and the number of
+# series segments drawn. Each segment's length must fall on the 5 nm grid.
 RES_WIDTH = 1.0
-XRS_LENGTH, XRS_SEGMENTS = 160.05, 3  # Rs, tl to nl
-XRB_LENGTH, XRB_SEGMENTS = 665.0, 14  # Rb, tl to vl
-XRA_LENGTH, XRA_SEGMENTS = 860.2, 17  # Ra, vl to vss
+XRS_LENGTH, XRS_SEGMENTS = 222.0, 4  # Rs, tl to nl
+XRB_LENGTH, XRB_SEGMENTS = 665.0, 14  # Rb, tl to vdiv
+XRA_LENGTH, XRA_SEGMENTS = 1108.8, 22  # Ra, vdiv to vss
 XRH_LENGTH, XRH_SEGMENTS = 122.0, 2  # R_H, vh to nh
+XRC_LENGTH, XRC_SEGMENTS = 95.0, 2  # R_C, vdiv to vl
+MATERIAL = {"XRC": "rhigh"}  # rppd otherwise
 
 # Nets at the two ends of each chain, and the side of the block where each is collected.
 CHAINS = {
     "XRS": (("tl", "right"), ("nl", "right")),
-    "XRB": (("tl", "right"), ("vl", "left")),
-    "XRA": (("vl", "left"), ("vss", "right")),
+    "XRB": (("tl", "right"), ("vdiv", "left")),
+    "XRA": (("vdiv", "left"), ("vss", "right")),
     "XRH": (("vh", "right"), ("nh", "right")),
+    "XRC": (("vdiv", "left"), ("vl", "left")),
 }
 
 # DEVICE SIZES
@@ -34,15 +37,17 @@ SIZES = {
     "XMSC": (16, 2, 4),
     "XMCO": (1, 2, 1),
     "XMCC": (2, 2, 2),
+    "XMSL": (2, 10, 1),
     "XRS": (RES_WIDTH, XRS_LENGTH, XRS_SEGMENTS),
     "XRB": (RES_WIDTH, XRB_LENGTH, XRB_SEGMENTS),
     "XRA": (RES_WIDTH, XRA_LENGTH, XRA_SEGMENTS),
     "XRH": (RES_WIDTH, XRH_LENGTH, XRH_SEGMENTS),
+    "XRC": (RES_WIDTH, XRC_LENGTH, XRC_SEGMENTS),
     "XCH": (36, 36, 1),  # cap_cmim w, l
     "XCL": (73, 73, 1),
 }
 
-for name in ("XRS", "XRB", "XRA", "XRH"):
+for name in CHAINS:
     width, length, pieces = SIZES[name]
     steps = length / pieces / 0.005
     assert abs(steps - round(steps)) < 1e-6, f"{name}: {length} um in {pieces} segments is off the 5 nm grid"
@@ -62,7 +67,7 @@ COLUMN_PITCH = 0.9
 
 def interleave():
     """Slot order of the segments, each resistor spread evenly over the block."""
-    names = ("XRA", "XRB", "XRS", "XRH")
+    names = ("XRA", "XRB", "XRS", "XRH", "XRC")
     total = sum(SIZES[name][2] for name in names)
     targets = []
     for rank, name in enumerate(names):
@@ -89,7 +94,8 @@ def resistor_block(c, x0, y0):
     for i, length in enumerate(segments):
         y = y_mid - length / 2
         x = x0 + i * R_PITCH
-        c.pcell("rppd", {"w": f"{RES_WIDTH:.3f}u", "l": f"{length:.3f}u", "b": "0"}, x, y)
+        kind = MATERIAL.get(slots[i], "rppd")
+        c.pcell(kind, {"w": f"{RES_WIDTH:.3f}u", "l": f"{length:.3f}u", "b": "0"}, x, y)
         centre = x + RES_WIDTH / 2
         heads.append(((centre, y - 0.28), (centre, y + length + 0.28)))
     right_edge = x0 + (len(slots) - 1) * R_PITCH + RES_WIDTH
@@ -305,7 +311,7 @@ def nmos_block(c, x0, y0):
 
     y_vcas = vcas_op.y + 1.0
     c.vwire("Metal1", vcas_op.x, vcas_op.y, y_vcas)
-    return {"vgn": (vgn.x, vgn.y), "vcas": (vcas_op.x, y_vcas), "rail": (sinks.stripes[0], y_rail),
+    return {"vgn": (vgn.x, vgn.y), "vgn_end": (vgn.x2, vgn.y), "vcas": (vcas_op.x, y_vcas), "rail": (sinks.stripes[0], y_rail),
             "ibias_op": (op.stripes[0], y_out), "ibias_cmp": (cmp.stripes[2], y_out),
             "x2": op.right, "y2": vgn.y2}
 
@@ -335,9 +341,10 @@ def npn_pair(c, x0, y0):
 
 
 # TOP CELL
-# The resistor block lies under XCL on the left. The PMOS block sits on the right
-# above XCH, and the NPN pair and the NMOS block lie under XCH. The capacitors'
-# bottom plates are vss, so they shield what lies under them.
+# The resistor block lies under XCL on the left, with the vl sink XMSL below it
+# beside the vl column. The PMOS block sits on the right above XCH, and the NPN
+# pair and the NMOS block lie under XCH. The capacitors' bottom plates are vss,
+# so they shield what lies under them.
 def top_cell(layout):
     c = Canvas(layout, "snaptherm_refs", SIZES)
     block = resistor_block(c, 0.0, 0.0)
@@ -350,9 +357,28 @@ def top_cell(layout):
     npn = npn_pair(c, x_right + 10.0, y_npn)
     nmos = nmos_block(c, x_right + 6.0, 14.0)
 
+    # VL SINK
+    # Drain stripe right under the vl column, source down to the ring. Its gate
+    # reaches vgn on Metal4 below the resistor block and up past the NPN pair.
+    x_vl = columns["vl"]
+    y_sink = block["y1"] - 3.7
+    sink = c.mos("nmosHV", "XMSL", x_vl - 0.15, y_sink)
+    c.box("ThickGateOx", sink.x - 0.4, sink.y - 0.6, sink.right + 0.4, sink.top + 1.2)
+    y_drain = sink.y - 0.6
+    c.stripe(sink, 0, y_drain)
+    c.via("Metal1", "Metal3", x_vl, y_drain)
+    gate = c.gate_bar(sink, [0], "top")
+    c.via("Metal1", "Metal4", gate.x, gate.y)
+    x_vgn, y_vgn = nmos["vgn_end"]
+    x_vgn -= 2.0  # clear of the Metal4 from the nl column to XQL
+    c.hwire("Metal4", gate.y, gate.x, x_vgn)
+    c.vwire("Metal4", x_vgn, gate.y, y_vgn)
+    c.via("Metal1", "Metal4", x_vgn, y_vgn)
+
     # SUBSTRATE RING
     x_min = block["x1"] - 7.0
-    y_min = block["y1"] - 1.5
+    y_min = sink.y - 2.0
+    c.stripe(sink, 1, y_min - 0.3)  # XMSL source
     x_max = x_right + 40.5
     y_max = max(block["y2"], pmos["y2"]) + 1.5
     ring(c, "ptap1", x_min, y_min, x_max, y_max)
@@ -373,10 +399,10 @@ def top_cell(layout):
         c.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
         c.box("TopMetal1", min(x - 1.0, to_x), min(y - 1.0, to_y), max(x + 1.0, to_x), max(y + 1.0, to_y))
 
-    # VL: COLUMN TO THE XCL TOP PLATE
-    x_vl = columns["vl"]
+    # VL: COLUMN TO THE SINK AND THE XCL TOP PLATE
     y_vl = spans["vl"][1]
     x_island = x_cl - 3.0
+    c.vwire("Metal3", x_vl, y_drain, spans["vl"][0])
     c.via("Metal3", "Metal4", x_vl, y_vl)
     c.hwire("Metal4", y_vl, x_island, x_vl)
     c.via("Metal4", "Metal5", x_island, y_vl)
@@ -392,7 +418,7 @@ def top_cell(layout):
     c.via("Metal1", "Metal2", x_right_dummy, y_dummy)
     c.hwire("Metal2", y_dummy, x_right_dummy, x_vss)
     c.via("Metal2", "Metal3", x_vss, y_dummy)
-    c.vwire("Metal3", x_vss, y_ring, y_dummy)
+    c.vwire("Metal3", x_vss, y_ring, max(y_dummy, spans["vss"][1]))
     c.via("Metal1", "Metal3", x_vss, y_ring)
 
     # VH: CASCODE DRAINS TO R_H AND THE XCH TOP PLATE
