@@ -804,3 +804,131 @@ Second sensing site
   ``make signoff`` gives the whole sensor's configuration all cores but two
   and runs the drawn cells' configurations one after another on one core.
 
+
+Curvature of the force-mode gain
+--------------------------------
+
+- The force-mode gain g(T), the frequency at 1.0 V on the force pin against
+  its own value at 27 C and 3.3 V, bowed downwards at every corner by about
+  -8.4e-7 /K2 (quadratic fit), with its peak at 55 C (tt), 70 C (ss_cold)
+  and 34 C (ff_hot). Its largest 40 C step was 0.59 % at tt, 0.65 % at
+  ss_cold and -0.40 % at ff_hot (``force_drift`` in the clean-clone CI run
+  of commit d15b38a, every drawn cell extracted). Most of the bow is the
+  loop delay, which rises with temperature, while 1/R of the converter's
+  rppd and 1/W of the window nearly cancel.
+- The ramps scale with the window W = vh - vl, so a change dW(T) moves the
+  gain by about g_new = (1 + g_old) (1 - r dW / W), with r the ramps' share
+  of the period (about 0.7 at tt, falling with temperature). With the old gain
+  through a quartic, a search over a quadratic and a linear term in vl asked
+  for about +5.3e-7 V/K2 and -26 uV/K on vl. A change that is the same at
+  every corner then leaves at best 0.20 % in the largest step, because the
+  three corners' tilts differ.
+
+We tried three ways of bending vl, each with Rs and Ra set again for vl at
+27 C and the slope (DC temperature sweeps of the schematic PTAT cell and
+thresholds at tt, outside sign-off):
+
+- Part of Ra as rhigh, so that the ratio k = Ra / (Ra + Rb) takes rhigh's
+  TC2. The 2300 ppm/K slope of k must then be cancelled by the slope of the
+  voltage that k divides, and that product is concave. With 20 um of rhigh
+  the quadratic term of vl went from -8.6e-8 to -3.1e-8 V/K2, a tenth of
+  what is needed, and with 60 um it fell to -3.8e-7 V/K2.
+- rhigh in parallel with Rb, whose conductance rises convexly with
+  temperature. The divider saturates the term, and it gave at most
+  +1.3e-7 V/K2 (408 kOhm beside Rb).
+- A PTAT current drawn out of vl through rhigh. Its drop falls with
+  rhigh's resistance and is concave, so vl is convex. This is the fix.
+
+The bias of QL was not tried. A VBE is concave in proportion to
+(eta - m), where the current goes as T^m, and an affine current through QL
+cannot make m larger than 1.
+
+The fix:
+
+- XMSL (2/10 um, a tenth of the reference's W/L, gate on vgn) sinks
+  0.54 uA from vl through XRC (rhigh, 1/95 um, 135 kOhm), which hangs from
+  the divider's tap vdiv. Ic R_C is 73 mV at 27 C.
+- Rs went from 160.05 to 222 um and Ra from 860.2 to 1108.8 um, which keep
+  vl at 27 C and set its slope to 147 uV/K (175.5 before). vl's quadratic
+  term is +4.4e-7 V/K2 against -8.0e-8, vh is unchanged, and W at 27 C, tt
+  is 464.01 mV against 464.23 mV (DC sweeps of the extracted thresholds
+  with the schematic PTAT cell).
+- The term follows rhigh's sheet against rppd's, so at the kit's corners W
+  at 27 C is 475.9 mV at ss_cold and 450.7 mV at ff_hot against 466.9 and
+  462.5 mV before. The sensing frequency moves by about -2 and +2.6 % there, a gain
+  error that the trim takes out.
+- vl's source resistance is now about 240 kOhm (110 before), so its time
+  constant with the 8 pF of XCL is about 1.9 us.
+- The thresholds cell is 11497 um2 against 9617 um2. XRC's two segments
+  sit in the resistor row, and XMSL lies below it beside the vl column
+  (``signoff run signoff/snaptherm_refs.toml``, SIGNOFF PASS).
+
+The formula's prediction uses the DC sweeps of the old and new cell at each
+corner. ``force_drift`` ran with every drawn cell extracted (``signoff
+sim`` at each corner). Steps are g(T + 40 C) / g(T) - 1, from a quartic
+through the five points every 5 C over -40 to 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - g at -40, 0, 27, 85 and 125 C (%)
+     - Largest steps, predicted (%)
+     - Largest steps, force_drift (%)
+     - g before (%)
+   * - tt
+     - +0.119, +0.083, 0, -0.042, +0.114
+     - -0.060, +0.101
+     - -0.118, +0.156
+     - -0.729, -0.143, 0, -0.082, -0.321
+   * - ss_cold
+     - +0.239, +0.101, 0, -0.025, +0.176
+     - -0.043, +0.131
+     - -0.157, +0.202
+     - -0.860, -0.208, 0, +0.064, -0.083
+   * - ff_hot
+     - +0.034, +0.067, 0, -0.097, -0.034
+     - -0.117, +0.125
+     - -0.105, +0.063
+     - -0.501, -0.045, 0, -0.289, -0.684
+
+- Between the five points themselves, the steps from -40 to 0 C and from
+  85 to 125 C are -0.036 and +0.156 % at tt, -0.138 and +0.202 % at
+  ss_cold, and +0.034 and +0.063 % at ff_hot. Row ``force_drift`` now reads
+  0.202 % at tt, 0.328 % at ss_cold and 0.167 % at ff_hot, supply included
+  (0.83 to 0.98 % before).
+- The transistors bend the gain about 1.3 times as much as the formula
+  predicts. The quadratic term of g went from -8.4e-7 to +1.9e-7 /K2 at tt,
+  from -8.1e-7 to +3.4e-7 at ss_cold and from -8.6e-7 to +0.2e-7 at
+  ff_hot, where the formula gave -0.5e-7, +0.9e-7 and -2.1e-7. The largest
+  step, at ss_cold from 85 to 125 C, comes from that excess together with
+  rhigh's slow corner. A shorter XRC would bend the gain less.
+- The model at tt (``signoff sim ... model --corner tt``, eight samples)
+  gives a trim error of 0.200 C at the hot end and 0.471 C at the cold end
+  for the nominal part, and 0.27 and 1.00 C at worst over the samples,
+  against 0.743 and 2.447 C (0.75 and 3.16 C at worst) for the old cell
+  (the same bench on a clone of commit c8dc6cd). The 27 C frequency is 19.061 MHz against
+  19.075 MHz. The sensing frequency follows I/W as well, so the concave
+  window makes the sensing curve more convex, and the two-point trim at 30
+  and 110 C leaves less of it.
+- Mismatch: the kit gives sg13_hv_nmos a VT sigma of 7 mV um / sqrt(WL),
+  so 1.57 mV for XMSL and 2.47 mV for the reference XMNR in the PTAT cell.
+  1 mV on XMSL's gate moves vl by 1.02 mV, and 1 % of Ic by 1.51 mV (DC run
+  at tt, 27 C), so Ic spreads by 2.0 % sigma and vl by 3.0 mV. rhigh's
+  sheet spreads by 5 % um / sqrt(WL), 0.51 % for XRC, which adds 0.4 mV.
+  The window thus spreads by about 3.0 mV (0.65 %) more, a gain error that
+  the trim takes out. An operating point of the schematic PTAT cell and
+  thresholds over 40 seeds at tt, 27 C, gave a W sigma of 5.23 mV against
+  4.00 mV for the old cell.
+- ``bandgap_op`` at tt (``signoff sim``, every drawn cell extracted) gives
+  vh = 1.041 V with a span of 1.85 mV, vl = 0.5769 V, vptat = 0.98907 V, a
+  least VCE of 0.606 V, a largest VCE of 0.949 V and a highest collector of
+  1.351 V, every row met. vl rises 162.7 uV/K between -40 and 125 C
+  (175.4 uV/K in the CI run of d15b38a), and its sigma over the eight
+  samples is 5.5 mV (5.4 mV before).
+- ``sense`` at tt (``signoff sim``, every drawn cell extracted) reads
+  19.060 MHz, and the site 19.086 MHz (0.134 % above), against 19.073 and
+  19.099 MHz in the CI run of d15b38a.
+- Not run on the new cell: the whole configuration, force_lin, startup, the
+  crossing window and the model at ss_cold and ff_hot. vl's longer time
+  constant bears on the first three.
