@@ -16,12 +16,15 @@ CORE_TEMPS_C = (-40, 27, 125)
 SUPPLY_END_TEMPS_C = (-40, 30, 125)
 # Each block run starts from the operating point of the one before it; the
 # first starts from the sensor's settled start, which is near -20 C. At 110
-# and 125 C Newton's method failed from the neighbour's point and gmin
-# stepping took 5 to 7 s for each analysis, while ngspice's own guess
-# converged in about 1 s at every corner and in the samples tried.
+# and 125 C Newton's method mostly fails from the neighbour's point, and gmin
+# stepping takes 5 to 7 s for each analysis, while ngspice's own guess
+# converges in about 1 s. Those two runs try their own guess first and fall
+# back to the neighbour's where it fails, as it did in one ff_hot sample.
 BLOCK_TEMPS_C = (-20, 0, 20, 27, 30, 50, 75, 100, 110, 125, -40)
-BLOCK_NEIGHBOUR = {-40: -20, 0: -20, 20: 0, 27: 20, 30: 27, 50: 30, 75: 50, 100: 75}
+BLOCK_NEIGHBOUR = {-40: -20, 0: -20, 20: 0, 27: 20, 30: 27, 50: 30, 75: 50, 100: 75, 110: 100, 125: 110}
 OWN_GUESS_TEMPS_C = (110, 125)
+BLOCK_POINT_VPTAT = 2
+BLOCK_POINT_SITE = 12
 # Forced core runs at each core temperature, far enough from vptat there to
 # separate the fixed delay from the part that scales with the currents. The
 # block runs' force transient ends on the step that the core run starts from.
@@ -51,8 +54,10 @@ def read_blocks(log, noise_log):
     """Block curves at 3.3 V, and at 3.0 and 3.6 V through the slope from the supply
     at three temperatures, as a parabola over temperature."""
     table = points(log, BLOCK_POINT, 13)
-    if np.any(table[:, 2] < MIN_VPTAT_V):
+    if np.any(table[:, BLOCK_POINT_VPTAT] < MIN_VPTAT_V):
         raise MeasureError("the bandgap did not start in a block run")
+    if np.any(table[:, BLOCK_POINT_SITE] < MIN_VPTAT_V):
+        raise MeasureError("the site's core did not start in a block run")
     table = table[np.argsort(table[:, 0])]
     table[:, 10] = -table[:, 10]
     table[:, 11] = table[:, 11] / RS_TEST_A
@@ -157,6 +162,16 @@ def core_point(runner, blocks, blocks_folder, temp, forced, currents):
                            i_charge=i_charge, i_discharge=i_discharge, i_cmp_h=i_cmp_h, i_cmp_l=i_cmp_l)
 
 
+def started(log):
+    """Whether a block run printed its point with both PTAT cores out of their zero-current state."""
+    rows = [match.group(1).split() for match in map(BLOCK_POINT.match, log.splitlines()) if match]
+    try:
+        return len(rows) == 1 and min(float(rows[0][BLOCK_POINT_VPTAT]),
+                                      float(rows[0][BLOCK_POINT_SITE])) >= MIN_VPTAT_V
+    except (IndexError, ValueError):
+        return False
+
+
 def block_runs(runner):
     """Block runs at 3.3 V, each started from its neighbour's operating point."""
     folders, logs = {}, []
@@ -165,17 +180,24 @@ def block_runs(runner):
         flags = (f".param run_temp={temp} supply_slopes={int(temp in SUPPLY_END_TEMPS_C)} "
                  f"force_points={int(temp in FORCE_POINT_V)} force_state_us={FORCE_STATE_US[level]} "
                  f"core_point={int(temp in CORE_TEMPS_C)}")
+        name = f"model_blocks_{model.temp_label(temp)}"
+        log = None
         if temp in OWN_GUESS_TEMPS_C:
-            guess = []
-        elif temp in BLOCK_NEIGHBOUR:
-            guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
-        else:
-            # The latch of the level-up shifter needs its own guess: without it
-            # Newton's method failed at ss and -20 C.
-            guess = [".include benches/settled_blocks.inc", ".include benches/settled_site.inc",
-                     ".include benches/settled_level_up.inc"]
-        folders[temp], log = runner.run(f"model_blocks_{model.temp_label(temp)}",
-                                        "benches/model/blocks_dc.sp", [flags, *guess], temp)
+            try:
+                folders[temp], log = runner.run(name, "benches/model/blocks_dc.sp", [flags], temp)
+            except MeasureError:
+                log = None
+            if log is not None and not started(log):
+                log = None
+        if log is None:
+            if temp in BLOCK_NEIGHBOUR:
+                guess = starting_guess(folders[BLOCK_NEIGHBOUR[temp]] / "op_sensing.txt")
+            else:
+                # The latch of the level-up shifter needs its own guess: without it
+                # Newton's method failed at ss and -20 C.
+                guess = [".include benches/settled_blocks.inc", ".include benches/settled_site.inc",
+                         ".include benches/settled_level_up.inc"]
+            folders[temp], log = runner.run(name, "benches/model/blocks_dc.sp", [flags, *guess], temp)
         logs.append(log)
     return folders, "\n".join(logs)
 

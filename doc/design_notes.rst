@@ -845,6 +845,12 @@ before the curvature term in vl), run one bench at a time outside CI.
   ss_cold and ff_hot, nominal and three mismatch samples, so those two runs
   start from it. The model's characterisation now takes about 108 CPU-s a
   corner or sample, against about 70 before the site and the forced runs.
+- With the new thresholds cell, ngspice's own guess failed at 110 C in
+  ff_hot sample 1 ("Timestep too small" on a PTAT unit, and no point
+  printed), so the model stopped there. Fix: the runs at 110 and 125 C try
+  ngspice's own guess first and run again from the neighbour's operating
+  point when it fails or leaves either PTAT core below 0.3 V. The model at
+  ff_hot then ran all eight samples.
 - site_gradient and force_drift first stopped in the comparator's noise deck
   ("unknown subckt snaptherm_osc_bias"): their cell lists lacked the core's
   comparator and bias, which the model's decks use. Both now list them.

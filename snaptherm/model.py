@@ -52,7 +52,7 @@ SITE_CURVE_OFFSETS_C = (0.0, 20.0, 40.0)
 # Coefficients of a typical part, from the model at tt without mismatch
 # (model bench with every drawn cell extracted), used for the error before
 # trim.
-TYPICAL_TRIM = trim.Trim(gain_counts_per_c=6.4875, offset_counts=1731.4)
+TYPICAL_TRIM = trim.Trim(gain_counts_per_c=6.575, offset_counts=1727.75)
 
 
 class ModelError(ValueError):
