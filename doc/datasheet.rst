@@ -186,7 +186,7 @@ acknowledge falls and is published with done at the end of the cycle.
 
 - count is 0 for a conversion that was not valid, for example when the
   oscillator stops or starts inside the window. Normal operation never
-  gives 0, because the least count is about 1170 (the model at -40 C over
+  gives 0, because the least count is about 1150 (the model at -40 C over
   the ss_cold mismatch samples).
 - The first conversion after reset is discarded and reads 0.
 - The count of a steady oscillator is floor(f Tw - phase) for a phase in
@@ -195,8 +195,8 @@ acknowledge falls and is published with done at the end of the cycle.
 - done is high for one clk_ref cycle at the end of every cycle, valid or
   not, and count changes only with done.
 
-The count rises with temperature at every corner, about 6.5 counts per C at
-typical. One count is at most 0.184 C at the worst corner (ss_cold, model).
+The count rises with temperature at every corner, about 6.6 counts per C at
+typical. One count is at most 0.189 C at the worst corner (ss_cold, model).
 
 Test modes
 ----------
@@ -299,6 +299,17 @@ of rhigh), which flattens g. The site's rows take the macro anywhere from
 40 C below the site up to the site's temperature, never below -40 C, at
 3.0, 3.3 and 3.6 V.
 
+- g's largest 40 C step is 0.198 % in the transistor runs of ``force_drift``
+  (ss_cold, 85 to 125 C) and 0.191 % in the model over every step from -40
+  to 125 C (rows ``gain_step_transistors`` and ``gain_step``). The model's g
+  lies within 0.038 % of the transistor runs' (row ``gain_model_match``).
+- With mismatch the site errs by at most 2.17 C from 30 to 125 C (ff_hot
+  sample 3) and 2.39 C from -40 to 30 C (rows ``site_trim_error_hot`` and
+  ``site_trim_error_cold``, model). The gradient's own share reaches 2.58 C
+  at the hot end, because the samples tilt g by up to 0.45 % over 40 C.
+- With the site 40 C above a macro at 85 C the model's site frequency is
+  0.021 % below the transistor run's (row ``site_model_match``).
+
 Trim procedure
 --------------
 
@@ -327,11 +338,11 @@ read at 3.0, 3.3 and 3.6 V, is the figure of rows ``trim_error_hot`` and
 
 Without a trim the count cannot be read as a temperature. Read through the
 fixed coefficients of a typical part (the model at tt without mismatch), the
-error over -40 to 125 C is 2.7 to 20 C over the eight tt samples, 50 to 78 C
-at ss_cold and 54 to 93 C at ff_hot (row ``untrimmed_error``, model). At tt
+error over -40 to 125 C is 4.8 to 19 C over the eight tt samples, 52 to 82 C
+at ss_cold and 66 to 110 C at ff_hot (row ``untrimmed_error``, model). At tt
 it is the spread of vptat, whose 2 % sigma is about 6 C at 300 K. At ss and
-ff the corner's rppd and cap_cmim move the frequency by about -16 and +21 %,
-which reads as 50 to 60 C, and the samples' spread adds to that. Both are
+ff the corner's rppd, rhigh and cap_cmim move the frequency by about -18 and
++24 %, which reads as 55 to 70 C, and the samples' spread adds to that. Both are
 gain and offset errors, which the two-point trim takes out.
 
 Performance
@@ -363,7 +374,7 @@ source column says what was simulated:
 - RTL, Icarus and routed counter: the counter's testbench and its run
   through the kit's stock OpenROAD flow.
 
-Every figure comes from the .ci/run on a clean clone of commit d15b38a (all five sign-off configurations ended SIGNOFF PASS).
+Every figure comes from the .ci/run on a clean clone of commit 0310700 (all five sign-off configurations ended SIGNOFF PASS).
 
 .. include:: datasheet_rows.rst
 
@@ -443,8 +454,8 @@ We list here what the figures above do not show or leave open.
   the design notes, section Injection pulling by the reference, hold the
   cases.
 - The 3-sigma repeatability of one conversion, a stretch row, is an
-  estimate from .noise and quantisation: 0.292 C at ss_cold in the run of
-  d15b38a. Over the ss_cold mismatch samples, which the row does not judge,
+  estimate from .noise and quantisation: 0.290 C at ss_cold in the run of
+  0310700. Over the ss_cold mismatch samples, which the row does not judge,
   it was 0.274 to 0.306 C in the run of 4b2c4ca, before the drawn cells. Quantisation of
   0.5 count rms alone gives 0.27 C at ss_cold, so little margin is left.
   Counting both edges of osc would halve it but needs a 13-bit count.
@@ -458,6 +469,18 @@ We list here what the figures above do not show or leave open.
 - The model's supply ends are linear in the supply around 3.3 V, and the
   error before trim uses fixed coefficients of a typical part from the
   model at tt.
+- The model takes the site's vptat from block runs of its instance with the
+  whole block chain at the site's temperature, so the line input's bleed
+  (about 0.2 mV through R_P) sits at the site's temperature too. The
+  transistor check of the site's reading (row ``site_model_match``) is one
+  point, tt at 85 and 125 C, without mismatch.
+- The curvature term raises vl's source resistance to about 240 kOhm, so vl
+  settles with about 1.9 us against its 8 pF. In alternate mode the local
+  conversion next to a grounded site line now reads 0.063 % of frequency
+  (about 0.2 C) from the one next to a working site (row
+  ``alternate_local_frequency_shift``, limit 0.1 %, tt), against 0.016 %
+  before, and the oscillator runs 5.5 to 6.0 us after the start of the
+  supply ramp (row ``startup``) against 1.9 to 3.6 us before.
 - The stepped supply points of ``supply_sense`` and ``force_drift`` read
   about 0.04 % above points started from their own operating point, because
   the step kicks the bandgap's start-up node.

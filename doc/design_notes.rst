@@ -986,3 +986,14 @@ through the five points every 5 C over -40 to 85 C.
   change of 0.0121 % against 0.0247 %.
 - Not run on the new cell: the whole configuration, and the model at
   ss_cold and ff_hot.
+
+In the clean-clone CI run of commit 0310700 (every drawn cell extracted,
+the new thresholds cell) the slower vl shows in alternate mode: the local
+conversion next to a grounded site line reads 94 against 95 next to a
+working one, 0.063 % of mean frequency (row
+``alternate_local_frequency_shift``, at most 0.1 %), where the old cell gave
+0.016 % and no count of difference. Cause: the oscillator stops while the
+dead site is selected, the comparators stop kicking vl, and vl, now with a
+1.9 us time constant, has not returned to its running level by the local
+window. Both rows stay met, and the local count of a part whose site works
+is not affected.

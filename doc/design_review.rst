@@ -406,8 +406,7 @@ plan of release 2 (the drawn signal path and the second sensing site) and
 worked concrete cases through it by hand and in Python, without simulation.
 Each finding was checked against the plan's own figures before the plan was
 changed. RP2 and RP3 are covered with the second site's circuit and logic.
-RP1 is covered with the site's model, and until then its parts stand in
-``signoff/pending``.
+RP1 is covered with the site's model and the curvature term in vl.
 
 .. list-table::
    :header-rows: 1
@@ -432,8 +431,14 @@ RP1 is covered with the site's model, and until then its parts stand in
        curvature term in vl until g(T + 40 C) / g(T) stays within 0.3 %
        over -40 to 125 C, with the local rows kept met. The vl network's
        segment lengths are constants of ``layout/snaptherm_refs.py``.
-     - not built: a project row on g's 40 C step from the model, checked
-       against ``force_drift``, and the site's gradient rows
+     - rows ``gain_step`` (the model's largest 40 C step of g, every
+       corner), ``gain_step_transistors`` and ``gain_model_match``
+       (``force_drift``'s own steps and the model's g against them),
+       ``site_trim_error_hot`` and ``site_trim_error_cold`` (the site after
+       its own trim with the macro up to 40 C cooler, eight samples at every
+       corner), and ``site_model_match`` (``site_gradient`` against the
+       model). The curvature term is a PTAT sink through rhigh on vl (design
+       notes, Curvature of the force-mode gain)
    * - RP2
      - In alternate mode, site_sel changing on the edge that ends the local
        window with a grounded vptat_site drops vin within about 60 ns; ack

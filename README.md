@@ -30,7 +30,7 @@ both in turn.
 
 The tables below are the ones that `signoff run` wrote
 (`build/signoff/NAME/spec/table.md`) in the `.ci/run` on a clean clone of
-commit d15b38a on the 8-core machine, which ended SIGNOFF PASS for all five
+commit 0310700 on the 8-core machine, which ended SIGNOFF PASS for all five
 configurations. What each row simulated:
 
 - The whole-sensor benches (sweep, sense, supply_sense, force_drift,
@@ -50,12 +50,27 @@ configurations. What each row simulated:
 - The four cells' own configurations simulate each cell alone from Magic's
   netlist as it is, after DRC and LVS.
 - The rows model_match, trim_error_hot, trim_error_cold, untrimmed_error,
+  site_trim_error_hot, site_trim_error_cold, site_gradient_share_*, gain_step,
   model_sample_frequency, resolution and repeatability are figures of the
   Python model (below), whose parameters come from block runs and core runs
   at the same corner and sample; repeatability is an estimate from .noise.
-  The model does not hold the site yet (`signoff/pending`).
+  The model holds the site as well: its own vptat from block runs of its
+  instance, read through the macro's converter and core.
 
-The site reads 15.99 MHz at 27 C at ss_cold and 23.07 MHz at ff_hot (row
+The force-mode gain g, the frequency at 1.0 V on the converter's input over
+its value at 27 C and 3.3 V, no longer bows: the lower threshold carries a
+curvature term (a PTAT sink of 0.54 uA through 135 kOhm of rhigh), and
+force_drift's g at -40, 0, 85 and 125 C is +0.115, +0.079, -0.045 and
++0.110 % at tt (-0.73, -0.14, -0.08 and -0.32 % before). Its largest 40 C
+step is 0.198 % in the transistor runs (row gain_step_transistors, ss_cold)
+and 0.191 % in the model over every 40 C step from -40 to 125 C (row
+gain_step), and the model's g lies within 0.038 % of the transistor runs'
+at the five temperatures (row gain_model_match). force_drift itself fell
+from 0.98 to 0.33 % (ss_cold). The same term took the local error after trim
+to at most 0.76 C from 30 to 125 C and 2.28 C from -40 to 30 C over the
+samples (rows trim_error_hot and trim_error_cold).
+
+The site reads 15.69 MHz at 27 C at ss_cold and 23.59 MHz at ff_hot (row
 site_sense_frequency), 0.13 to 0.14 % above the local core at the same
 temperature, from the drop of R_P's return line and the bleed, both PTAT
 (row site_local_difference). With its vptat line open the frequency lies 13 %
@@ -63,28 +78,38 @@ temperature, from the drop of R_P's return line and the bleed, both PTAT
 reading (row site_open_line), and with the line grounded or the site's supply
 broken the V-to-I output stays at 12 to 46 mV, about 1 MHz, where the counter
 reads 0 (rows site_grounded_line and site_unpowered). In alternate mode at tt
-the site's and the local conversion both read 94, and with the site's line
-grounded the site reads 0 while the local count stays at 94, its mean
-frequency over the window 0.016 % from the one next to a working site
-(rows alternate_*). With the site 40 C above the macro at 85 C its frequency
-is 11.79 % above the local one (row site_hot_frequency), the figure that the
-site's model will be held to. The site adds 51 uA to the supply
-(0.721 mA at tt, row supply_current).
+the site's conversion reads 94 and the local one 95, and with the site's line
+grounded the site reads 0 and the local count 94, its mean frequency over the
+window 0.063 % from the one next to a working site (rows alternate_*; 0.016 %
+before the curvature term, whose vl settles more slowly). The site adds
+51 uA to the supply (0.721 mA at tt, row supply_current).
+
+The model reads the site through its own trim at 30 and 110 C with the macro
+anywhere from 40 C below the site up to the site's temperature: at most
+2.17 C from 30 to 125 C (ff_hot sample 3) and 2.39 C from -40 to 30 C of the
+site over every sample, supply and gradient (rows site_trim_error_hot and
+site_trim_error_cold). The gradient's own share of that is up to 2.58 C at
+the hot end over the samples (row site_gradient_share_hot) and 0.91 C
+(tt), 0.54 C (ss_cold) and 1.52 C (ff_hot) for the parts without mismatch:
+the samples' mismatch tilts g by up to 0.45 % over a 40 C step. With the site
+40 C above the macro at 85 C its frequency is 11.786 % above the local one in
+the transistor run (row site_hot_frequency) and 11.763 % in the model, 0.021 %
+apart (row site_model_match).
 
 The delta-VBE pairs are built from 4 : 32 repeated npn13G2 units, so vptat at
 27 C spreads by 19.4 mV sigma (2.0 %) over the eight samples at each corner
 (row bandgap_vptat_sigma), and the model's 27 C frequency of every sample
-stays within 15.21 to 23.61 MHz over the three corners (row
-model_sample_frequency). Without a trim the count reads 2.7 to 20 C off over
-the tt samples, 50 to 78 C at ss_cold and 54 to 93 C at ff_hot (row
+stays within 14.97 to 24.69 MHz over the three corners (row
+model_sample_frequency). Without a trim the count reads 4.8 to 19 C off over
+the tt samples, 52 to 82 C at ss_cold and 66 to 110 C at ff_hot (row
 untrimmed_error, whose Worst column shows its least figure because the row
 has no limit). At tt that is the spread of vptat; at ss and ff the corner's
-rppd and cap_cmim move the frequency by about -16 and +21 %, which reads as
-50 to 60 C. The two-point trim takes both out.
+rppd, rhigh and cap_cmim move the frequency by about -18 and +24 %. The
+two-point trim takes both out.
 
 The core runs from its own regulated supply (vreg, 2.72 V), which keeps the
-sensing frequency's supply shift at most 0.147 % (row sense_supply_shift,
-ff_hot at 125 C, with the supply stepped within one run). The regulator's
+sensing frequency's supply shift at most 0.088 % (row sense_supply_shift,
+ss_cold at 125 C, with the supply stepped within one run). The regulator's
 pass device is 120 um wide, so its line change stays under 3 mV with the
 bandgap's mismatch on vh (row reg_line_mismatch). The sensing benches,
 force_lin and the conversions start from the settled operating point, with a
@@ -101,38 +126,37 @@ model's resolution row, a missing via in the drawn latch
 test_force, alternate or site that leaves the conversion's discard flag clear
 (`tests/faults/restart_without_discard.patch`) by counter_bench. A pytest
 case checks that every fault patch applies exactly, without offset or fuzz.
-The 3-sigma repeatability, a stretch row, is met at every corner (0.292 C at
+The 3-sigma repeatability, a stretch row, is met at every corner (0.290 C at
 ss_cold). The counter rows come from the Icarus testbench and from the routed
 counter (375 cells, a die of 30415 um2, worst setup slack 18.76 ns and hold
 slack 0.095 ns at the slow and fast corners with a 5 % derate, no routing or
-DRC violations). `signoff/pending` lists the site's model, trim and datasheet
-rows, which are not built yet, and the CI's CPU time, which is over its
-200 CPU-minute budget.
+DRC violations). `signoff/pending` lists only the CI's CPU time, which is
+over its 200 CPU-minute budget.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
-| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 20 | counts | ss_cold | 20 | 28 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 15.97 | MHz | ss_cold temp=27 | 15.97 | 23.04 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.9781 | % | ss_cold | 0.8262 | 0.9781 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 0.9781 | % | ss_cold | 0.8262 | 0.9781 | met on the schematic (stretch) |
-| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.6004 | % of span | ss_cold | 0.1187 | 0.6004 | met on the schematic |
-| oscillator running, from the start of a 1 us supply ramp | at most 20 | 3.5869 | us | ss_cold | 1.922 | 3.5869 | met on the schematic |
-| analog supply current, running, at 27 C | at most 1.1 | 0.72057 | mA | tt temp=27 | 0.72057 | 0.72057 | met on the schematic |
+| whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 17 | counts | ss_cold | 17 | 27 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 15.669 | MHz | ss_cold temp=27 | 15.669 | 23.553 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.3265 | % | ss_cold | 0.1669 | 0.3265 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 0.3265 | % | ss_cold | 0.1669 | 0.3265 | met on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.592 | % of span | ss_cold | 0.1158 | 0.592 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 5.9981 | us | tt | 5.5312 | 5.9981 | met on the schematic |
+| analog supply current, running, at 27 C | at most 1.1 | 0.72056 | mA | tt temp=27 | 0.72056 | 0.72056 | met on the schematic |
 | V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.201 | deg | ff_hot temp=125 | 72.201 | 82.774 | met |
 | bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met |
-| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.815 | counts | ss_cold | 0.374 | 0.815 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 1 | C | ff_hot sample 3 | 0.35356 | 1 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 4.5946 | C | ff_hot sample 5 | 0.21757 | 4.5946 | met on the schematic |
-| error before trim, reported, with mismatch | no limit | 6.2331 | C | tt sample 1 | 2.7168 | 92.625 | measured on the schematic (stretch) |
-| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18431 | C/count | ss_cold | 0.14168 | 0.18431 | met on the schematic |
-| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.29197 | C | ss_cold | 0.23223 | 0.29197 | met on the schematic (stretch) |
+| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.819 | counts | ff_hot | 0.555 | 0.819 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 0.75608 | C | ff_hot sample 3 | 0.20159 | 0.75608 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 2.2759 | C | ss_cold sample 1 | 0.22437 | 2.2759 | met on the schematic |
+| error before trim, reported, with mismatch | no limit | 18.916 | C | tt sample 1 | 4.7966 | 110.32 | measured on the schematic (stretch) |
+| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18895 | C/count | ss_cold | 0.13285 | 0.18895 | met on the schematic |
+| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.29034 | C | ss_cold | 0.21882 | 0.29034 | met on the schematic (stretch) |
 | self-checking counter bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that stay unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 18.763 | ns | tt | 18.763 | 18.763 | met |
 | worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.0949 | ns | tt | 0.0949 | 0.0949 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.14706 | % | ff_hot temp=125 | 0.097528 | 0.14706 | met on the schematic |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.088228 | % | ss_cold temp=125 | 0.059034 | 0.088228 | met on the schematic |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
 | force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0603e-05 | V | ff_hot | 1.1184e-05 | 2.0603e-05 | met on the schematic |
@@ -147,7 +171,7 @@ rows, which are not built yet, and the CI's CPU time, which is over its
 | least VCE of any core npn13G2 | at least 0.3 | 0.47601 | V | ss_cold | 0.47601 | 0.60575 | met |
 | largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0016 | V | ss_cold | 0.89667 | 1.0016 | met |
 | highest collector of the core | at most 1.5 | 1.4571 | V | ff_hot | 1.2931 | 1.4571 | met |
-| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0247 | % | ss_cold | 0.0182 | 0.0247 | met on the schematic |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0275 | % | ff_hot | 0.0121 | 0.0275 | met on the schematic |
 | core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 68.034 | deg | ff_hot temp=125 | 68.034 | 74.89 | met on the schematic |
 | change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.088291 | mV | ff_hot | 0.052578 | 0.088291 | met on the schematic |
 | core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.6972 | V | ff_hot | 2.6972 | 2.7171 | met on the schematic |
@@ -161,24 +185,32 @@ rows, which are not built yet, and the CI's CPU time, which is over its
 | temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.065093 | C | tt sample 8 | 0.0046197 | 0.065093 | met on the schematic |
 | PTAT output at 27 C: its spread (about 2 % sigma from the 4 : 32 delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 0.94621 | V | tt temp=27 sample 7 | 0.94621 | 1.0013 | met |
 | sigma of vptat at 27 C over the samples, at most 4.5 % of 0.99 V, so that a 3-sigma part keeps the sensing frequency inside 14 to 26 MHz at ss and ff | at most 0.0445 | 0.019369 | V | ff_hot temp=27, sigma of 8 samples | 0.019344 | 0.019369 | met |
-| the model's sensing frequency at 27 C and 3.3 V for every mismatch sample at every corner | at least 14, at most 26 | 15.209 | MHz | ss_cold sample 7 | 15.209 | 23.605 | met on the schematic |
-| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0267 | V | tt temp=27 sample 7 | 1.0267 | 1.0516 | met |
+| the model's sensing frequency at 27 C and 3.3 V for every mismatch sample at every corner | at least 14, at most 26 | 14.97 | MHz | ss_cold sample 2 | 14.97 | 24.69 | met on the schematic |
+| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0243 | V | tt temp=27 sample 7 | 1.0243 | 1.0474 | met |
 | charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 0.98992 |  | tt sample 2 | 0.98992 | 1.0061 | met |
-| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.039151 | mV | tt sample 4 | 0.00036005 | 0.039151 | met on the schematic |
-| lowest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6769 | V | ff_hot | 2.6769 | 2.7001 | met on the schematic |
-| highest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7366 | V | ss_cold | 2.7209 | 2.7366 | met on the schematic |
-| sensing frequency at 27 C with the site selected, extracted cells | at least 14, at most 26 | 15.991 | MHz | ss_cold temp=27 | 15.991 | 23.071 | met on the schematic |
-| site over local frequency at the same temperature, less 1: the return line's drop and the bleed, both PTAT, which the site's own trim takes out | at least -0.5, at most 0.5 | 0.1367 | % | ff_hot temp=27 | 0.13157 | 0.1367 | met on the schematic |
-| open vptat_site line with the site selected: frequency above the in-range ceiling (force mode at 1.55 V), so the count leaves the range upwards | at least 5 | 13.061 | % | ss_cold | 13.061 | 30.54 | met on the schematic |
+| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.041516 | mV | tt sample 8 | 0.0036743 | 0.041516 | met on the schematic |
+| lowest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6769 | V | ff_hot | 2.6769 | 2.6985 | met on the schematic |
+| highest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7376 | V | ss_cold | 2.7208 | 2.7376 | met on the schematic |
+| sensing frequency at 27 C with the site selected, extracted cells | at least 14, at most 26 | 15.69 | MHz | ss_cold temp=27 | 15.69 | 23.586 | met on the schematic |
+| site over local frequency at the same temperature, less 1: the return line's drop and the bleed, both PTAT, which the site's own trim takes out | at least -0.5, at most 0.5 | 0.13842 | % | ff_hot temp=27 | 0.13224 | 0.13842 | met on the schematic |
+| open vptat_site line with the site selected: frequency above the in-range ceiling (force mode at 1.55 V), so the count leaves the range upwards | at least 5 | 13.049 | % | ss_cold | 13.049 | 30.532 | met on the schematic |
 | V-to-I output with vptat_site grounded and the site selected: at most 100 mV, under 2.5 MHz at every corner, where the counter reads 0 | at most 100 | 45.548 | mV | ff_hot | 12.306 | 45.548 | met on the schematic |
 | V-to-I output with the site's avdd line broken and the site selected, held as the grounded line | at most 100 | 46.036 | mV | ff_hot | 12.829 | 46.036 | met on the schematic |
 | lowest vptat of the site from 6 to 7 us after the start of the 1 us supply ramp: its core has left its zero-current state | at least 0.5 | 0.76091 | V | ss_cold | 0.76091 | 1.3358 | met on the schematic |
 | alternate mode, 5 us conversions at 27 C: the site's count, published with count_site high | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
-| alternate mode: the local count of the next conversion, published with count_site low | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
+| alternate mode: the local count of the next conversion, published with count_site low | at least 70, at most 130 | 95 | counts | tt | 95 | 95 | met on the schematic |
 | alternate mode with vptat_site grounded: the site's conversion reads 0 | at most 0 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| alternate mode: the local count next to a grounded site line against the one next to a working site | at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| the same as the mean frequency over the local window, free of the count's quantisation: 0.1 % of the 5 us window is a deficit of 0.1 count, which a 100 us conversion sees as the same 0.1 count | at least -0.1, at most 0.1 | 0.0155 | % | tt | 0.0155 | 0.0155 | met on the schematic |
-| site 40 C above the macro at 85 C: site over local frequency, less 1, for the model's gradient rows to be held to | no limit | 11.785 | % | tt | 11.785 | 11.785 | measured on the schematic (stretch) |
+| alternate mode: the local count next to a grounded site line against the one next to a working site | at most 1 | 1 | counts | tt | 1 | 1 | met on the schematic |
+| the same as the mean frequency over the local window, free of the count's quantisation: 0.1 % of the 5 us window is a deficit of 0.1 count, which a 100 us conversion sees as the same 0.1 count | at least -0.1, at most 0.1 | 0.0632 | % | tt | 0.0632 | 0.0632 | met on the schematic |
+| site 40 C above the macro at 85 C: site over local frequency, less 1, extracted cells | no limit | 11.786 | % | tt | 11.786 | 11.786 | measured on the schematic (stretch) |
+| the site's error after its own two-point trim, from 30 to 125 C of the site, with the macro up to 40 C cooler, with mismatch | at most 2.5 | 2.1672 | C | ff_hot sample 3 | 0.31955 | 2.1672 | met on the schematic |
+| the same from -40 to 30 C of the site, the macro never below -40 C | at most 10 | 2.3859 | C | ss_cold sample 7 | 0.51887 | 2.3859 | met on the schematic |
+| the gradient's own share of the site's hot error: its change from the macro at the site's temperature, which the force-mode gain's bow sets | no limit | 0.43876 | C | tt sample 1 | 0.35011 | 2.5848 | measured on the schematic (stretch) |
+| the same from -40 to 30 C of the site | no limit | 0.29251 | C | tt sample 1 | 0.15094 | 1.2903 | measured on the schematic (stretch) |
+| the site 40 C above the macro at 85 C: the model's site frequency over the transistor run's, less 1 | at least -0.1, at most 0.1 | -0.0207 | % | tt | -0.0207 | -0.0207 | met on the schematic |
+| the model's largest 40 C step of g, g(T + 40 C) / g(T) - 1, over -40 to 125 C | at most 0.3 | 0.19051 | % | ss_cold | 0.047626 | 0.19051 | met on the schematic |
+| the same from the transistor runs, -40 to 0 C and 85 to 125 C | at most 0.3 | 0.1978 | % | ss_cold | 0.0656 | 0.1978 | met on the schematic |
+| the model's g against the transistor runs' at -40, 0, 27, 85 and 125 C | at most 0.1 | 0.0383 | % | ff_hot | 0.0313 | 0.0383 | met on the schematic |
 
 The drawn cells' own configurations wrote these tables in the same run, each on its cell alone, from Magic's netlist, after DRC and LVS:
 
@@ -361,7 +393,7 @@ while the site is selected, and that conversion reads 0.
 | Cell | File | Job |
 |---|---|---|
 | snaptherm_ptat | circuits/snaptherm_ptat.spice | stacked delta-VBE core of 4 : 32 npn13G2 units, its mirror, cascode bias, start-up, vptat branch (R_P returns on rp_return) |
-| snaptherm_refs | circuits/snaptherm_refs.spice | vh and vl branches and the bias sinks, mirrored from the PTAT core |
+| snaptherm_refs | circuits/snaptherm_refs.spice | vh and vl branches (vl with a curvature term, a PTAT sink through rhigh), and the bias sinks, mirrored from the PTAT core |
 | snaptherm_bandgap | circuits/snaptherm_bandgap.spice | wrapper of the two above, included by the decks |
 | snaptherm_vi | circuits/snaptherm_vi.spice | site and force select, Miller op-amp, follower, 20 kOhm rppd, cascoded mirrors |
 | snaptherm_site_input | circuits/snaptherm_site_input.spice | 2 pF filter and bleed on vptat_site at the macro |
@@ -391,7 +423,7 @@ its extracted netlist.
 |---|---|---|---|---|
 | snaptherm_osc | layout/snaptherm_osc.py | common-centroid comparator pairs with dummies, interdigitated loads and mirrors, comparators placed symmetrically about the ramp node | signoff/snaptherm_osc.toml, osc_core | 6647 um2 |
 | snaptherm_ptat | layout/snaptherm_ptat.py | 14 x 8 array of npn13G2 units with a ring of dummies, Q1:Q3 and Q2:Q4 each common-centroid; R1 and R_P as 20 interleaved segments with end dummies; the PMOS mirror units in one interdigitated row with dummies | signoff/snaptherm_ptat.toml, ptat_startup | 12714 um2 |
-| snaptherm_refs | layout/snaptherm_refs.py | vh and vl mirror units interdigitated with dummies; Rs, Rb, Ra and R_H as one interleaved block of segments whose counts and lengths are constants of the script; NMOS sinks interdigitated | signoff/snaptherm_refs.toml, refs_vh | 9617 um2 |
+| snaptherm_refs | layout/snaptherm_refs.py | vh and vl mirror units interdigitated with dummies; Rs, Rb, Ra and R_H as one interleaved block of segments whose counts and lengths are constants of the script; NMOS sinks interdigitated; the rhigh R_C in two segments in the resistor row and its PTAT sink beside the vl column | signoff/snaptherm_refs.toml, refs_vh | 11497 um2 |
 | snaptherm_vi | layout/snaptherm_vi.py | input pair common-centroid with dummies, load mirror interdigitated, ich, idis and icmp units common-centroid about the follower's diode, R in six segments; site select pair beside the force select pair | signoff/snaptherm_vi.toml, vi_phase_margin_drawn | 4485 um2 |
 
 `make layout_png` draws the pictures below (`layout/plot_layout.py`). The
@@ -447,20 +479,18 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 49 min 3 s of `make test` and `make sim` together and 264.4
+CI took 50 min 49 s of `make test` and `make sim` together and 266.2
 CPU-minutes (user and system time of every process that they waited for) in
-the `.ci/run` on a clean clone of commit d15b38a, with an empty HOME, on this
-project's 8-core machine. The whole `.ci/run`, with its package checks, took
-49 min 5 s. Five ngspice runs of design checks of about 6 minutes each ran
-beside it in its second half, two or three at a time, so the machine then
-ran more simulations than it has cores and both figures are somewhat high. Both figures are over the project's aim of 30 minutes and its
-budget of 200 CPU-minutes, against 21 to 23 minutes and 164 to 176
-CPU-minutes before the site, and the budget stands in `signoff/pending`. On a
-2-core machine 264 CPU-minutes would need at least about 132 minutes, more
-than CI's 120 (an estimate; no 2-core run was made). The whole sensor's
-configuration runs on six cores and the drawn cells' four configurations
-one after another on a seventh, beside make sim; the figures move with the
-machine's load and with ngspice's fallbacks.
+the `.ci/run` on a clean clone of commit 0310700, with an empty HOME, on this
+project's 8-core machine, with nothing else running. The whole `.ci/run`,
+with its package checks, took about 60 min. Both figures are over the
+project's aim of 30 minutes and its budget of 200 CPU-minutes (264.4
+CPU-minutes for d15b38a, before the site was in the model), and the budget
+stands in `signoff/pending`. On a 2-core machine 266 CPU-minutes would need
+at least about 133 minutes, more than CI's 120 (an estimate; no 2-core run
+was made). The whole sensor's configuration runs on six cores and the drawn
+cells' four configurations one after another on a seventh, beside make sim;
+the figures move with the machine's load and with ngspice's fallbacks.
 
 The costliest benches of that run, as the summed wall time of their ngspice
 runs (each had one core and the machine ran no more runs than it has cores,
@@ -468,13 +498,13 @@ so this is close to their CPU time; read from the run folders' file times):
 
 | Bench | Minutes |
 |---|---|
-| sweep (nine conversions and three model runs) | 61.9 |
-| force_drift | 36.0 |
-| model (27 runs) | 31.3 |
-| site_alternate (two 14 us conversion pairs) | 19.5 |
-| force_lin | 18.9 |
-| supply_sense | 17.1 |
-| startup | 16.1 |
+| model (27 characterisations) | 50.7 |
+| sweep (nine conversions and three characterisations) | 50.5 |
+| force_drift (fifteen runs and three characterisations) | 32.9 |
+| site_alternate (two 14 us conversion pairs) | 20.2 |
+| force_lin | 16.7 |
+| supply_sense | 16.2 |
+| startup | 12.6 |
 
 A conversion at tt took 372 CPU-s alone on the machine, and 276 CPU-s with
 the site taken out of a copy of its deck: the site's 72 npn13G2 units and its
