@@ -173,7 +173,8 @@ def started(log):
 
 
 def block_runs(runner):
-    """Block runs at 3.3 V, each started from its neighbour's operating point."""
+    """Block runs at 3.3 V, each started from its neighbour's operating point or,
+    at 110 and 125 C, first from ngspice's own guess."""
     folders, logs = {}, []
     for temp in BLOCK_TEMPS_C:
         level = FORCE_POINT_V.get(temp, 1.4)

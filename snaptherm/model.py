@@ -404,9 +404,8 @@ def gain_figures(sensor):
 
 
 # SECOND SITE
-def site_counts(sensor, site_c, macro_c, supply_v, integer=True):
-    freq = site_frequency_hz(sensor, site_c, macro_c, supply_v)
-    return conversion_counts(freq) if integer else counts.mean_count(freq, CONVERSION_S)
+def site_counts(sensor, site_c, macro_c, supply_v):
+    return conversion_counts(site_frequency_hz(sensor, site_c, macro_c, supply_v))
 
 
 def site_errors(sensor, supplies_v=SUPPLIES_V):
