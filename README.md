@@ -482,15 +482,18 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 CI took 50 min 49 s of `make test` and `make sim` together and 266.2
 CPU-minutes (user and system time of every process that they waited for) in
 the `.ci/run` on a clean clone of commit 0310700, with an empty HOME, on this
-project's 8-core machine, with nothing else running. The whole `.ci/run`,
-with its package checks, took about 60 min. Both figures are over the
-project's aim of 30 minutes and its budget of 200 CPU-minutes (264.4
-CPU-minutes for d15b38a, before the site was in the model), and the budget
-stands in `signoff/pending`. On a 2-core machine 266 CPU-minutes would need
-at least about 133 minutes, more than CI's 120 (an estimate; no 2-core run
-was made). The whole sensor's configuration runs on six cores and the drawn
-cells' four configurations one after another on a seventh, beside make sim;
-the figures move with the machine's load and with ngspice's fallbacks.
+project's 8-core machine, with nothing else of ours running. The whole
+`.ci/run`, with its package checks, took about 60 min. A second clean-clone
+run, of commit c56bdfb (the same circuits and benches, an unused argument
+removed from the model), also ended SIGNOFF PASS for all five configurations
+but took 64 min 19 s and 351.1 CPU-minutes, its whole-sensor rows 3707 s
+against 2879 s. Nothing else of ours ran beside it, so the machine's own load
+is the likely cause, not a change. Both runs are over the project's aim of 30
+minutes and its budget of 200 CPU-minutes, which stands in
+`signoff/pending`. On a 2-core machine 266 CPU-minutes would need at least
+about 133 minutes, more than CI's 120 (an estimate; no 2-core run was made).
+The whole sensor's configuration runs on six cores and the drawn cells' four
+configurations one after another on a seventh, beside make sim.
 
 The costliest benches of that run, as the summed wall time of their ngspice
 runs (each had one core and the machine ran no more runs than it has cores,
