@@ -412,9 +412,10 @@ def site_errors(sensor, supplies_v=SUPPLIES_V):
     """The site's error after its own trim, by the macro's offset below the site.
 
     The tester reads both sites at 30 and 110 C with the macro at the same
-    temperature, and fits a pair of coefficients to each. In use the macro is 0 to 40 C cooler than the site, never
-    below -40 C. Returns {offset: {supply: errors over GRID_C}}, with NaN where
-    the macro would be below -40 C, and the site's coefficients.
+    temperature, and fits a pair of coefficients to each. In use the macro is
+    0 to 40 C cooler than the site, never below -40 C. Returns {offset:
+    {supply: errors over GRID_C}}, with NaN where the macro would be below
+    -40 C, and the site's coefficients.
     """
     readings = [trim.Reading(temp, site, float(count[0])) for temp in TRIM_POINTS_C for site, count in (
         ("local", conversion_counts(frequency_hz(sensor, temp, TRIM_SUPPLY_V))),
@@ -428,8 +429,8 @@ def site_errors(sensor, supplies_v=SUPPLIES_V):
         errors[offset] = {}
         for supply in supplies_v:
             error = np.full(GRID_C.shape, np.nan)
-            readings = site_counts(sensor, GRID_C[inside], macro[inside], supply)
-            error[inside] = trim.site_temperature_c(part, "site", readings) - GRID_C[inside]
+            counts_read = site_counts(sensor, GRID_C[inside], macro[inside], supply)
+            error[inside] = trim.site_temperature_c(part, "site", counts_read) - GRID_C[inside]
             errors[offset][supply] = error
     return errors, part.site
 
