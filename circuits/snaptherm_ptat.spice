@@ -104,11 +104,16 @@ XMS4 b3 vgn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u 
 * vcas sits one replica VGS above a copy of vh, about 2.3 to 2.5 V. It has a
 * branch of its own because at 3.0 V and 125 C its PMOS pair runs out of
 * headroom, which must not disturb vh.
+* XCV holds vcas back at start-up until the core's bases have risen. With the
+* core off, each cascode lets its collector up to vcas less one threshold
+* while the bases still sit near vss, and a fast supply ramp would then take
+* VCE past BVCEO.
 XMPB sb pa avdd avdd sg13_hv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ one 5 uA unit
 XMPCB vcas pb sb avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ cascode
 XMNH vcas vcas nc vss sg13_hv_nmos w=1u l=3u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ replica, narrow so top collectors sit above vh
 XRC nc nq vss rppd w=1u l=244u b=0 $ twice R_H at half the current
 XQC nq nq vss vss npn13G2 Nx=1 selft=0 $ VBE of the replica
+XCV vcas vss cap_cmim w=46u l=50u $ 3.5 pF, charged by the 5 uA branch in about 1.5 us
 
 * VPTAT
 * R_P returns on its own port, so that a remote copy can refer vptat to the

@@ -30,6 +30,7 @@ R_SB = [155 / 8] * 8  # XRSB in series segments
 R_C = [20.32] * 4 + [20.34] * 8  # XRC, 244 um in all
 CB = 26
 CS = 15
+CV = (46, 50)  # XCV, w and l
 assert abs(sum(R_SB) - 155) < 1e-6 and abs(sum(R_C) - 244) < 1e-6
 
 # Mirror units from left to right, with the cascode row below in the same order.
@@ -452,8 +453,20 @@ def top_cell(layout):
     via(c, x_q + 0.55, vss_bottom, "Metal1", "Metal3")
 
     # CAPACITORS OVER THE ARRAY
-    # XCB sits over Q2 : Q4 with its plate on vss, XCS over Q1 : Q3 with its plate on st.
-    x_cb, y_cb = 48.0, 10.0
+    # XCV covers the left half of the array, XCB the lower and XCS the upper part
+    # of the right half. The plates of XCV and XCB are on vss, that of XCS on st.
+    x_cv, y_cv = -1.5, -1.5
+    cv_w, cv_l = CV
+    c.pcell("cmim", {"w": f"{cv_w:.3f}u", "l": f"{cv_l:.3f}u"}, x_cv, y_cv)
+    y_cv_plate = row_y(4)
+    c.box("Metal5", rail["left"] - 0.3, y_cv_plate - 0.5, x_cv, y_cv_plate + 0.5)
+    via(c, rail["left"], y_cv_plate, "Metal1", "Metal5")
+    x_vcas5 = 10.0
+    c.box("TopMetal1", x_vcas5 - 0.82, y_cv + cv_l - 1.0, x_vcas5 + 0.82, y_above["vcas"] + 0.82)
+    top_via(c, x_vcas5, y_above["vcas"])
+    via(c, x_vcas5, y_above["vcas"], "Metal2", "Metal5")
+
+    x_cb, y_cb = 48.0, 8.0
     c.pcell("cmim", {"w": f"{CB:.3f}u", "l": f"{CB:.3f}u"}, x_cb, y_cb)
     y_tab = row_y(2)
     c.box("TopMetal1", x_cb + CB - 1.0, y_tab - 0.82, right_bus["vb"] + 0.82, y_tab + 0.82)
@@ -463,7 +476,7 @@ def top_cell(layout):
     c.box("Metal5", x_cb + CB, y_plate - 0.5, rail["right"] + 0.3, y_plate + 0.5)
     via(c, rail["right"], y_plate, "Metal1", "Metal5")
 
-    x_cs, y_cs = 15.0, 24.0
+    x_cs, y_cs = 48.0, 36.0
     c.pcell("cmim", {"w": f"{CS:.3f}u", "l": f"{CS:.3f}u"}, x_cs, y_cs)
     x_st5 = x_cs + 3.0
     c.box("Metal5", x_st5 - 0.5, y_cs + CS, x_st5 + 0.5, y_above["st"] + 0.3)

@@ -22,6 +22,11 @@ SOURCE_BY_BENCH = {
     "vi_loop": "extracted converter",
     "reg_loop": "schematic, extracted PTAT core and thresholds",
 }
+# Rows whose figure is taken at one moment of a run
+NOTES = {
+    "bandgap_vce_max": "operating point",
+    "bandgap_vce_ramp": "supply ramp and running",
+}
 # Each drawn cell's own configuration simulates that cell alone.
 SOURCE_BY_CONFIG = {
     "snaptherm_osc": "extracted core",
@@ -97,10 +102,11 @@ def table(signoff_dir):
             figures = [value for _, value in entries]
             low = min(figures) if figures else None
             high = max(figures) if figures else None
-            kind = "stretch" if spec.get("stretch") else ""
+            notes = ["stretch"] if spec.get("stretch") else []
+            notes += [NOTES[name]] if name in NOTES else []
             lines.append([name, limit_text(spec), number(low), number(typical(entries)), number(high),
                           spec.get("unit", ""), source(config, name, bench) if figures else "not measured",
-                          kind])
+                          ", ".join(notes)])
     return lines
 
 
