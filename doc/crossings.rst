@@ -303,3 +303,64 @@ they print were met. The tightest figures:
 - bandgap_vptat_sigma: 19.3 to 19.4 mV at every crossing (limit 44.5 mV).
 
 The other benches of the table above were not run again.
+
+Supply ramp
+-----------
+
+``startup`` runs at the crossings as well, since it prints the largest VCE
+of any npn13G2 of both PTAT cores over the 1 us supply ramp and 6 us of
+running (row ``bandgap_vce_ramp``, at most 1.4 V). We ran it at the seven
+crossings and at two more cold cases, tt and ff transistors at -40 C with
+3.6 and 3.0 V (``signoff sim`` on the tree of commit 5d0ffe4, ss_cold with
+``signoff/snaptherm.toml`` and the others with
+``benches/explore/explore.toml``, the whole sensor with every drawn cell
+extracted).
+Every row that it prints was met (startup, bandgap_vce_ramp,
+reg_startup_low, reg_startup_high and site_startup). Before the cascode
+bias got its capacitor (circuits of commit cc280fe) the same bench missed
+the VCE row at ss_cold and ss_cold_high, and at tt (design notes, Collector
+voltage during the supply ramp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest VCE, V
+     - Before, V
+     - startup, us
+   * - ss_cold
+     - 1.097
+     - 1.690
+     - 6.02
+   * - ss_hot_low
+     - 0.889
+     - not run
+     - 6.30
+   * - ff_hot_low
+     - 0.928
+     - not run
+     - 5.93
+   * - ss_cold_high
+     - 1.242
+     - 1.770
+     - 5.89
+   * - ff_cold_high
+     - 1.276
+     - not run
+     - 4.88
+   * - ss_fast_passives
+     - 1.072
+     - not run
+     - 5.69
+   * - ff_slow_passives
+     - 1.023
+     - not run
+     - 6.10
+   * - tt, 3.6 V, -40 C
+     - 1.259
+     - not run
+     - 5.67
+   * - ff, bcs, 3.0 V, -40 C
+     - 1.111
+     - not run
+     - 5.60

@@ -41,7 +41,7 @@ Block diagram
 The oscillator core runs from its own low-dropout regulator (vreg, 2.72 V
 from vh), which keeps the sensing frequency within 0.1 % over the supply
 range. The PTAT core builds each delta-VBE pair from repeated npn13G2 units,
-4 : 32, so that the spread of vptat stays near 2 % sigma. Four cells are drawn
+4 : 32, so that the spread of vptat stays near 3 % sigma. Four cells are drawn
 in KLayout: the PTAT core (its npn13G2 array common-centroid with a ring of
 dummies, R1 and R_P interleaved), the thresholds, the V-to-I converter and the
 oscillator core (common-centroid comparator inputs).
@@ -170,6 +170,10 @@ Operating conditions
 
 Either supply may come up first. While dvdd is absent the force pin stays
 disconnected (rows ``force_hv_without_dvdd`` and ``force_hv_dvdd_first``).
+On an avdd ramp from 0 V in 1 us every npn13G2 of both PTAT cores stays
+below its 1.4 V BVCEO (row ``bandgap_vce_ramp``). Faster ramps were not
+simulated, and on the 1 ms ramp of the start-up benches VCE was not
+recorded.
 
 Normal operation
 ----------------
@@ -186,7 +190,7 @@ acknowledge falls and is published with done at the end of the cycle.
 
 - count is 0 for a conversion that was not valid, for example when the
   oscillator stops or starts inside the window. Normal operation never
-  gives 0, because the least count is about 1150 (the model at -40 C over
+  gives 0, because the least count is about 1170 (the model at -40 C over
   the ss_cold mismatch samples).
 - The first conversion after reset is discarded and reads 0.
 - The count of a steady oscillator is floor(f Tw - phase) for a phase in
@@ -299,16 +303,16 @@ of rhigh), which flattens g. The site's rows take the macro anywhere from
 40 C below the site up to the site's temperature, never below -40 C, at
 3.0, 3.3 and 3.6 V.
 
-- g's largest 40 C step is 0.198 % in the transistor runs of ``force_drift``
-  (ss_cold, 85 to 125 C) and 0.191 % in the model over every step from -40
+- g's largest 40 C step is 0.188 % in the transistor runs of ``force_drift``
+  (ss_cold, 85 to 125 C) and 0.189 % in the model over every step from -40
   to 125 C (rows ``gain_step_transistors`` and ``gain_step``). The model's g
-  lies within 0.038 % of the transistor runs' (row ``gain_model_match``).
-- With mismatch the site errs by at most 2.17 C from 30 to 125 C (ff_hot
-  sample 3) and 2.39 C from -40 to 30 C (rows ``site_trim_error_hot`` and
-  ``site_trim_error_cold``, model). The gradient's own share reaches 2.58 C
-  at the hot end, because the samples tilt g by up to 0.45 % over 40 C.
+  lies within 0.041 % of the transistor runs' (row ``gain_model_match``).
+- With mismatch the site errs by at most 1.98 C from 30 to 125 C (ff_hot
+  sample 3) and 2.14 C from -40 to 30 C (rows ``site_trim_error_hot`` and
+  ``site_trim_error_cold``, model). The gradient's own share reaches 2.48 C
+  at the hot end, because the samples tilt g by up to 0.38 % over 40 C.
 - With the site 40 C above a macro at 85 C the model's site frequency is
-  0.021 % below the transistor run's (row ``site_model_match``).
+  0.022 % below the transistor run's (row ``site_model_match``).
 
 Trim procedure
 --------------
@@ -338,9 +342,9 @@ read at 3.0, 3.3 and 3.6 V, is the figure of rows ``trim_error_hot`` and
 
 Without a trim the count cannot be read as a temperature. Read through the
 fixed coefficients of a typical part (the model at tt without mismatch), the
-error over -40 to 125 C is 4.8 to 19 C over the eight tt samples, 52 to 82 C
-at ss_cold and 66 to 110 C at ff_hot (row ``untrimmed_error``, model). At tt
-it is the spread of vptat, whose 2 % sigma is about 6 C at 300 K. At ss and
+error over -40 to 125 C is 1.8 to 20 C over the eight tt samples, 51 to 78 C
+at ss_cold and 72 to 110 C at ff_hot (row ``untrimmed_error``, model). At tt
+it is the spread of vptat, whose 3 % sigma is about 9 C at 300 K. At ss and
 ff the corner's rppd, rhigh and cap_cmim move the frequency by about -18 and
 +24 %, which reads as 55 to 70 C, and the samples' spread adds to that. Both are
 gain and offset errors, which the two-point trim takes out.
@@ -374,7 +378,7 @@ source column says what was simulated:
 - RTL, Icarus and routed counter: the counter's testbench and its run
   through the kit's stock OpenROAD flow.
 
-Every figure comes from the .ci/run on a clean clone of commit 0310700 (all five sign-off configurations ended SIGNOFF PASS).
+Every figure comes from the .ci/run on a clean clone of commit 5d0ffe4 (all five sign-off configurations ended SIGNOFF PASS).
 
 .. include:: datasheet_rows.rst
 
@@ -455,7 +459,7 @@ We list here what the figures above do not show or leave open.
   cases.
 - The 3-sigma repeatability of one conversion, a stretch row, is an
   estimate from .noise and quantisation: 0.290 C at ss_cold in the run of
-  0310700. Over the ss_cold mismatch samples, which the row does not judge,
+  5d0ffe4. Over the ss_cold mismatch samples, which the row does not judge,
   it was 0.274 to 0.306 C in the run of 4b2c4ca, before the drawn cells. Quantisation of
   0.5 count rms alone gives 0.27 C at ss_cold, so little margin is left.
   Counting both edges of osc would halve it but needs a 13-bit count.
@@ -476,10 +480,10 @@ We list here what the figures above do not show or leave open.
   point, tt at 85 and 125 C, without mismatch.
 - The curvature term raises vl's source resistance to about 240 kOhm, so vl
   settles with about 1.9 us against its 8 pF. In alternate mode the local
-  conversion next to a grounded site line now reads 0.063 % of frequency
+  conversion next to a grounded site line now reads 0.064 % of frequency
   (about 0.2 C) from the one next to a working site (row
   ``alternate_local_frequency_shift``, limit 0.1 %, tt), against 0.016 %
-  before, and the oscillator runs 5.5 to 6.0 us after the start of the
+  before, and the oscillator runs 5.4 to 6.0 us after the start of the
   supply ramp (row ``startup``) against 1.9 to 3.6 us before.
 - The stepped supply points of ``supply_sense`` and ``force_drift`` read
   about 0.04 % above points started from their own operating point, because

@@ -997,3 +997,77 @@ dead site is selected, the comparators stop kicking vl, and vl, now with a
 1.9 us time constant, has not returned to its running level by the local
 window. Both rows stay met, and the local count of a part whose site works
 is not affected.
+
+Collector voltage during the supply ramp
+----------------------------------------
+
+- On a 1 us supply ramp the core's npn13G2 went past BVCEO (1.4 V minimum)
+  near the top of the ramp. ``startup``, with VCE of both cores saved, read
+  1.489 V at tt, 1.690 V at ss_cold and 1.770 V at ss, wcs, 3.6 V and
+  -40 C (ss_cold_high of the explore configuration), and 1.282 V at ff_hot
+  (``signoff sim`` of the new measure on the circuits of commit cc280fe,
+  every drawn cell extracted). The site's core read from 1.453 V at tt to
+  1.708 V at ss_cold_high in the same runs. ``bandgap_op`` judges VCE only
+  at its operating point, and no bench saved a collector during the ramp.
+- Cause. vcas comes from its own branch of the core's mirror, and the
+  start-up injection (XMSI, with st lifted to avdd by XCS) turns the mirror
+  on before the delta-VBE loop takes its current. With Q1 and Q3 off, XMN1
+  and XMN3 let c1 and c3 up to vcas less one threshold, and with b1 and b3
+  held at vss by the emitter sinks the top pair sees the same through XMN2
+  and XMN4. A deck of the PTAT core and thresholds alone with the same ramp
+  (schematics, ss_cold_high) showed vcas at 2.4 to 3.2 V from 0.8 to 1.0 us
+  while e3 was still under 12 mV, and the mirror at up to three times its
+  final current (vptat 2.38 V against 0.76 V) for a microsecond after
+  that. Q3 peaked at
+  1.82 V, Q2 at 1.63, Q4 at 1.58 and Q1 at 1.47 V.
+
+We tried, in the same deck at ss_cold_high:
+
+- A weaker injector. At 0.5/24 and 0.5/48 um Q3 still reached 1.74 and
+  1.52 V. With the mirror nearly off, b3 rises with vb while Q3 carries no
+  current, and it lifts the floating c3 through Q3's base-collector
+  capacitance (c3 rose 0.45 V while b3 rose 0.64 V).
+- Start-up sinks on c1 and c3, two matched 0.5 um wide NMOS on st, with
+  XMSI at 0.5/12 to 0.5/100 um. Q1 and Q3 stayed at 1.06 to 1.39 V, but Q2
+  and Q4 reached 1.38 to 1.82 V, because the sinks add to the mirror's
+  current and vcas rises with it while b1 and b3 are still at vss.
+- A capacitor from vcas to vss, so that the cascode bias rises after the
+  bases. The largest VCE was 1.386 V at 2 pF, 1.268 V at 3.45 pF and
+  1.226 V at 4 pF with XMSI as it was, and 1.116 V at 2 pF with XMSI at
+  0.5/48 um. The weaker injector delays the core's start, and vptat came
+  within 1 % of its final value at 8.4 us against 4.4 us without the
+  capacitor and 5.1 us with 3.45 pF alone.
+
+The fix:
+
+- XCV, a 3.5 pF cap_cmim (46 x 50 um) from vcas to vss, with XMSI as it
+  was. It sits over the left half of the npn array, XCS moves over the upper
+  right and XCB 2 um down, so the cell keeps its 12714 um2. DRC and LVS
+  pass, and ``signoff/snaptherm_ptat.toml`` ends SIGNOFF PASS.
+- ``startup`` on the new cell (``signoff sim`` on the tree of commit
+  5d0ffe4, every drawn cell extracted) gives 1.031 V at tt, 1.097 V at
+  ss_cold, 1.037 V at ff_hot and 1.242 V at ss_cold_high, the largest VCE
+  of either core over the ramp and 6 us of running (row
+  ``bandgap_vce_ramp``, at most 1.4 V). The crossings are in
+  ``doc/crossings.rst``.
+- The oscillator's ``startup`` figure moved from 5.998 to 5.945 us at tt,
+  from 5.989 to 6.022 us at ss_cold and from 5.531 to 5.418 us at ff_hot,
+  and vreg and the site's vptat from 6 to 7 us by under 3 mV.
+- The PTAT core alone still leaves its zero-current state on the 1 us and
+  1 ms ramps at tt, ss_cold and ff_hot, at -40 and 125 C, as a schematic in
+  a copy of ``ptat_startup`` and drawn in its own configuration (row
+  ``ptat_startup``).
+- VCE on the 1 ms ramp was not measured.
+- In the clean-clone CI run of commit 5d0ffe4 every row held. The rows
+  without mismatch moved little (force_drift 0.321 % against 0.327 %,
+  sense_supply_shift 0.083 % against 0.088 %, the sensing frequency by at
+  most 1 kHz). The rows with mismatch changed more, because the added capacitor and the moved ones
+  change the extracted netlist's order of instances, and with it which
+  device takes which draw of the eight fixed seeds. vptat's sigma at 27 C
+  reads 29.8 mV (3.0 %) against 19.4 mV (2.0 %) in the run of 0310700. Four
+  units against 32 with the kit's unit VBE sigma of 4.1 to 6 mV give about
+  0.75 times the unit's sigma on delta-VBE, 2.8 to 4.1 % of 109.5 mV, so
+  the new draw is the more typical one. The eight samples' sigma itself
+  spreads by about a quarter. The error after trim stays within its limits
+  (0.73 C hot and 2.21 C cold for the local core, 1.98 and 2.14 C for the
+  site), and the untrimmed error at tt now reads 1.8 to 20 C.

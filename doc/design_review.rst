@@ -530,6 +530,12 @@ the error after trim, and force points off the bench's grid lay within
        and the shortening, and every target that simulates depends on them.
        ``.ci/run`` runs ``make sim`` on its clean clone beside ``make test``.
      - ``.ci/run``
+   * - RF5
+     - Found later. On a 1 us supply ramp vcas led the core's current, and
+       VCE reached 1.49 V at tt and 1.77 V at ss, 3.6 V, -40 C.
+     - serious
+     - 3.5 pF from vcas to vss (XCV).
+     - ``startup`` (row ``bandgap_vce_ramp``); the crossings
 
 Review of the second site's circuit and logic
 ---------------------------------------------

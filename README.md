@@ -30,7 +30,7 @@ both in turn.
 
 The tables below are the ones that `signoff run` wrote
 (`build/signoff/NAME/spec/table.md`) in the `.ci/run` on a clean clone of
-commit 0310700 on the 8-core machine, which ended SIGNOFF PASS for all five
+commit 5d0ffe4 on the 8-core machine, which ended SIGNOFF PASS for all five
 configurations. What each row simulated:
 
 - The whole-sensor benches (sweep, sense, supply_sense, force_drift,
@@ -60,18 +60,18 @@ configurations. What each row simulated:
 The force-mode gain g, the frequency at 1.0 V on the converter's input over
 its value at 27 C and 3.3 V, no longer bows: the lower threshold carries a
 curvature term (a PTAT sink of 0.54 uA through 135 kOhm of rhigh), and
-force_drift's g at -40, 0, 85 and 125 C is +0.115, +0.079, -0.045 and
-+0.110 % at tt (-0.73, -0.14, -0.08 and -0.32 % before). Its largest 40 C
-step is 0.198 % in the transistor runs (row gain_step_transistors, ss_cold)
-and 0.191 % in the model over every 40 C step from -40 to 125 C (row
-gain_step), and the model's g lies within 0.038 % of the transistor runs'
+force_drift's g at -40, 0, 85 and 125 C is +0.115, +0.078, -0.048 and
++0.102 % at tt (-0.73, -0.14, -0.08 and -0.32 % before). Its largest 40 C
+step is 0.188 % in the transistor runs (row gain_step_transistors, ss_cold)
+and 0.189 % in the model over every 40 C step from -40 to 125 C (row
+gain_step), and the model's g lies within 0.041 % of the transistor runs'
 at the five temperatures (row gain_model_match). force_drift itself fell
-from 0.98 to 0.33 % (ss_cold). The same term took the local error after trim
-to at most 0.76 C from 30 to 125 C and 2.28 C from -40 to 30 C over the
+from 0.98 to 0.32 % (ss_cold). The same term took the local error after trim
+to at most 0.73 C from 30 to 125 C and 2.21 C from -40 to 30 C over the
 samples (rows trim_error_hot and trim_error_cold).
 
 The site reads 15.69 MHz at 27 C at ss_cold and 23.59 MHz at ff_hot (row
-site_sense_frequency), 0.13 to 0.14 % above the local core at the same
+site_sense_frequency), 0.13 % above the local core at the same
 temperature, from the drop of R_P's return line and the bleed, both PTAT
 (row site_local_difference). With its vptat line open the frequency lies 13 %
 (ss_cold) to 31 % (tt) above force mode at 1.55 V, the top of every in-range
@@ -80,35 +80,44 @@ broken the V-to-I output stays at 12 to 46 mV, about 1 MHz, where the counter
 reads 0 (rows site_grounded_line and site_unpowered). In alternate mode at tt
 the site's conversion reads 94 and the local one 95, and with the site's line
 grounded the site reads 0 and the local count 94, its mean frequency over the
-window 0.063 % from the one next to a working site (rows alternate_*; 0.016 %
+window 0.064 % from the one next to a working site (rows alternate_*; 0.016 %
 before the curvature term, whose vl settles more slowly). The site adds
 51 uA to the supply (0.721 mA at tt, row supply_current).
 
 The model reads the site through its own trim at 30 and 110 C with the macro
 anywhere from 40 C below the site up to the site's temperature: at most
-2.17 C from 30 to 125 C (ff_hot sample 3) and 2.39 C from -40 to 30 C of the
+1.98 C from 30 to 125 C (ff_hot sample 3) and 2.14 C from -40 to 30 C of the
 site over every sample, supply and gradient (rows site_trim_error_hot and
-site_trim_error_cold). The gradient's own share of that is up to 2.58 C at
+site_trim_error_cold). The gradient's own share of that is up to 2.48 C at
 the hot end over the samples (row site_gradient_share_hot) and 0.91 C
 (tt), 0.54 C (ss_cold) and 1.52 C (ff_hot) for the parts without mismatch:
-the samples' mismatch tilts g by up to 0.45 % over a 40 C step. With the site
+the samples' mismatch tilts g by up to 0.38 % over a 40 C step. With the site
 40 C above the macro at 85 C its frequency is 11.786 % above the local one in
-the transistor run (row site_hot_frequency) and 11.763 % in the model, 0.021 %
+the transistor run (row site_hot_frequency) and 11.761 % in the model, 0.022 %
 apart (row site_model_match).
 
 The delta-VBE pairs are built from 4 : 32 repeated npn13G2 units, so vptat at
-27 C spreads by 19.4 mV sigma (2.0 %) over the eight samples at each corner
+27 C spreads by 29.8 mV sigma (3.0 %) over the eight samples at each corner
 (row bandgap_vptat_sigma), and the model's 27 C frequency of every sample
-stays within 14.97 to 24.69 MHz over the three corners (row
-model_sample_frequency). Without a trim the count reads 4.8 to 19 C off over
-the tt samples, 52 to 82 C at ss_cold and 66 to 110 C at ff_hot (row
+stays within 15.13 to 24.78 MHz over the three corners (row
+model_sample_frequency). Without a trim the count reads 1.8 to 20 C off over
+the tt samples, 51 to 78 C at ss_cold and 72 to 110 C at ff_hot (row
 untrimmed_error, whose Worst column shows its least figure because the row
 has no limit). At tt that is the spread of vptat; at ss and ff the corner's
 rppd, rhigh and cap_cmim move the frequency by about -18 and +24 %. The
 two-point trim takes both out.
 
+Both PTAT cores keep every npn13G2 at or below 1.10 V of VCE over the 1 us
+supply ramp and 6 us of running (row bandgap_vce_ramp, ss_cold, and 1.03 V
+at tt), against a BVCEO of 1.4 V. A 3.5 pF capacitor on the cascode bias
+holds it back until the core's bases are up, since a cascode whose
+transistor is still off lets the collector rise to its gate less one
+threshold. At the operating point the largest VCE is 1.00 V (row
+bandgap_vce_max), and at the crossings of supply and temperature the ramp
+reaches at most 1.28 V (`doc/crossings.rst`).
+
 The core runs from its own regulated supply (vreg, 2.72 V), which keeps the
-sensing frequency's supply shift at most 0.088 % (row sense_supply_shift,
+sensing frequency's supply shift at most 0.083 % (row sense_supply_shift,
 ss_cold at 125 C, with the supply stepped within one run). The regulator's
 pass device is 120 um wide, so its line change stays under 3 mV with the
 bandgap's mismatch on vh (row reg_line_mismatch). The sensing benches,
@@ -137,26 +146,26 @@ over its 200 CPU-minute budget.
 |---|---|---|---|---|---|---|---|
 | whole sensor, 5 us conversion at 27 C (14 to 26 MHz) | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
 | whole sensor, 5 us conversions at -40, 27 and 125 C: smallest rise of the count between neighbours | at least 1 | 17 | counts | ss_cold | 17 | 27 | met on the schematic |
-| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 15.669 | MHz | ss_cold temp=27 | 15.669 | 23.553 | met on the schematic |
-| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.3265 | % | ss_cold | 0.1669 | 0.3265 | met on the schematic |
-| force-mode drift, stretch goal, extracted core | at most 1 | 0.3265 | % | ss_cold | 0.1669 | 0.3265 | met on the schematic (stretch) |
-| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.592 | % of span | ss_cold | 0.1158 | 0.592 | met on the schematic |
-| oscillator running, from the start of a 1 us supply ramp | at most 20 | 5.9981 | us | tt | 5.5312 | 5.9981 | met on the schematic |
+| sensing frequency at 27 C, extracted core | at least 14, at most 26 | 15.669 | MHz | ss_cold temp=27 | 15.669 | 23.554 | met on the schematic |
+| force mode at 1.0 V: largest deviation from its own 27 C frequency over -40 to 125 C and 3.0 to 3.6 V, extracted core | at most 2 | 0.3211 | % | ss_cold | 0.1562 | 0.3211 | met on the schematic |
+| force-mode drift, stretch goal, extracted core | at most 1 | 0.3211 | % | ss_cold | 0.1562 | 0.3211 | met on the schematic (stretch) |
+| force mode from 0.7 to 1.4 V: largest deviation from a straight line | at most 1 | 0.5892 | % of span | ss_cold | 0.116 | 0.5892 | met on the schematic |
+| oscillator running, from the start of a 1 us supply ramp | at most 20 | 6.022 | us | ss_cold | 5.4183 | 6.022 | met on the schematic |
 | analog supply current, running, at 27 C | at most 1.1 | 0.72056 | mA | tt temp=27 | 0.72056 | 0.72056 | met on the schematic |
 | V-to-I loop phase margin, worst over 0.7 to 1.4 V input | at least 55 | 72.201 | deg | ff_hot temp=125 | 72.201 | 82.774 | met |
 | bandgap core leaves its zero-current state on every supply ramp of the bench | at least 1 | 1 | 1 = started | tt temp=-40 | 1 | 1 | met |
-| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.819 | counts | ff_hot | 0.555 | 0.819 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 0.75608 | C | ff_hot sample 3 | 0.20159 | 0.75608 | met on the schematic |
-| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 2.2759 | C | ss_cold sample 1 | 0.22437 | 2.2759 | met on the schematic |
-| error before trim, reported, with mismatch | no limit | 18.916 | C | tt sample 1 | 4.7966 | 110.32 | measured on the schematic (stretch) |
-| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.18895 | C/count | ss_cold | 0.13285 | 0.18895 | met on the schematic |
-| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.29034 | C | ss_cold | 0.21882 | 0.29034 | met on the schematic (stretch) |
+| 5 us transistor conversions at -40, 27 and 125 C against the model | at most 2 | 0.828 | counts | ff_hot | 0.556 | 0.828 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from 30 to 125 C, with mismatch | at most 2.5 | 0.72581 | C | ff_hot sample 8 | 0.23476 | 0.72581 | met on the schematic |
+| error after a two-point trim at 30 and 110 C, from -40 to 30 C, with mismatch | at most 10 | 2.2096 | C | ss_cold sample 2 | 0.16438 | 2.2096 | met on the schematic |
+| error before trim, reported, with mismatch | no limit | 2.0779 | C | tt sample 1 | 1.8327 | 110.47 | measured on the schematic (stretch) |
+| temperature step of one count in a 100 us conversion, worst over -40 to 125 C | at most 0.25 | 0.1889 | C/count | ss_cold | 0.13295 | 0.1889 | met on the schematic |
+| 3-sigma repeatability of one 100 us conversion, estimate from .noise and quantisation | at most 0.3 | 0.29026 | C | ss_cold | 0.21899 | 0.29026 | met on the schematic (stretch) |
 | self-checking counter bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that stay unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 18.763 | ns | tt | 18.763 | 18.763 | met |
 | worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.0949 | ns | tt | 0.0949 | 0.0949 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.088228 | % | ss_cold temp=125 | 0.059034 | 0.088228 | met on the schematic |
+| sensing frequency at 3.0 and 3.6 V against 3.3 V: a part trimmed at 3.3 V and read anywhere in 3.0 to 3.6 V errs by at most 1 C at the hot end | at most 0.25 | 0.082599 | % | ss_cold temp=125 | 0.058835 | 0.082599 | met on the schematic |
 | one comparator, ramp of 24 mV/ns with its tail scaled to match: threshold to output | at most 3.5 | 3.0841 | ns | ff_hot | 2.5485 | 3.0841 | met on the schematic |
 | part of the comparator delay that does not scale with the ramp slope, fitted over 12 to 36 mV/ns | at most 2.5 | 1.9126 | ns | ff_hot | 1.586 | 1.9126 | met on the schematic |
 | force_hv while avdd is up and dvdd is absent | at most 0.3 | 2.0603e-05 | V | ff_hot | 1.1184e-05 | 2.0603e-05 | met on the schematic |
@@ -169,9 +178,10 @@ over its 200 CPU-minute budget.
 | PTAT output at 27 C | at least 0.95, at most 1.05 | 0.98769 | V | ss_cold temp=27 | 0.98769 | 0.98984 | met |
 | span of vh over -40 to 125 C | at most 5 | 2.86 | mV | ff_hot | 1.85 | 2.86 | met |
 | least VCE of any core npn13G2 | at least 0.3 | 0.47601 | V | ss_cold | 0.47601 | 0.60575 | met |
-| largest VCE of any core npn13G2, against BVCEO of 1.4 V | at most 1.2 | 1.0016 | V | ss_cold | 0.89667 | 1.0016 | met |
+| largest VCE of any core npn13G2 at the operating point, against BVCEO of 1.4 V | at most 1.2 | 1.0016 | V | ss_cold | 0.89667 | 1.0016 | met |
+| largest VCE of any npn13G2 of both PTAT cores, over the 1 us supply ramp and 6 us of running, against BVCEO of 1.4 V | at most 1.4 | 1.0972 | V | ss_cold | 1.0312 | 1.0972 | met on the schematic |
 | highest collector of the core | at most 1.5 | 1.4571 | V | ff_hot | 1.2931 | 1.4571 | met |
-| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0275 | % | ff_hot | 0.0121 | 0.0275 | met on the schematic |
+| vh at the ramp's up-crossings less vl at its down-crossings: its change over the force steps (0.7 to 1.4 V), which moves with frequency through the ripple on the thresholds | at most 0.1 | 0.0273 | % | ff_hot | 0.012 | 0.0273 | met on the schematic |
 | core supply regulator's loop, worst of 100 and 400 uA load | at least 55 | 68.034 | deg | ff_hot temp=125 | 68.034 | 74.89 | met on the schematic |
 | change of vreg from 3.3 V to either end of 3.0 to 3.6 V, at 250 uA | at most 3 | 0.088291 | mV | ff_hot | 0.052578 | 0.088291 | met on the schematic |
 | core supply at 3.3 V and 250 uA, the level that the core was sized at (2.72 V) | at least 2.6, at most 2.85 | 2.6972 | V | ff_hot | 2.6972 | 2.7171 | met on the schematic |
@@ -183,34 +193,34 @@ over its 200 CPU-minute budget.
 | upper comparator's input offset: a static offset moves the 464 mV window by at most 3 %, a gain error that the trim takes out; about 4 mV sigma, so a pair or load of the wrong size fails | at least -15, at most 15 | -7.8258 | mV | tt sample 2 | -7.8258 | 4.9278 | met on the schematic |
 | lower comparator's input offset, held as the upper one | at least -15, at most 15 | -5.7743 | mV | tt sample 8 | -5.7743 | 3.1836 | met on the schematic |
 | temperature error from 30 to 125 C left by both comparators' offset drift after the 30/110 C trim: 0.2 C of the 0.3 C that op-amp and comparator drift may take of the 2.5 C hot trim error | at most 0.2 | 0.065093 | C | tt sample 8 | 0.0046197 | 0.065093 | met on the schematic |
-| PTAT output at 27 C: its spread (about 2 % sigma from the 4 : 32 delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 0.94621 | V | tt temp=27 sample 7 | 0.94621 | 1.0013 | met |
-| sigma of vptat at 27 C over the samples, at most 4.5 % of 0.99 V, so that a 3-sigma part keeps the sensing frequency inside 14 to 26 MHz at ss and ff | at most 0.0445 | 0.019369 | V | ff_hot temp=27, sigma of 8 samples | 0.019344 | 0.019369 | met |
-| the model's sensing frequency at 27 C and 3.3 V for every mismatch sample at every corner | at least 14, at most 26 | 14.97 | MHz | ss_cold sample 2 | 14.97 | 24.69 | met on the schematic |
-| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0243 | V | tt temp=27 sample 7 | 1.0243 | 1.0474 | met |
+| PTAT output at 27 C: its spread (about 2 % sigma from the 4 : 32 delta-VBE pairs) is a gain error that the trim takes out, and 20 % keeps the untrimmed count of 95 inside 70 to 130 | at least 0.8, at most 1.2 | 0.94584 | V | tt temp=27 sample 7 | 0.94584 | 1.0241 | met |
+| sigma of vptat at 27 C over the samples, at most 4.5 % of 0.99 V, so that a 3-sigma part keeps the sensing frequency inside 14 to 26 MHz at ss and ff | at most 0.0445 | 0.029778 | V | ss_cold temp=27, sigma of 8 samples | 0.029587 | 0.029778 | met |
+| the model's sensing frequency at 27 C and 3.3 V for every mismatch sample at every corner | at least 14, at most 26 | 15.132 | MHz | ss_cold sample 7 | 15.132 | 24.775 | met on the schematic |
+| upper threshold at 27 C, within about 70 mV of its 1.045 V design value: a window error that the trim takes out; about 23 mV sigma, so a broken vh branch fails | at least 0.98, at most 1.12 | 1.0243 | V | tt temp=27 sample 2 | 1.0243 | 1.0539 | met |
 | charge over discharge current at 1.0 V input: it sets the duty cycle (49 to 51 % at the limits) and the frequency only to second order; about 0.5 % sigma, so a wrong mirror unit fails | at least 0.95, at most 1.05 | 0.98992 |  | tt sample 2 | 0.98992 | 1.0061 | met |
-| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.041516 | mV | tt sample 8 | 0.0036743 | 0.041516 | met on the schematic |
-| lowest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6769 | V | ff_hot | 2.6769 | 2.6985 | met on the schematic |
-| highest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.7376 | V | ss_cold | 2.7208 | 2.7376 | met on the schematic |
-| sensing frequency at 27 C with the site selected, extracted cells | at least 14, at most 26 | 15.69 | MHz | ss_cold temp=27 | 15.69 | 23.586 | met on the schematic |
-| site over local frequency at the same temperature, less 1: the return line's drop and the bleed, both PTAT, which the site's own trim takes out | at least -0.5, at most 0.5 | 0.13842 | % | ff_hot temp=27 | 0.13224 | 0.13842 | met on the schematic |
-| open vptat_site line with the site selected: frequency above the in-range ceiling (force mode at 1.55 V), so the count leaves the range upwards | at least 5 | 13.049 | % | ss_cold | 13.049 | 30.532 | met on the schematic |
-| V-to-I output with vptat_site grounded and the site selected: at most 100 mV, under 2.5 MHz at every corner, where the counter reads 0 | at most 100 | 45.548 | mV | ff_hot | 12.306 | 45.548 | met on the schematic |
-| V-to-I output with the site's avdd line broken and the site selected, held as the grounded line | at most 100 | 46.036 | mV | ff_hot | 12.829 | 46.036 | met on the schematic |
-| lowest vptat of the site from 6 to 7 us after the start of the 1 us supply ramp: its core has left its zero-current state | at least 0.5 | 0.76091 | V | ss_cold | 0.76091 | 1.3358 | met on the schematic |
+| change of vreg from 3.3 to 3.0 V at 400 uA, with vh from the bandgap: the highest vh of the spread takes the pass device nearest its dropout | at most 3 | 0.03958 | mV | tt sample 2 | 0.0023545 | 0.03958 | met on the schematic |
+| lowest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at least 2.6 | 2.6769 | V | ff_hot | 2.6769 | 2.6986 | met on the schematic |
+| highest vreg from 6 to 7 us after the start of the 1 us supply ramp, ripple included | at most 2.85 | 2.74 | V | ss_cold | 2.7208 | 2.74 | met on the schematic |
+| sensing frequency at 27 C with the site selected, extracted cells | at least 14, at most 26 | 15.69 | MHz | ss_cold temp=27 | 15.69 | 23.585 | met on the schematic |
+| site over local frequency at the same temperature, less 1: the return line's drop and the bleed, both PTAT, which the site's own trim takes out | at least -0.5, at most 0.5 | 0.13382 | % | ff_hot temp=27 | 0.13268 | 0.13382 | met on the schematic |
+| open vptat_site line with the site selected: frequency above the in-range ceiling (force mode at 1.55 V), so the count leaves the range upwards | at least 5 | 13.048 | % | ss_cold | 13.048 | 30.534 | met on the schematic |
+| V-to-I output with vptat_site grounded and the site selected: at most 100 mV, under 2.5 MHz at every corner, where the counter reads 0 | at most 100 | 45.546 | mV | ff_hot | 12.306 | 45.546 | met on the schematic |
+| V-to-I output with the site's avdd line broken and the site selected, held as the grounded line | at most 100 | 46.033 | mV | ff_hot | 12.829 | 46.033 | met on the schematic |
+| lowest vptat of the site from 6 to 7 us after the start of the 1 us supply ramp: its core has left its zero-current state | at least 0.5 | 0.76083 | V | ss_cold | 0.76083 | 1.3358 | met on the schematic |
 | alternate mode, 5 us conversions at 27 C: the site's count, published with count_site high | at least 70, at most 130 | 94 | counts | tt | 94 | 94 | met on the schematic |
 | alternate mode: the local count of the next conversion, published with count_site low | at least 70, at most 130 | 95 | counts | tt | 95 | 95 | met on the schematic |
 | alternate mode with vptat_site grounded: the site's conversion reads 0 | at most 0 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | alternate mode: the local count next to a grounded site line against the one next to a working site | at most 1 | 1 | counts | tt | 1 | 1 | met on the schematic |
-| the same as the mean frequency over the local window, free of the count's quantisation: 0.1 % of the 5 us window is a deficit of 0.1 count, which a 100 us conversion sees as the same 0.1 count | at least -0.1, at most 0.1 | 0.0632 | % | tt | 0.0632 | 0.0632 | met on the schematic |
+| the same as the mean frequency over the local window, free of the count's quantisation: 0.1 % of the 5 us window is a deficit of 0.1 count, which a 100 us conversion sees as the same 0.1 count | at least -0.1, at most 0.1 | 0.0636 | % | tt | 0.0636 | 0.0636 | met on the schematic |
 | site 40 C above the macro at 85 C: site over local frequency, less 1, extracted cells | no limit | 11.786 | % | tt | 11.786 | 11.786 | measured on the schematic (stretch) |
-| the site's error after its own two-point trim, from 30 to 125 C of the site, with the macro up to 40 C cooler, with mismatch | at most 2.5 | 2.1672 | C | ff_hot sample 3 | 0.31955 | 2.1672 | met on the schematic |
-| the same from -40 to 30 C of the site, the macro never below -40 C | at most 10 | 2.3859 | C | ss_cold sample 7 | 0.51887 | 2.3859 | met on the schematic |
-| the gradient's own share of the site's hot error: its change from the macro at the site's temperature, which the force-mode gain's bow sets | no limit | 0.43876 | C | tt sample 1 | 0.35011 | 2.5848 | measured on the schematic (stretch) |
-| the same from -40 to 30 C of the site | no limit | 0.29251 | C | tt sample 1 | 0.15094 | 1.2903 | measured on the schematic (stretch) |
-| the site 40 C above the macro at 85 C: the model's site frequency over the transistor run's, less 1 | at least -0.1, at most 0.1 | -0.0207 | % | tt | -0.0207 | -0.0207 | met on the schematic |
-| the model's largest 40 C step of g, g(T + 40 C) / g(T) - 1, over -40 to 125 C | at most 0.3 | 0.19051 | % | ss_cold | 0.047626 | 0.19051 | met on the schematic |
-| the same from the transistor runs, -40 to 0 C and 85 to 125 C | at most 0.3 | 0.1978 | % | ss_cold | 0.0656 | 0.1978 | met on the schematic |
-| the model's g against the transistor runs' at -40, 0, 27, 85 and 125 C | at most 0.1 | 0.0383 | % | ff_hot | 0.0313 | 0.0383 | met on the schematic |
+| the site's error after its own two-point trim, from 30 to 125 C of the site, with the macro up to 40 C cooler, with mismatch | at most 2.5 | 1.9783 | C | ff_hot sample 3 | 0.446 | 1.9783 | met on the schematic |
+| the same from -40 to 30 C of the site, the macro never below -40 C | at most 10 | 2.1379 | C | ss_cold sample 7 | 0.52913 | 2.1379 | met on the schematic |
+| the gradient's own share of the site's hot error: its change from the macro at the site's temperature, which the force-mode gain's bow sets | no limit | 1.0874 | C | tt sample 1 | 0.34557 | 2.4845 | measured on the schematic (stretch) |
+| the same from -40 to 30 C of the site | no limit | 0.31068 | C | tt sample 1 | 0.12987 | 1.2362 | measured on the schematic (stretch) |
+| the site 40 C above the macro at 85 C: the model's site frequency over the transistor run's, less 1 | at least -0.1, at most 0.1 | -0.0223 | % | tt | -0.0223 | -0.0223 | met on the schematic |
+| the model's largest 40 C step of g, g(T + 40 C) / g(T) - 1, over -40 to 125 C | at most 0.3 | 0.18942 | % | ss_cold | 0.047762 | 0.18942 | met on the schematic |
+| the same from the transistor runs, -40 to 0 C and 85 to 125 C | at most 0.3 | 0.1884 | % | ss_cold | 0.0585 | 0.1884 | met on the schematic |
+| the model's g against the transistor runs' at -40, 0, 27, 85 and 125 C | at most 0.1 | 0.0407 | % | ff_hot | 0.0302 | 0.0407 | met on the schematic |
 
 The drawn cells' own configurations wrote these tables in the same run, each on its cell alone, from Magic's netlist, after DRC and LVS:
 
@@ -392,7 +402,7 @@ while the site is selected, and that conversion reads 0.
 
 | Cell | File | Job |
 |---|---|---|
-| snaptherm_ptat | circuits/snaptherm_ptat.spice | stacked delta-VBE core of 4 : 32 npn13G2 units, its mirror, cascode bias, start-up, vptat branch (R_P returns on rp_return) |
+| snaptherm_ptat | circuits/snaptherm_ptat.spice | stacked delta-VBE core of 4 : 32 npn13G2 units, its mirror, cascode bias (held back at start-up by 3.5 pF), start-up, vptat branch (R_P returns on rp_return) |
 | snaptherm_refs | circuits/snaptherm_refs.spice | vh and vl branches (vl with a curvature term, a PTAT sink through rhigh), and the bias sinks, mirrored from the PTAT core |
 | snaptherm_bandgap | circuits/snaptherm_bandgap.spice | wrapper of the two above, included by the decks |
 | snaptherm_vi | circuits/snaptherm_vi.spice | site and force select, Miller op-amp, follower, 20 kOhm rppd, cascoded mirrors |
@@ -479,41 +489,47 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 a row each with its figure and reason, and CI prints that list. CI fails on
 SIGNOFF FAIL or SIGNOFF ERROR.
 
-CI took 50 min 49 s of `make test` and `make sim` together and 266.2
+CI took 69 min 44 s of `make test` and `make sim` together and 376.6
 CPU-minutes (user and system time of every process that they waited for) in
-the `.ci/run` on a clean clone of commit 0310700, with an empty HOME, on this
+the `.ci/run` on a clean clone of commit 5d0ffe4, with an empty HOME, on this
 project's 8-core machine, with nothing else of ours running. The whole
-`.ci/run`, with its package checks, took about 60 min. A second clean-clone
-run, of commit c56bdfb (the same circuits and benches, an unused argument
-removed from the model), also ended SIGNOFF PASS for all five configurations
-but took 64 min 19 s and 351.1 CPU-minutes, its whole-sensor rows 3707 s
-against 2879 s. Nothing else of ours ran beside it, so the machine's own load
-is the likely cause, not a change. Both runs are over the project's aim of 30
-minutes and its budget of 200 CPU-minutes, which stands in
-`signoff/pending`. On a 2-core machine 266 CPU-minutes would need at least
-about 133 minutes, more than CI's 120 (an estimate; no 2-core run was made).
-The whole sensor's configuration runs on six cores and the drawn cells' four
-configurations one after another on a seventh, beside make sim.
+`.ci/run`, with its package checks, took 70 min, and the whole sensor's
+configuration took 4026 s for its rows. The run of 0310700 had taken 50 min 49 s and 266.2 CPU-minutes, and
+one of c56bdfb, the same circuits, 64 min 19 s and 351.1 CPU-minutes. A
+typical conversion run alone on the idle machine took 407 CPU-s on the
+circuits of 5d0ffe4 against 378 CPU-s on those of cc280fe, and 409 against
+397 CPU-s with the two side by side, so the PTAT cell's added capacitor and
+its parasitics cost about 3 to 8 %. The rest of the rise is most likely the
+machine's load, since the same conversion took 567 s of wall time inside
+this CI (sweep at tt) against 416 s alone. Every run is over the project's
+aim of 30 minutes and its budget of 200 CPU-minutes, which stands in
+`signoff/pending`. On a 2-core machine 376 CPU-minutes would need at least
+about 188 minutes, and the 266 of the quieter run about 133, both more than
+CI's 120 (an estimate; no 2-core run was made). The whole sensor's
+configuration runs on six cores and the drawn cells' four configurations one
+after another on a seventh, beside make sim.
 
-The costliest benches of that run, as the summed wall time of their ngspice
-runs (each had one core and the machine ran no more runs than it has cores,
-so this is close to their CPU time; read from the run folders' file times):
+The costliest benches of the run of 5d0ffe4, as the summed wall time of
+their ngspice runs (each had one core and the machine ran no more runs than
+it has cores; read from the run folders' file times), with the run of
+0310700 beside them:
 
-| Bench | Minutes |
-|---|---|
-| model (27 characterisations) | 50.7 |
-| sweep (nine conversions and three characterisations) | 50.5 |
-| force_drift (fifteen runs and three characterisations) | 32.9 |
-| site_alternate (two 14 us conversion pairs) | 20.2 |
-| force_lin | 16.7 |
-| supply_sense | 16.2 |
-| startup | 12.6 |
+| Bench | Minutes | Minutes in the run of 0310700 |
+|---|---|---|
+| sweep (nine conversions and three characterisations) | 95.0 | 50.5 |
+| model (27 characterisations) | 67.0 | 50.7 |
+| force_drift (fifteen runs and three characterisations) | 62.6 | 32.9 |
+| force_lin | 26.7 | 16.7 |
+| supply_sense | 19.0 | 16.2 |
+| startup | 16.0 | 12.6 |
+| site_alternate (two 14 us conversion pairs) | 13.8 | 20.2 |
 
-A conversion at tt took 372 CPU-s alone on the machine, and 276 CPU-s with
-the site taken out of a copy of its deck: the site's 72 npn13G2 units and its
-other devices add 43 % to the device evaluation, which is three quarters of
-the run (ngspice's rusage). The sense deck, whose three transients start from
-three operating points, pays about 10 % for the site.
+On the circuits of 0310700 a conversion at tt took 372 CPU-s alone on the
+machine, and 276 CPU-s with the site taken out of a copy of its deck: the
+site's 72 npn13G2 units and its other devices add 43 % to the device
+evaluation, which is three quarters of the run (ngspice's rusage). The sense
+deck, whose three transients start from three operating points, pays about
+10 % for the site.
 
 Every bench runs on one core: `sweep` and `force_drift` simulate their
 temperatures one after another, and the model its decks, because side by side
