@@ -532,7 +532,7 @@ the error after trim, and force points off the bench's grid lay within
      - ``.ci/run``
    * - RF5
      - Found later. On a 1 us supply ramp vcas led the core's current, and
-       VCE reached 1.49 V at tt and 1.77 V at ss, 3.6 V, -40 C.
+       VCE reached 1.77 V (ss, 3.6 V, -40 C).
      - serious
      - 3.5 pF from vcas to vss (XCV).
      - ``startup`` (row ``bandgap_vce_ramp``); the crossings
