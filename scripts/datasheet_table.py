@@ -22,7 +22,7 @@ SOURCE_BY_BENCH = {
     "vi_loop": "extracted converter",
     "reg_loop": "schematic, extracted PTAT core and thresholds",
 }
-# Rows whose figure is taken at one moment of a run
+# Rows that share a quantity and differ in when the bench takes it
 NOTES = {
     "bandgap_vce_max": "operating point",
     "bandgap_vce_ramp": "supply ramp and running",
