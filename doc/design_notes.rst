@@ -1044,6 +1044,10 @@ The fix:
   was. It sits over the left half of the npn array, XCS moves over the upper
   right and XCB 2 um down, so the cell keeps its 12714 um2. DRC and LVS
   pass, and ``signoff/snaptherm_ptat.toml`` ends SIGNOFF PASS.
+- The first drawing failed DRC (M2.b, 0.20 um against 0.21 um): the via
+  stack that takes XCV's top plate down to the vcas track sat at x = 14 um,
+  beside a vgn gate pad on the next track. It now lands at x = 10 um, clear
+  of the vgn track's pads and of every Metal3 and Metal4 crossing.
 - ``startup`` on the new cell (``signoff sim`` on the tree of commit
   5d0ffe4, every drawn cell extracted) gives 1.031 V at tt, 1.097 V at
   ss_cold, 1.037 V at ff_hot and 1.242 V at ss_cold_high, the largest VCE
