@@ -501,7 +501,10 @@ circuits of 5d0ffe4 against 378 CPU-s on those of cc280fe, and 409 against
 397 CPU-s with the two side by side, so the PTAT cell's added capacitor and
 its parasitics cost about 3 to 8 %. The rest of the rise is most likely the
 machine's load, since the same conversion took 567 s of wall time inside
-this CI (sweep at tt) against 416 s alone. Every run is over the project's
+this CI (sweep at tt) against 416 s alone. A second clean-clone run, of
+commit 6ce9eb0 (the same circuits and benches, only documents and a comment
+changed) with the specification's lock beside it, wrote the same five tables
+in 62 min 47 s and 338.9 CPU-minutes, with the lock compared and passed. Every run is over the project's
 aim of 30 minutes and its budget of 200 CPU-minutes, which stands in
 `signoff/pending`. On a 2-core machine 376 CPU-minutes would need at least
 about 188 minutes, and the 266 of the quieter run about 133, both more than
