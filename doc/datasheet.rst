@@ -411,6 +411,9 @@ supply and temperature (bench ``force_lin``):
 .. image:: datasheet_force.png
    :alt: force-mode frequency against force voltage
 
+Row ``force_linearity`` is the largest deviation from the least-squares line
+through the eight steps from 0.7 to 1.4 V, in % of that line's span.
+
 Conversion counter
 ------------------
 
@@ -483,8 +486,12 @@ We list here what the figures above do not show or leave open.
   conversion next to a grounded site line now reads 0.064 % of frequency
   (about 0.2 C) from the one next to a working site (row
   ``alternate_local_frequency_shift``, limit 0.1 %, tt), against 0.016 %
-  before, and the oscillator runs 5.4 to 6.0 us after the start of the
-  supply ramp (row ``startup``) against 1.9 to 3.6 us before.
+  before. Row ``startup`` (5.4 to 6.0 us) takes the first period from
+  which every period stays within 2 % of the median of the last ten periods
+  of a 7 us run from the start of the 1 us supply ramp. The oscillator runs
+  earlier, and vl is still settling at 7 us, so a conversion that begins
+  soon after the supply ramp reads low. The counter discards only the first
+  conversion after reset.
 - The stepped supply points of ``supply_sense`` and ``force_drift`` read
   about 0.04 % above points started from their own operating point, because
   the step kicks the bandgap's start-up node.

@@ -980,8 +980,8 @@ through the five points every 5 C over -40 to 85 C.
   19.060 MHz, and the site 19.086 MHz (0.134 % above), against 19.073 and
   19.099 MHz in the CI run of d15b38a.
 - vl's longer time constant shows at start-up: ``startup`` at ss_cold
-  (``signoff sim``) has the oscillator running after 5.99 us against
-  3.59 us in the CI run of d15b38a (at most 20 us). ``force_lin`` at
+  (``signoff sim``) gives row ``startup`` 5.99 us against 3.59 us in the
+  CI run of d15b38a (at most 20 us). ``force_lin`` at
   ss_cold gives 0.590 % of span against 0.600 %, and a crossing window
   change of 0.0121 % against 0.0247 %.
 - Not run on the new cell: the whole configuration, and the model at
