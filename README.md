@@ -504,10 +504,13 @@ machine's load, since the same conversion took 567 s of wall time inside
 this CI (sweep at tt) against 416 s alone. A second clean-clone run, of
 commit 6ce9eb0 (the same circuits and benches, only documents and a comment
 changed) with the specification's lock beside it, wrote the same five tables
-in 62 min 47 s and 338.9 CPU-minutes, with the lock compared and passed. Every run is over the project's
+in 62 min 47 s and 338.9 CPU-minutes, with the lock compared and passed. A
+third, of commit 071478f (documents only), on the machine just restarted,
+gave the same datasheet table and every SIGNOFF PASS with the lock passed,
+in 80 min 31 s and 428.0 CPU-minutes. Every run is over the project's
 aim of 30 minutes and its budget of 200 CPU-minutes, which stands in
-`signoff/pending`. On a 2-core machine 376 CPU-minutes would need at least
-about 188 minutes, and the 266 of the quieter run about 133, both more than
+`signoff/pending`. On a 2-core machine 428 CPU-minutes would need at least
+about 214 minutes, and the 266 of the quietest run about 133, both more than
 CI's 120 (an estimate; no 2-core run was made). The whole sensor's
 configuration runs on six cores and the drawn cells' four configurations one
 after another on a seventh, beside make sim.
